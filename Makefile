@@ -1,0 +1,65 @@
+# ============================================================================
+# Makefile                FUKSA netlists, logic and tests
+# ============================================================================
+
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_2
+BUILD     := build
+PYTHON    ?= python3
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(SCHEMATICS:xschem/%.sch=$(BUILD)/netlist/%.spice)
+
+.PHONY: all netlists rtl test test-ci signoff clean
+
+all: netlists rtl
+
+# ----------------------------------------------------------------------------
+# xschem cells
+# ----------------------------------------------------------------------------
+netlists: $(NETLISTS) $(BUILD)/netlist/kit_cells.spice
+
+$(BUILD)/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(BUILD)/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# Buffers taken unchanged from the kit's own standard-cell netlist
+$(BUILD)/netlist/kit_cells.spice: $(KIT_HD) tools/kit_cells.py
+	@mkdir -p $(BUILD)/netlist
+	$(PYTHON) tools/kit_cells.py $(KIT_HD) $(KIT_CELLS) > $@
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+rtl: $(BUILD)/rtl/fuksa_ctrl.vvp
+
+$(BUILD)/rtl/fuksa_ctrl.vvp: $(wildcard rtl/*.sv)
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ rtl/fuksa_ctrl.sv rtl/fuksa_ctrl_cosim.sv
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/fuksa.toml
+
+# The README's test command: unit tests, then every sign-off configuration
+test-ci: all
+	$(PYTHON) -m pytest -q tests
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "signoff run $$config"; \
+	    signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
+	    tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

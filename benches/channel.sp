@@ -1,0 +1,57 @@
+FUKSA channel reading from the opposite-end range
+* ============================================================================
+* channel.sp              Whole channel on transistors with the logic
+* ============================================================================
+
+.include build/netlist/kit_cells.spice
+.include circuits/fuksa_analog.spice
+.include circuits/fuksa_ctrl.spice
+
+* Start at the range farther from the correct one
+.param start_high = {rsensor > 3e5 ? 1 : 0}
+
+* Supplies and references
+Vdd     VDD     0       {vdd}
+Vvref   vref_s  0       {vref}
+Rvref   vref_s  vref    20
+Ibias   VDD     ibias   1u
+Ribias  VDD     ibias   100meg
+
+* Sensor and reference pins, each with 3 pF of pin and sensor capacitance
+Rsensor sensor  0       {rsensor}
+Csensor sensor  0       3p
+Rref    refres  0       35k
+Cref    refres  0       3p
+
+* Logic inputs with real edges through a source resistance
+Vstart  start_s 0       PULSE(0 {vdd} 2u 5n 5n 2u 8u)
+Rstart  start_s start   1k
+Cstart  start   0       50f
+Vrst    rst_n   0       PWL(0 0 0.5u 0 0.51u {vdd})
+Vforce  force   0       PWL(0 {vdd} 6u {vdd} 6.01u 0)
+Vrin3   rin3    0       {start_high * vdd}
+Vlow    low     0       0
+
+Xchannel sensor refres vref ibias
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 selref track sample
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch comp VDD 0 fuksa_analog
+
+Xlogic rst_n start low force low low low rin3 low low comp
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 selref track sample
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ range0 range1 range2 range3 over done fuksa_ctrl
+
+.save v(done) v(over) v(range0) v(range1) v(range2) v(range3)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
++ v(sensor)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.2u 680u
+linearize done over range0 range1 range2 range3 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+wrdata channel.txt done over range0 range1 range2 range3 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+.endc
+
+.end

@@ -1,0 +1,98 @@
+FUKSA dac bench: level ratios from 0 to 1.0 V at each output
+* ============================================================================
+* dac.sp                  DAC level ratios against the lowest level
+* ============================================================================
+
+* supplies and bench current
+Vdd   vdd 0 {vdd}
+Vss   vss 0 0
+Ibias vdd ibias 1u
+Rbias ibias 0 100meg
+
+* controls, through a 1 kOhm source resistance
+Ven0 en0_s 0 0
+Ven1 en1_s 0 0
+Ven2 en2_s 0 0
+Ven3 en3_s 0 0
+Ven4 en4_s 0 0
+Ven5 en5_s 0 0
+Ven6 en6_s 0 0
+Ven7 en7_s 0 0
+Ven8 en8_s 0 0
+Vsel sel_s 0 0
+Ren0 en0_s en0 1k
+Ren1 en1_s en1 1k
+Ren2 en2_s en2 1k
+Ren3 en3_s en3 1k
+Ren4 en4_s en4 1k
+Ren5 en5_s en5 1k
+Ren6 en6_s en6 1k
+Ren7 en7_s en7 1k
+Ren8 en8_s en8 1k
+Rsel sel_s sel 1k
+
+* outputs held by the sweep sources
+Vouts outs 0 0
+Voutr outr 0 0
+
+* device under test
+Xbias ibias vc vb vcm vnb vdd vss fuksa_bias
+Xdrive en0 en1 en2 en3 en4 en5 en6 en7 en8 sel vb
++ gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 gs8
++ gr0 gr1 gr2 gr3 gr4 gr5 gr6 gr7 gr8
++ gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 vdd vss fuksa_dac_drive
+Xdac outs outr vc
++ gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 gs8
++ gr0 gr1 gr2 gr3 gr4 gr5 gr6 gr7 gr8
++ gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 vdd vss fuksa_dac_array
+
+.control
+save i(vouts) i(voutr) v(vdd) v(vb) v(vc) v(xbias.xrep0.x)
+op
+let high = v(vdd)
+set vhigh = "$&high"
+echo "vb_v = $&v(vb)"
+echo "vc_v = $&v(vc)"
+echo "x_v = $&v(xbias.xrep0.x)"
+
+* sweep each output, range 0 first as the reference
+set worst = 0
+foreach output 0 1
+  if $output = 1
+    alter vsel dc = $vhigh
+  end
+  foreach k 1 2 3 4 5 6 7 8
+    alter ven$k dc = 0
+  end
+  alter ven0 dc = $vhigh
+  if $output = 0
+    dc vouts 0 1.0 0.05
+    let level = i(vouts)
+  else
+    dc voutr 0 1.0 0.05
+    let level = i(voutr)
+  end
+  set reference = $curplot
+  let unit_na = mean(level) * 1e9
+  echo "unit_current_na = $&unit_na"
+
+  foreach k 1 2 3 4 5 6 7 8
+    alter ven$k dc = $vhigh
+    if $output = 0
+      dc vouts 0 1.0 0.05
+      let level = i(vouts)
+    else
+      dc voutr 0 1.0 0.05
+      let level = i(voutr)
+    end
+    let error = 100 * abs(level / ({$reference}.level * 2^$k) - 1)
+    let peak = vecmax(error)
+    echo "output $output range $k error $&peak %"
+    if peak > $worst
+      set worst = "$&peak"
+    end
+  end
+end
+echo "ratio_error_pct = $worst"
+.endc
+.end

@@ -1,0 +1,62 @@
+* ==========================================================================
+* fuksa_bias.spice        Cascode bias generator for the DAC
+* ==========================================================================
+
+.subckt fuksa_bias IBIAS VC VB VCM VNB VDD VSS
+
+* reference sink, the bench sources 1 uA into IBIAS
+XMN0    IBIAS  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMN1    VC     IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMN2A   VB     IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMN2B   VB     IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMN3    pref   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+
+* replica of ten unit cells
+* The cascode drain closes the loop on VC (low-voltage cascode mirror), so
+* the replica M1 stacks sit at the same X as every array cell.
+Xrep0 VC VC VC VB VDD VDD VDD VSS fuksa_dac_cell
+Xrep1 VC VC VC VB VDD VDD VDD VSS fuksa_dac_cell
+Xrep2 VC VC VC VB VDD VDD VDD VSS fuksa_dac_cell
+Xrep3 VC VC VC VB VDD VDD VDD VSS fuksa_dac_cell
+Xrep4 VC VC VC VB VDD VDD VDD VSS fuksa_dac_cell
+Xrep5 VC VC VC VB VDD VDD VDD VSS fuksa_dac_cell
+Xrep6 VC VC VC VB VDD VDD VDD VSS fuksa_dac_cell
+Xrep7 VC VC VC VB VDD VDD VDD VSS fuksa_dac_cell
+Xrep8 VC VC VC VB VDD VDD VDD VSS fuksa_dac_cell
+Xrep9 VC VC VC VB VDD VDD VDD VSS fuksa_dac_cell
+
+* cascode gate, 2 uA
+* The lvt diode runs at 20 times the cascode current in 20 times its width,
+* so X sits one resistor drop (about 0.38 V) below VDD at every corner.
+XRB VDD vs VSS sky130_fd_pr__res_high_po W=0.35 L=195
+XMPB    VB     VB     vs     VDD  sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+
+* VB and VC decoupling to VDD, 21.6 pF and 3.6 pF
+XCB0   VDD VB sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCB1   VDD VB sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCB2   VDD VB sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCB3   VDD VB sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCB4   VDD VB sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCB5   VDD VB sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCB6   VDD VB sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCB7   VDD VB sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCB8   VDD VB sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCB9   VDD VB sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCB10  VDD VB sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCB11  VDD VB sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCC0   VDD VC sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCC1   VDD VC sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* preamp tail bias, 1 uA in W=2 L=1 (a tail of W=20 L=1 takes 10 uA)
+XMP3    pref   pref   VDD    VDD  sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMP4    VNB    pref   VDD    VDD  sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMN4    VNB    VNB    VSS    VSS  sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XCN0 VNB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
+* top-plate common mode, VDD/2
+XRM0 VDD VCM VSS sky130_fd_pr__res_high_po W=0.35 L=255
+XRM1 VCM VSS VSS sky130_fd_pr__res_high_po W=0.35 L=255
+XCM0 VCM VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCM1 VCM VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+.ends fuksa_bias

@@ -1,0 +1,94 @@
+=============================
+FUKSA Design Review Findings
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+The table below lists each finding with its failing case, its severity, the
+fix that the design carries and the run or test that covers it. A run named
+as a bench is a row of ``signoff run signoff/fuksa.toml`` unless the table
+says that it was run by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Range 8 with 35 kOhm at ss_0C_1v62 puts 0.9 V to 1.0 V on the pin, and
+       a force transmission gate in the DAC current path leaves M2 out of
+       saturation.
+     - serious
+     - Each cell steers its current through its own leakage-blocked cascodes
+       M2S and M2R, so no switch carries the DAC current. The mux holds only
+       sense switches of lvt devices.
+     - dac bench at ss_0C_1v62, each output swept to 1.0 V on every range
+       (row dac_ratio). The 35 kOhm channel run at ss_0C_1v62 is not run yet.
+   * - R2
+     - Code 262 at range 8 selected range 9, code 0 at range 0 jumped by 9,
+       and code 1003 at range 0 stepped to range 15.
+     - serious
+     - The next range is clamped to 0 to 8 and range_in above 8 is taken as 8.
+     - Icarus test of the range rules in tests/test_rtl.py (codes 262 at
+       range 8, 0 and 1003 at range 0, range_in 9 to 15).
+   * - R3
+     - Levels 4 and 5 at -3% and +3% made 300 kOhm alternate between ranges
+       with the hold band of 480 to 1000.
+     - serious
+     - Hold band of 450 to 1000, step up while (c + 1) x 2^j <= 900.
+     - The model sweep comes with the model and is open in signoff/pending.
+   * - R4
+     - An over-range code after a step restarted at range 0 and took five
+       conversions at 100 kOhm.
+     - moderate
+     - Over-range ranges are masked for steps up, and an over-range code
+       after a step moves down one more range.
+     - Icarus test of the range rules. The model sweep comes with the model.
+   * - R5
+     - Calibration references at the window ends clipped the ADC with a level
+       3% high and 14 mV of offset.
+     - serious
+     - References at 0.50 V and 0.90 V of ideal sensor voltage, and readings
+       over range or above 1000 are rejected.
+     - The model's calibrated_error run comes with the model and is open in
+       signoff/pending.
+   * - R6
+     - The 3% ratio budget did not close at 3 sigma with 25 um^2 of M1, and
+       the default gmin added 0.46 nA across 256 drains.
+     - serious
+     - About 50 um^2 of M1 gate as two devices in series, and gmin=1e-15 in
+       every bench.
+     - dac bench with 10 mismatch samples (row dac_ratio_mismatch) and the
+       leakage bench at ff_70C_1v98 (row dac_leakage).
+   * - R7
+     - All nine GS lines falling at range 8 kick VB by 0.12 V.
+     - moderate
+     - 20 pF or more on VB, a VB branch of 2 uA, and a settling floor of 16
+       cycles.
+     - The 10 kOhm channel run at every corner reads within its row. A
+       separate comparison of the sensor current at SAMPLE with its DC value
+       is not run yet.
+   * - R8
+     - CI time did not close against 30 minutes with an analog 1 MHz clock.
+     - serious
+     - The clock runs inside the d_cosim model, so no analog node sees its
+       edges.
+     - The timed 9 MOhm channel run at ss_0C_1v62 and the timed signoff run,
+       both in the README.
+   * - R9
+     - With the 2x multiplier a range 0 conversion outlasts a 1 kHz START.
+     - moderate
+     - START is ignored while a conversion runs.
+     - Icarus test of START while busy in tests/test_rtl.py.
+   * - R10
+     - A static trip point misses the dynamic offset of the SAR loop, and one
+       code at 10 kOhm is 0.38% of the 0.5% agreement row.
+     - moderate
+     - The model takes its ADC offset and gain from a transient run.
+     - Comes with the model and is open in signoff/pending.
