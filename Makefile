@@ -5,7 +5,7 @@
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-KIT_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_2
+KIT_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 BUILD     := build
 PYTHON    ?= python3
 
@@ -29,7 +29,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
 # Buffers taken unchanged from the kit's own standard-cell netlist
-$(BUILD)/netlist/kit_cells.spice: $(KIT_HD) tools/kit_cells.py
+$(BUILD)/netlist/kit_cells.spice: $(KIT_HD) tools/kit_cells.py Makefile
 	@mkdir -p $(BUILD)/netlist
 	$(PYTHON) tools/kit_cells.py $(KIT_HD) $(KIT_CELLS) > $@
 

@@ -39,19 +39,18 @@ Xchannel sensor refres vref ibias
 Xlogic rst_n start low force low low low rin3 low low comp
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 selref track sample
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + range0 range1 range2 range3 over done fuksa_ctrl
 
 .save v(done) v(over) v(range0) v(range1) v(range2) v(range3)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
++ v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9)
 + v(sensor)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2u 680u
-linearize done over range0 range1 range2 range3 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-wrdata channel.txt done over range0 range1 range2 range3 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+tran 0.2u 680u 0 0.1u
+linearize done over range0 range1 range2 range3 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9
+wrdata channel.txt done over range0 range1 range2 range3 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9
 .endc
 
 .end

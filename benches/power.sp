@@ -35,7 +35,6 @@ Xchannel sensor refres vref ibias
 Xlogic rst_n start low high low low low high low low comp
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 selref track sample
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + range0 range1 range2 range3 over done fuksa_ctrl
 
 .save i(vdd) i(vvref)
@@ -43,7 +42,7 @@ Xlogic rst_n start low high low low low high low low comp
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5u 2.01m
+tran 0.5u 2.01m 0 0.1u
 wrdata power.txt i(vdd) i(vvref)
 .endc
 

@@ -47,10 +47,11 @@ XCB11  VDD VB sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCC0   VDD VC sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCC1   VDD VC sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
-* preamp tail bias, 1 uA in W=2 L=1 (a tail of W=20 L=1 takes 10 uA)
+* preamp tail bias, 2 uA into a W=2 L=2 diode (the preamp tail of W=16 L=2 takes 16 uA)
 XMP3    pref   pref   VDD    VDD  sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-XMP4    VNB    pref   VDD    VDD  sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-XMN4    VNB    VNB    VSS    VSS  sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMP4A   VNB    pref   VDD    VDD  sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMP4B   VNB    pref   VDD    VDD  sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMN4    VNB    VNB    VSS    VSS  sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 XCN0 VNB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * top-plate common mode, VDD/2

@@ -16,7 +16,8 @@ HOLD_HIGH = 1000
 TOP_RANGE = 8
 OVER_RANGE_CODE = 1020
 
-CODE_NODES = ["code%d" % bit for bit in range(10)]
+# The trial bits hold the code while done is high.
+CODE_NODES = ["bit%d" % bit for bit in range(10)]
 RANGE_NODES = ["range%d" % bit for bit in range(4)]
 NODES = ["done", "over"] + RANGE_NODES + CODE_NODES
 

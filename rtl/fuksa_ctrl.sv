@@ -182,7 +182,6 @@ module fuksa_ctrl (
             active_forced <= 1'b0;
             settle_count  <= '0;
             trial         <= 4'd0;
-            latch_rise    <= 1'b0;
             en            <= '0;
             selref        <= 1'b0;
             track         <= 1'b0;
@@ -229,15 +228,13 @@ module fuksa_ctrl (
                 WARMUP: begin
                     state      <= TRIALS;
                     trial      <= 4'd9;
-                    latch_rise <= ~latch_rise;
                 end
 
                 TRIALS: begin
                     bits[trial] <= comp;
                     if (trial != 4'd0) begin
-                        trial             <= trial - 4'd1;
+                        trial              <= trial - 4'd1;
                         bits[trial - 4'd1] <= 1'b1;
-                        latch_rise        <= ~latch_rise;
                     end else begin
                         state         <= IDLE;
                         preen         <= 1'b0;
@@ -259,13 +256,21 @@ module fuksa_ctrl (
     // ------------------------------------------------------------------------
     // Latch pulse
     // ------------------------------------------------------------------------
-    // Two toggles on opposite clock edges give a glitch-free pulse that is
-    // high for the first half of every trial cycle.
+    // The pulse covers the second half of each trial cycle, so that the cdac
+    // has half a cycle to settle after the bits change on the rising edge.
+    // Two toggles on opposite edges keep it free of glitches.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             latch_fall <= 1'b0;
+        else if (state == TRIALS)
+            latch_fall <= ~latch_fall;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            latch_rise <= 1'b0;
         else
-            latch_fall <= latch_rise;
+            latch_rise <= latch_fall;
     end
 
     assign latch = latch_rise ^ latch_fall;

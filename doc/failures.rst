@@ -1,0 +1,42 @@
+=======================
+FUKSA Design Failures
+=======================
+
+1. Failures and fixes
+=====================
+
+Each note below gives a failure met while the first transistor chain was
+brought up, its cause and the fix that the design now carries.
+
+1.1 Logic co-simulation hung at the first output change
+-------------------------------------------------------
+
+The channel bench stopped advancing at the first edge that the logic drove
+out, with no message. ngspice's Icarus shim (``ivlng``) hangs when an output
+vector of the d_cosim model is wider than 32 bits, and the first wrapper
+carried 40. The code bus was taken out of the wrapper, which now drives 30
+bits, because the trial bits already hold the code while DONE is high.
+
+1.2 VREF switch outside the model bins
+--------------------------------------
+
+The first cdac netlist used ``pfet_01v8_lvt`` at L = 0.15 um for the VREF
+bottom-plate switch, and ngspice found no model bin for it. The kit's lvt
+PMOS starts at L = 0.35 um, so the switch is W = 2 um, L = 0.35 um.
+
+1.3 Latch pulse on the same edge as the trial bits
+--------------------------------------------------
+
+The first sequencer raised LATCH on the clock edge that also set the next
+trial bit, so the StrongARM would have decided on a top plate that had not
+moved yet. The pulse now covers the second half of each trial cycle, which
+gives the cdac 500 ns to settle before every decision.
+
+1.4 Preamp tail bias from the wrong diode
+-----------------------------------------
+
+The bias generator gave VNB from a W = 2 um, L = 1 um diode at 1 uA, while
+the preamp tails (W = 16 um, L = 2 um) were sized against a W = 2 um,
+L = 2 um diode at 2 uA, which the comparator bench uses. The tails would
+have run at a different current in the channel than on their own bench. The
+VNB branch now carries 2 uA into a W = 2 um, L = 2 um diode.

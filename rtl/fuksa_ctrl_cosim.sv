@@ -1,0 +1,90 @@
+// ============================================================================
+// fuksa_ctrl_cosim.sv     fuksa_ctrl behind one vector each way for d_cosim
+// ============================================================================
+`timescale 100ns / 100ns
+
+// The 1 MHz clock is made here, so that no analog node carries its edges.
+// The Icarus shim reports an error whenever ngspice backs up by more than one
+// time unit after a rejected step, so the unit is 100 ns and the benches cap
+// the analog step at 100 ns. Every event of the logic falls on a clock edge.
+// The code bus is left out because ngspice's Icarus shim hangs on an output
+// vector wider than 32 bits. The trial bits hold the code while done is high.
+module fuksa_ctrl_cosim (
+    input  logic [10:0] din,
+    output logic [29:0] dout
+);
+
+    logic clk = 1'b0;
+
+    always #5 clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Inputs, first bridge node first
+    // ------------------------------------------------------------------------
+    wire       rst_n       = din[10];
+    wire       start       = din[9];
+    wire       sel_ref     = din[8];
+    wire       force_range = din[7];
+    wire [3:0] range_in    = {din[3], din[4], din[5], din[6]};
+    wire [1:0] settle      = {din[1], din[2]};
+    wire       comp        = din[0];
+
+    // ------------------------------------------------------------------------
+    // Controller
+    // ------------------------------------------------------------------------
+    logic [8:0] en;
+    logic       selref;
+    logic       track;
+    logic       sample;
+    logic [9:0] bits;
+    logic       preen;
+    logic       latch;
+    logic [9:0] code;
+    logic [3:0] range;
+    logic       over;
+    logic       done;
+
+    fuksa_ctrl ctrl (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .start      (start),
+        .sel_ref    (sel_ref),
+        .force_range(force_range),
+        .range_in   (range_in),
+        .settle     (settle),
+        .comp       (comp),
+        .en         (en),
+        .selref     (selref),
+        .track      (track),
+        .sample     (sample),
+        .bits       (bits),
+        .preen      (preen),
+        .latch      (latch),
+        .code       (code),
+        .range      (range),
+        .over       (over),
+        .done       (done)
+    );
+
+    // ------------------------------------------------------------------------
+    // Outputs, first bridge node first
+    // ------------------------------------------------------------------------
+    function automatic logic [9:0] reversed10(input logic [9:0] value);
+        for (int i = 0; i < 10; i++)
+            reversed10[9 - i] = value[i];
+    endfunction
+
+    function automatic logic [8:0] reversed9(input logic [8:0] value);
+        for (int i = 0; i < 9; i++)
+            reversed9[8 - i] = value[i];
+    endfunction
+
+    function automatic logic [3:0] reversed4(input logic [3:0] value);
+        for (int i = 0; i < 4; i++)
+            reversed4[3 - i] = value[i];
+    endfunction
+
+    assign dout = {reversed9(en), selref, track, sample, reversed10(bits),
+                   preen, latch, reversed4(range), over, done};
+
+endmodule
