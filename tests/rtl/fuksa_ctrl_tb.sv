@@ -1,0 +1,363 @@
+// ============================================================================
+// fuksa_ctrl_tb.sv        Self-checking Icarus testbench of fuksa_ctrl
+// ============================================================================
+`timescale 1ns / 1ps
+
+module fuksa_ctrl_tb;
+
+    localparam int  PERIOD       = 1000;
+    localparam int  HALF         = PERIOD / 2;
+    localparam int  QUIET        = 300;
+    localparam int  WATCHDOG     = 5000;
+    localparam real UNIT_CURRENT = 100e-9;
+    localparam real VREF         = 1.0;
+
+    // ------------------------------------------------------------------------
+    // Device under test
+    // ------------------------------------------------------------------------
+    logic       clk         = 1'b0;
+    logic       rst_n       = 1'b0;
+    logic       start       = 1'b0;
+    logic       sel_ref     = 1'b0;
+    logic       force_range = 1'b0;
+    logic [3:0] range_in    = 4'd0;
+    logic [1:0] settle      = 2'd0;
+    logic       comp        = 1'b0;
+    logic [8:0] en;
+    logic       selref;
+    logic       track;
+    logic       sample;
+    logic [9:0] bits;
+    logic       preen;
+    logic       latch;
+    logic [9:0] code;
+    logic [3:0] range;
+    logic       over;
+    logic       done;
+
+    fuksa_ctrl dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .start      (start),
+        .sel_ref    (sel_ref),
+        .force_range(force_range),
+        .range_in   (range_in),
+        .settle     (settle),
+        .comp       (comp),
+        .en         (en),
+        .selref     (selref),
+        .track      (track),
+        .sample     (sample),
+        .bits       (bits),
+        .preen      (preen),
+        .latch      (latch),
+        .code       (code),
+        .range      (range),
+        .over       (over),
+        .done       (done)
+    );
+
+    wire [39:0] outputs = {en, selref, track, sample, bits, preen, latch, code, range, over, done};
+
+    always #(HALF) clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Case and bookkeeping
+    // ------------------------------------------------------------------------
+    real    first_resistance;
+    real    second_resistance;
+    real    resistance;
+    real    offset;
+    real    level [0:8];
+    integer change_at;
+    integer start_range;
+    integer free;
+    integer forced;
+    integer release_force;
+    integer settle_code;
+    integer select;
+    integer extra;
+    integer count;
+    integer case_number = 0;
+    integer number      = 0;
+    integer errors      = 0;
+
+    task automatic fail(input string what);
+        $display("error case=%0d index=%0d %s", case_number, number, what);
+        errors = errors + 1;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Sensor and comparator
+    // ------------------------------------------------------------------------
+    // The cdac holds the pin voltage from SAMPLE falling, and the latch
+    // decides on the trial bits present when LATCH rises.
+    real        vin = 0.0;
+    logic [8:0] en_sampled;
+    logic       selref_sampled;
+
+    function automatic integer cells(input logic [8:0] groups);
+        cells = 0;
+        for (int j = 0; j < 9; j++)
+            if (groups[j])
+                cells = cells + ((j == 0) ? 1 : (1 << (j - 1)));
+    endfunction
+
+    function automatic integer top_group(input logic [8:0] groups);
+        top_group = 0;
+        for (int j = 0; j < 9; j++)
+            if (groups[j])
+                top_group = j;
+    endfunction
+
+    always @(negedge sample) begin
+        en_sampled     = en;
+        selref_sampled = selref;
+        vin = resistance * UNIT_CURRENT * cells(en) * level[top_group(en)];
+    end
+
+    always @(posedge latch)
+        comp <= (vin * 1024.0 / VREF + offset > $itor(bits));
+
+    // ------------------------------------------------------------------------
+    // Edge records
+    // ------------------------------------------------------------------------
+    time    start_time;
+    time    sample_rise_time;
+    time    sample_fall_time;
+    time    track_rise_time;
+    time    track_fall_time;
+    time    preen_rise_time;
+    time    preen_fall_time;
+    time    latch_rise_time;
+    time    first_latch_time;
+    time    last_latch_fall_time;
+    time    done_time;
+    integer sample_rises;
+    integer preen_rises;
+    integer latches;
+    integer half_cycle_latches;
+    integer busy_cycles = 0;
+
+    always @(posedge sample) begin
+        sample_rise_time = $time;
+        sample_rises     = sample_rises + 1;
+    end
+
+    always @(negedge sample) sample_fall_time = $time;
+    always @(posedge done)   done_time        = $time;
+
+    always @(posedge track) begin
+        track_rise_time = $time;
+        #1;
+        if (en === 9'd0)
+            fail("en not set with TRACK");
+    end
+
+    always @(negedge track) begin
+        track_fall_time = $time;
+        #1;
+        if (en !== 9'd0)
+            fail("en still set after TRACK fell");
+    end
+
+    always @(posedge preen) begin
+        preen_rise_time = $time;
+        preen_rises     = preen_rises + 1;
+    end
+
+    always @(negedge preen) preen_fall_time = $time;
+
+    // Clock falls on multiples of PERIOD and rises half a period later
+    always @(posedge latch) begin
+        latch_rise_time = $time;
+        latches         = latches + 1;
+        if (latches == 1)
+            first_latch_time = $time;
+        if (preen !== 1'b1 || done !== 1'b0)
+            fail("LATCH rose with PREEN low or done high");
+    end
+
+    always @(negedge latch) begin
+        last_latch_fall_time = $time;
+        if (latch_rise_time % PERIOD == 0 && $time - latch_rise_time == HALF)
+            half_cycle_latches = half_cycle_latches + 1;
+    end
+
+    always @(posedge clk) begin
+        busy_cycles = busy_cycles + 1;
+        if (busy_cycles > WATCHDOG) begin
+            fail("no done within the watchdog");
+            $display("result errors=%0d cases=%0d", errors, case_number);
+            $finish;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // One conversion
+    // ------------------------------------------------------------------------
+    task automatic pulse_start;
+        start = 1'b1;
+        #(2 * PERIOD);
+        start = 1'b0;
+    endtask
+
+    task automatic convert;
+        logic [9:0] code_done;
+        logic [9:0] bits_done;
+        logic [3:0] range_done;
+        logic       over_done;
+        time        start_lag;
+
+        // START and force_range change away from the clock edges
+        @(posedge clk);
+        #(QUIET);
+        sample_rises       = 0;
+        preen_rises        = 0;
+        latches            = 0;
+        half_cycle_latches = 0;
+        busy_cycles        = 0;
+        force_range        = (number > free && number <= free + forced);
+        resistance         = (change_at > 0 && number >= change_at) ? second_resistance
+                                                                    : first_resistance;
+        start_time         = $time;
+
+        fork
+            pulse_start;
+            begin
+                if (release_force != 0 && number == free + forced) begin
+                    @(posedge sample);
+                    #(2 * PERIOD + QUIET);
+                    force_range = 1'b0;
+                end
+            end
+            begin
+                if (extra != 0) begin
+                    @(posedge sample);
+                    #(4 * PERIOD + QUIET);
+                    pulse_start;
+                    @(negedge sample);
+                    #(4 * PERIOD + QUIET);
+                    pulse_start;
+                end
+            end
+            @(posedge done);
+        join
+        #1;
+
+        // Result at done
+        if ((^outputs) === 1'bx)
+            fail("unknown output at done");
+        if (code !== bits)
+            fail($sformatf("code %0d differs from trial bits %0d", code, bits));
+        code_done  = code;
+        bits_done  = bits;
+        range_done = range;
+        over_done  = over;
+
+        // Sequence
+        start_lag = sample_rise_time - start_time;
+        if (start_lag <= 2 * PERIOD || start_lag > 3 * PERIOD)
+            fail($sformatf("SAMPLE rose %0d ns after START", start_lag));
+        if (track_rise_time != sample_rise_time)
+            fail("TRACK and SAMPLE rose apart");
+        if (track_fall_time - sample_fall_time != PERIOD)
+            fail($sformatf("TRACK fell %0d ns after SAMPLE", track_fall_time - sample_fall_time));
+        if (preen_rise_time != sample_fall_time)
+            fail("PREEN did not rise with SAMPLE falling");
+        if (first_latch_time - preen_rise_time < 2 * PERIOD)
+            fail($sformatf("first LATCH %0d ns after PREEN", first_latch_time - preen_rise_time));
+        if (preen_fall_time != last_latch_fall_time || done_time != last_latch_fall_time)
+            fail("PREEN fell or done rose apart from the last LATCH");
+        if (preen_rises != 1)
+            fail($sformatf("PREEN rose %0d times", preen_rises));
+        if (half_cycle_latches != latches)
+            fail($sformatf("%0d of %0d LATCH pulses outside the second half cycle",
+                           latches - half_cycle_latches, latches));
+        if (selref_sampled !== select[0])
+            fail("selref differs from sel_ref");
+
+        // Result must hold and no conversion may follow
+        repeat (8) @(posedge clk);
+        #1;
+        if (done !== 1'b1 || code !== code_done || bits !== bits_done
+            || range !== range_done || over !== over_done)
+            fail("result changed while done was high");
+        if (sample_rises != 1)
+            fail($sformatf("%0d conversions for one START", sample_rises));
+
+        $display("conversion case=%0d index=%0d range=%0d code=%0d over=%0d",
+                 case_number, number, range_done, code_done, over_done,
+                 " en=%0d selref=%0d settle=%0d latches=%0d", en_sampled, selref_sampled,
+                 (sample_fall_time - sample_rise_time) / PERIOD, latches);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
+    // Each line of the case file holds these fields, separated by blanks:
+    //   first_resistance second_resistance change_at start_range free forced
+    //   release_force settle sel_ref extra count offset l0 l1 l2 l3 l4 l5 l6 l7 l8
+    // The second resistance applies from conversion change_at (0 for never).
+    // Conversions free + 1 to free + forced are forced to start_range, and
+    // with release_force = 1 the last of them drops force_range while SAMPLE is
+    // high, so the range rules act on its code. extra = 1 pulses START once
+    // while settling and once during the trials. offset is the comparator
+    // offset in LSB, and l0 to l8 scale the level currents.
+    string  path;
+    integer file;
+    integer fields;
+
+    initial begin
+        if (!$value$plusargs("cases=%s", path)) begin
+            $display("error case=0 index=0 no +cases=PATH");
+            $finish;
+        end
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            $display("error case=0 index=0 cannot open %s", path);
+            $finish;
+        end
+
+        while (!$feof(file)) begin
+            fields = $fscanf(file, "%f %f %d %d %d %d %d %d %d %d %d %f %f %f %f %f %f %f %f %f %f\n",
+                             first_resistance, second_resistance, change_at, start_range, free,
+                             forced, release_force, settle_code, select, extra, count, offset,
+                             level[0], level[1], level[2], level[3], level[4], level[5],
+                             level[6], level[7], level[8]);
+            if (fields != 21) begin
+                number = 0;
+                case_number = case_number + 1;
+                fail($sformatf("case line has %0d fields", fields));
+                break;
+            end
+            case_number = case_number + 1;
+            number      = 0;
+
+            // Reset
+            rst_n       = 1'b0;
+            start       = 1'b0;
+            force_range = 1'b0;
+            comp        = 1'b0;
+            range_in    = 4'(start_range);
+            settle      = 2'(settle_code);
+            sel_ref     = select[0];
+            busy_cycles = 0;
+            repeat (2) @(posedge clk);
+            #1;
+            if ((^outputs) === 1'bx)
+                fail("unknown output in reset");
+            if ({en, track, sample, preen, latch, done} !== '0)
+                fail("control output high in reset");
+            @(negedge clk);
+            rst_n = 1'b1;
+
+            for (number = 1; number <= count; number++)
+                convert;
+        end
+
+        $display("result errors=%0d cases=%0d", errors, case_number);
+        $finish;
+    end
+
+endmodule
