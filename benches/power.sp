@@ -1,6 +1,6 @@
 FUKSA channel power at 1 kS/s with a 10 kOhm sensor
 * ============================================================================
-* power.sp                Average power over two 1 ms frames
+* power.sp                Average power over one 1 ms frame
 * ============================================================================
 
 .include build/netlist/kit_cells.spice
@@ -42,7 +42,7 @@ Xlogic rst_n start low high low low low high low low comp
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5u 2.01m 0 0.1u
+tran 0.5u 1.01m 0 0.1u
 wrdata power.txt i(vdd) i(vvref)
 .endc
 

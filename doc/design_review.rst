@@ -35,8 +35,10 @@ says that it was run by hand.
        and code 1003 at range 0 stepped to range 15.
      - serious
      - The next range is clamped to 0 to 8 and range_in above 8 is taken as 8.
-     - Icarus test of the range rules in tests/test_rtl.py (codes 262 at
-       range 8, 0 and 1003 at range 0, range_in 9 to 15).
+     - The reference rules in tests/test_ranging.py (every code edge from 0
+       to 1023 on ranges 0, 4 and 8) and the Icarus testbench in
+       tests/test_rtl.py, which compares every conversion of the logic with
+       the reference and forces range_in 9 to 15.
    * - R3
      - Levels 4 and 5 at -3% and +3% made 300 kOhm alternate between ranges
        with the hold band of 480 to 1000.
@@ -49,7 +51,11 @@ says that it was run by hand.
      - moderate
      - Over-range ranges are masked for steps up, and an over-range code
        after a step moves down one more range.
-     - Icarus test of the range rules. The model sweep comes with the model.
+     - tests/test_ranging.py sweeps 300 resistances from every start range
+       with level errors of 0 and plus and minus 3% and offsets of plus and
+       minus 12 mV, and fails on a range visited twice. tests/test_rtl.py
+       holds the logic to the same rules. The model sweep comes with the
+       model.
    * - R5
      - Calibration references at the window ends clipped the ADC with a level
        3% high and 14 mV of offset.
@@ -79,13 +85,16 @@ says that it was run by hand.
      - serious
      - The clock runs inside the d_cosim model, so no analog node sees its
        edges.
-     - The timed 9 MOhm channel run at ss_0C_1v62 and the timed signoff run,
-       both in the README.
+     - The timed 9 MOhm channel run at ss_0C_1v62 and the timed CI run, both
+       in the README. A copy of that run with the clock as an analog pulse
+       through a bridge was run by hand outside CI. It gave the same
+       conversions in 986 s against 617 s with the clock inside the model.
    * - R9
      - With the 2x multiplier a range 0 conversion outlasts a 1 kHz START.
      - moderate
      - START is ignored while a conversion runs.
-     - Icarus test of START while busy in tests/test_rtl.py.
+     - START pulses while busy, at range 0 with the 2x multiplier among
+       them, in the Icarus testbench of tests/test_rtl.py.
    * - R10
      - A static trip point misses the dynamic offset of the SAR loop, and one
        code at 10 kOhm is 0.38% of the 0.5% agreement row.

@@ -40,3 +40,27 @@ the preamp tails (W = 16 um, L = 2 um) were sized against a W = 2 um,
 L = 2 um diode at 2 uA, which the comparator bench uses. The tails would
 have run at a different current in the channel than on their own bench. The
 VNB branch now carries 2 uA into a W = 2 um, L = 2 um diode.
+
+1.5 Time reversal in the Icarus shim
+------------------------------------
+
+Two of the four channel runs at tt_27C_1v80 were voided by ``Error: time
+reversal ... in Icarus Shim VPI``. ngspice advances the logic to the end of a
+trial step and, when the analog step is rejected, backs up by up to 80 ns,
+which the shim reports as an error once the logic is more than one time unit
+ahead. The wrapper now runs with a time unit of 100 ns and the benches cap the
+analog step at 100 ns, so a back-up never exceeds one unit. Every event of the
+logic falls on a clock edge, and the outputs reach the analog at most one unit
+after the edge, which still leaves the cdac 400 ns before each decision.
+
+1.6 Range lock after a change of resistance
+-------------------------------------------
+
+The range rules can lock on a wrong range when the resistance changes before a
+hold. With 9 MOhm on a forced range 7 (over range), followed by 10 kOhm, the
+logic visits ranges 7, 0 and 6 and then stays at range 6 with code 65,
+because the mask of over-range ranges blocks every step up and only a hold
+clears it. The logic and its Python reference agree on this sequence. The
+case stays in tests/test_ranging.py as an expected failure and is open. A
+step that is blocked outright could count as a hold, which clears the mask.
+That changes the range rules of the plan, so it is not applied yet.

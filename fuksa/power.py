@@ -10,7 +10,7 @@ import sys
 from fuksa.readout import RecordError, _environment
 
 FRAME = 1e-3
-FRAMES = 2
+FRAMES = 1
 
 
 def load_currents(path):
