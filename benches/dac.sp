@@ -47,16 +47,16 @@ Xdac outs outr vc
 + gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 vdd vss fuksa_dac_array
 
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
 save i(vouts) i(voutr) v(vdd) v(vb) v(vc) v(xbias.xrep0.x)
 op
+wrdata dac_bias.txt v(vdd) v(vb) v(vc) v(xbias.xrep0.x)
 let high = v(vdd)
 set vhigh = "$&high"
-echo "vb_v = $&v(vb)"
-echo "vc_v = $&v(vc)"
-echo "x_v = $&v(xbias.xrep0.x)"
 
-* sweep each output, range 0 first as the reference
-set worst = 0
+* each output, range 0 alone and then one more group at a time
 foreach output 0 1
   if $output = 1
     alter vsel dc = $vhigh
@@ -65,34 +65,18 @@ foreach output 0 1
     alter ven$k dc = 0
   end
   alter ven0 dc = $vhigh
-  if $output = 0
-    dc vouts 0 1.0 0.05
-    let level = i(vouts)
-  else
-    dc voutr 0 1.0 0.05
-    let level = i(voutr)
-  end
-  set reference = $curplot
-  let unit_na = mean(level) * 1e9
-  echo "unit_current_na = $&unit_na"
-
-  foreach k 1 2 3 4 5 6 7 8
-    alter ven$k dc = $vhigh
+  foreach k 0 1 2 3 4 5 6 7 8
+    if $k > 0
+      alter ven$k dc = $vhigh
+    end
     if $output = 0
       dc vouts 0 1.0 0.05
-      let level = i(vouts)
+      wrdata dac_outs_{$k}.txt i(vouts)
     else
       dc voutr 0 1.0 0.05
-      let level = i(voutr)
-    end
-    let error = 100 * abs(level / ({$reference}.level * 2^$k) - 1)
-    let peak = vecmax(error)
-    echo "output $output range $k error $&peak %"
-    if peak > $worst
-      set worst = "$&peak"
+      wrdata dac_outr_{$k}.txt i(voutr)
     end
   end
 end
-echo "ratio_error_pct = $worst"
 .endc
 .end

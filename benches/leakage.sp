@@ -47,21 +47,15 @@ Xdac outs outr vc
 + gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 vdd vss fuksa_dac_array
 
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
 save i(vouts) i(voutr)
 
 * every group steered to the dump cascode
 dc vouts 0 1.0 0.05
-let leak = vecmax(abs(i(vouts))) * 1e9
-set leak_s = "$&leak"
+wrdata leakage_outs.txt i(vouts)
 dc voutr 0 1.0 0.05
-let leak = vecmax(abs(i(voutr))) * 1e9
-set leak_r = "$&leak"
-echo "leakage_outs_na = $leak_s"
-echo "leakage_outr_na = $leak_r"
-if $leak_s > $leak_r
-  echo "leakage_na = $leak_s"
-else
-  echo "leakage_na = $leak_r"
-end
+wrdata leakage_outr.txt i(voutr)
 .endc
 .end

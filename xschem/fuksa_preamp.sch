@@ -21,13 +21,13 @@ C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R2 W=0.5 L=90 model=res_high_po
 C {lab_pin.sym} 200 -30 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 30 0 0 {name=l5 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M1 L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M1 L=1 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 0 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {lvt for 0.81 V input common mode at ss; area sets offset} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M2 L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt for 0.81 V input common mode at ss, 20 um2 each for 1.5 mV offset sigma} 440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M2 L=1 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 580 0 0 0 {name=l12 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 620 30 0 0 {name=l13 sig_type=std_logic lab=TAIL}

@@ -1,0 +1,56 @@
+# ============================================================================
+# records.py              Columns of an ngspice wrdata file
+# ============================================================================
+"""Reader for files written by wrdata with wr_singlescale and wr_vecnames."""
+
+import math
+import os
+
+from fuksa.readout import RecordError
+
+
+def column_name(word):
+    """v(xdut.p2) becomes p2, and i(vouts) keeps its form."""
+    name = word.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1].rsplit(".", 1)[-1]
+    return name
+
+
+def load_columns(path, names, scale="time", rows=2):
+    """The scale column and the named columns, each a list of floats.
+
+    An operating point has no scale of its own, so scale=None takes any
+    first column there."""
+    if not os.path.isfile(path):
+        raise RecordError("no record at " + path)
+    with open(path) as record:
+        lines = [line.split() for line in record if line.strip()]
+    if len(lines) < rows + 1:
+        raise RecordError("record is too short: " + path)
+
+    header = [column_name(word) for word in lines[0]]
+    if scale is not None and header[0] != scale:
+        raise RecordError("%s: first column is %s, not %s" % (path, lines[0][0], scale))
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise RecordError("%s lacks %s" % (path, " ".join(missing)))
+
+    columns = {name: [] for name in header}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(header):
+            raise RecordError("%s line %d has %d values, not %d" % (path, number, len(words), len(header)))
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise RecordError("%s line %d is not numeric" % (path, number)) from None
+        if not all(math.isfinite(value) for value in values):
+            raise RecordError("%s line %d is not finite" % (path, number))
+        for name, value in zip(header, values):
+            columns[name].append(value)
+
+    # ngspice can repeat a time point at a breakpoint, so only a step back fails
+    steps = columns[header[0]]
+    if scale is not None and any(later < earlier for earlier, later in zip(steps, steps[1:])):
+        raise RecordError("%s: %s steps back" % (path, scale))
+    return columns
