@@ -64,3 +64,31 @@ clears it. The logic and its Python reference agree on this sequence. The
 case stays in tests/test_ranging.py as an expected failure and is open. A
 step that is blocked outright could count as a hold, which clears the mask.
 That changes the range rules of the plan, so it is not applied yet.
+
+1.7 Comparator trip points set by the integrator
+------------------------------------------------
+
+The first comparator bench tripped at -3.7 mV on a rising ramp and at
++6.5 mV on a falling one, without mismatch. The latch decides in 0.2 ns to
+0.3 ns, and the default trapezoidal method stepped about 0.5 ns across the
+LATCH edge, which rang and decided 320 mV at the latch input wrongly. The
+comparator bench runs Gear integration with reltol of 1e-4, and a run with a
+20 ps step limit gives the same trip points.
+
+1.8 Hysteresis from the set-reset latch
+---------------------------------------
+
+With accurate integration the comparator still leaned towards its previous
+decision by 0.32 mV at tt_27C_1v80. The NAND set-reset latch loaded the
+StrongARM outputs with a gate capacitance that depended on its stored state.
+Skewed inverters, which trip near 0.75 V and ignore the common-mode dip of the
+losing side, now drive a NOR set-reset latch, and the hysteresis is below the
+bench's 0.1 mV resolution.
+
+1.9 Offset sigma close to its target
+------------------------------------
+
+The first preamp pair of 10 um^2 per device gave an estimated 2.1 mV offset
+sigma against the 2.5 mV target, too close for a 30-sample estimate. The pair
+is now W = 20 um, L = 1 um, and the bench gives 1.27 mV over 30 samples at
+tt_27C_1v80.
