@@ -7,6 +7,10 @@ FUKSA channel reading from the opposite-end range
 .include circuits/fuksa_analog.spice
 .include circuits/fuksa_ctrl.spice
 
+* Gear integration, because the latch decides in about 0.3 ns and trapezoidal
+* steps across the LATCH edge ring. It also halves the run time here.
+.options method=gear
+
 * Start at the range farther from the correct one
 .param start_high = {rsensor > 3e5 ? 1 : 0}
 

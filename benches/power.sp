@@ -7,6 +7,10 @@ FUKSA channel power at 1 kS/s with a 10 kOhm sensor
 .include circuits/fuksa_analog.spice
 .include circuits/fuksa_ctrl.spice
 
+* Gear integration, because the latch decides in about 0.3 ns and trapezoidal
+* steps across the LATCH edge ring. It also halves the run time here.
+.options method=gear
+
 * Supplies and references
 Vdd     VDD     0       {vdd}
 Vvref   vref_s  0       {vref}

@@ -73,7 +73,10 @@ The first comparator bench tripped at -3.7 mV on a rising ramp and at
 0.3 ns, and the default trapezoidal method stepped about 0.5 ns across the
 LATCH edge, which rang and decided 320 mV at the latch input wrongly. The
 comparator bench runs Gear integration with reltol of 1e-4, and a run with a
-20 ps step limit gives the same trip points.
+20 ps step limit gives the same trip points. The channel and power benches
+use Gear too. Two channel runs at ss_0C_1v62 (10 kOhm and 100 kOhm), run by
+hand outside CI, gave the same conversions with Gear as with the trapezoidal
+method, in about 320 s against about 800 s.
 
 1.8 Hysteresis from the set-reset latch
 ---------------------------------------
