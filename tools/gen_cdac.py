@@ -5,17 +5,11 @@
 
 from pathlib import Path
 
+from gen_dac import mos
+
 BITS = 10
 ROOT = Path(__file__).resolve().parent.parent
 UNIT = "sky130_fd_pr__cap_mim_m3_1 W=1 L=1"
-
-
-def mos(name, drain, gate, source, body, model, width, length):
-    area = width * 0.29
-    perimeter = 2 * (width + 0.29)
-    return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} "
-            f"L={length:g} W={width:g} nf=1 ad={area:.4g} as={area:.4g} "
-            f"pd={perimeter:.4g} ps={perimeter:.4g} nrd=0 nrs=0 sa=0 sb=0 sd=0")
 
 
 def gate(kind, name, inputs, output):

@@ -30,7 +30,42 @@ START --> [fuksa_ctrl, d_cosim] --BIT[9:0], TRACK, SAMPLE--> [fuksa_cdac, 1024 M
 
 ## 2. Results
 
-RESULTS_TABLE
+The table gives each row of the specification with its limit and its worst
+figure. Every figure comes from the schematic (no block is laid out yet) and
+from one whole `signoff run signoff/fuksa.toml` in CI on 2026-12-22, called
+the CI run below. Rows that no bench can measure yet stand open in
+signoff/pending.
+
+| Row | Limit | Figure | Worst corner | Source | Run |
+|---|---|---|---|---|---|
+| dac_ratio, level ratio error before calibration | 3 % max | 0.0064 % | ff_70C_1v98 | schematic | CI run, dac bench |
+| dac_ratio_mismatch, the same under mismatch | 3 % max | 1.07 % | tt_27C_1v80, worst of 10 samples | schematic | CI run, dac bench |
+| dac_leakage, all cells off | 2 nA max | 0.0064 nA | ff_70C_1v98 | schematic | CI run, leakage bench |
+| comparator_offset, one sigma | 4 mV max | 1.28 mV | tt_27C_1v80, 30 samples | schematic | CI run, comparator bench |
+| read_error_typical, 10 k, 100 k, 1 M and 9 MOhm | 5 % max | 0.82 % (at 10 kOhm) | tt_27C_1v80 | schematic | CI run, channel bench |
+| read_error, 10 k and 9 MOhm | 5 % max | 3.11 % (at 10 kOhm) | ss_0C_1v62 | schematic | CI run, channel bench |
+| range_settling, from the opposite-end range | 3 max | 2 conversions | every corner | schematic | CI run, channel bench |
+| power, 1 kS/s with 10 kOhm | 120 uW max | 66.2 uW | tt_27C_1v80 | schematic | CI run, power bench |
+| calibrated_error (and its 1 % stretch) | 2 % max | not measured | | model | open, the model is not built |
+| adc_enob (stretch) | 9.3 bit min | not measured | | model | open, the model is not built |
+| model_agreement | 0.5 % max | not measured | | model | open, the model is not built |
+| logic_bench, logic_bench_size, logic_reset | 0 failures, 200 conversions, 0 unknown | not measured | | logic | open, not built |
+| flow_routing, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not measured | | logic | open, not built |
+
+The channel readings of the CI run at each corner are given below, in
+percent of the sensor resistance, uncalibrated.
+
+| Corner | 10 kOhm | 100 kOhm | 1 MOhm | 9 MOhm |
+|---|---|---|---|---|
+| tt_27C_1v80 | 0.82 | 0.21 | 0.15 | 0.17 |
+| ss_0C_1v62 | 3.11 | not run | not run | 2.24 |
+| ff_70C_1v98 | 1.09 | not run | not run | 1.56 |
+
+The comparator's trip points show a hysteresis of 0.02 mV to 0.14 mV over
+30 samples at ss_0C_1v62 (a `signoff sim` run outside CI), below the bench's
+resolution of 0.2 mV per LATCH cycle. The decision takes 0.7 ns to 0.9 ns
+from LATCH at that corner. Comparator noise (the 150 uV rms target) is not
+estimated yet.
 
 ## 3. Blocks
 
@@ -100,7 +135,18 @@ make test-ci
 `.ci/run` installs what the tests need, builds everything from source, runs
 `make test-ci` and prints signoff/pending.
 
-TIMING_SECTION
+### 5.1 Simulation time
+
+The whole CI run took 911 s (15.2 minutes) on 8 cores, 904 s of it in
+`signoff run`. The channel bench costs the most: eight runs of 400 s to 640 s
+each. The 9 MOhm channel run at ss_0C_1v62 took 400 s within the CI run.
+
+The 1 MHz clock runs inside the d_cosim model. A copy of the 9 MOhm run at
+ss_0C_1v62 with the clock as an analog pulse through a bridge was run by hand
+outside CI, both with the trapezoidal method that the channel bench then used.
+It gave the same conversions in 986 s, against 617 s with the clock inside the
+model, so the clock inside the model is kept. Gear integration, which the
+benches now use, halves the time again.
 
 ## 6. Open items
 
