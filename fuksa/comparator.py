@@ -10,8 +10,7 @@ import os
 import sys
 from dataclasses import dataclass
 
-from fuksa.readout import RecordError, _environment
-from fuksa.records import load_columns
+from fuksa.records import RecordError, environment, load_columns
 
 NODES = ["latch", "comp", "rp", "rn"]
 
@@ -120,7 +119,7 @@ def figures(up, down):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     columns = load_columns(os.path.join(folder, "comparator.txt"), NODES)
-    up, down = trip_points(decisions(columns, _environment("SIGNOFF_VDD")))
+    up, down = trip_points(decisions(columns, environment("SIGNOFF_VDD")))
     for name, value in figures(up, down).items():
         print("%s = %.4f" % (name, value))
 

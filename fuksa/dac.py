@@ -7,8 +7,7 @@ sweeps that the dac bench writes with wrdata, and the bias voltages."""
 import os
 import sys
 
-from fuksa.readout import RecordError
-from fuksa.records import load_columns
+from fuksa.records import RecordError, load_columns
 
 OUTPUTS = ["outs", "outr"]
 RANGES = range(9)

@@ -7,8 +7,7 @@ that the deck writes with wrdata."""
 import os
 import sys
 
-from fuksa.readout import RecordError
-from fuksa.records import load_columns
+from fuksa.records import RecordError, load_columns
 
 OUTPUTS = ["outs", "outr"]
 

@@ -7,7 +7,7 @@ writes with wrdata, over a whole number of START frames."""
 import os
 import sys
 
-from fuksa.readout import RecordError, _environment
+from fuksa.records import RecordError, environment
 
 FRAME = 1e-3
 FRAMES = 1
@@ -66,7 +66,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     times, vdd_current, vref_current = load_currents(os.path.join(folder, "power.txt"))
     watts = channel_power(times, vdd_current, vref_current,
-                          _environment("SIGNOFF_VDD"), _environment("SIGNOFF_VREF"),
+                          environment("SIGNOFF_VDD"), environment("SIGNOFF_VREF"),
                           start=5e-6)
     print("power_uw = %.3f" % (watts * 1e6))
 

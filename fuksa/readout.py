@@ -9,6 +9,8 @@ import os
 import sys
 from dataclasses import dataclass
 
+from fuksa.records import RecordError, environment, load_columns
+
 UNIT_CURRENT = 100e-9
 FULL_SCALE_CODES = 1024
 HOLD_LOW = 450
@@ -22,10 +24,6 @@ RANGE_NODES = ["range%d" % bit for bit in range(4)]
 NODES = ["done", "over"] + RANGE_NODES + CODE_NODES
 
 
-class RecordError(ValueError):
-    """The record cannot give a reading."""
-
-
 @dataclass
 class Conversion:
     time: float
@@ -37,40 +35,9 @@ class Conversion:
 # ----------------------------------------------------------------------------
 # Record
 # ----------------------------------------------------------------------------
-def _node_name(column):
-    name = column.strip().lower()
-    if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
-    return name.rsplit(".", 1)[-1]
-
-
 def load_record(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise RecordError("no record at " + path)
-    with open(path) as record:
-        lines = [line.split() for line in record if line.strip()]
-    if len(lines) < 2:
-        raise RecordError("record is empty: " + path)
-
-    names = [_node_name(column) for column in lines[0]]
-    if names[0] != "time":
-        raise RecordError("first column is not time: " + lines[0][0])
-    missing = [node for node in NODES if node not in names]
-    if missing:
-        raise RecordError("record lacks " + " ".join(missing))
-
-    columns = {name: [] for name in names}
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise RecordError("line %d has %d values, not %d" % (number, len(words), len(names)))
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise RecordError("line %d is not numeric" % number) from None
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    return columns
+    return load_columns(path, NODES, rows=1)
 
 
 def conversions(columns, vdd):
@@ -134,18 +101,11 @@ def settle_conversions(found, rsensor, vref):
 # ----------------------------------------------------------------------------
 # Bench post step
 # ----------------------------------------------------------------------------
-def _environment(name):
-    value = os.environ.get(name)
-    if value in (None, ""):
-        raise RecordError(name + " is not set")
-    return float(value)
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    rsensor = _environment("SIGNOFF_RSENSOR")
-    vref = _environment("SIGNOFF_VREF")
-    vdd = _environment("SIGNOFF_VDD")
+    rsensor = environment("SIGNOFF_RSENSOR")
+    vref = environment("SIGNOFF_VREF")
+    vdd = environment("SIGNOFF_VDD")
 
     found = conversions(load_record(os.path.join(folder, "channel.txt")), vdd)
     for number, conversion in enumerate(found, start=1):

@@ -6,7 +6,17 @@
 import math
 import os
 
-from fuksa.readout import RecordError
+
+class RecordError(ValueError):
+    """The record cannot give a figure."""
+
+
+def environment(name):
+    """A number that signoff passes to a post step, such as SIGNOFF_VDD."""
+    value = os.environ.get(name)
+    if value in (None, ""):
+        raise RecordError(name + " is not set")
+    return float(value)
 
 
 def column_name(word):
