@@ -7,33 +7,22 @@ writes with wrdata, over a whole number of START frames."""
 import os
 import sys
 
-from fuksa.records import RecordError, environment
+from fuksa.records import RecordError, environment, load_columns
 
 FRAME = 1e-3
 FRAMES = 1
+CURRENTS = ["i(vdd)", "i(vvref)"]
 
 
 def load_currents(path):
     """Time and the currents into VDD and VREF, in amperes, drawn from the supplies."""
-    if not os.path.isfile(path):
-        raise RecordError("no record at " + path)
-    with open(path) as record:
-        lines = [line.split() for line in record if line.strip()]
-    if len(lines) < 3:
-        raise RecordError("record is too short: " + path)
-    header = [word.lower() for word in lines[0]]
-    if header != ["time", "i(vdd)", "i(vvref)"]:
-        raise RecordError("unexpected columns: " + " ".join(lines[0]))
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise RecordError("line %d is not numeric" % number) from None
-        if len(words) != 3:
-            raise RecordError("line %d has %d values" % (number, len(words)))
+    columns = load_columns(path, CURRENTS)
+    if list(columns) != ["time"] + CURRENTS:
+        raise RecordError("unexpected columns: " + " ".join(columns))
     # ngspice gives the current into the source's positive node, negative when it supplies
-    return [row[0] for row in rows], [-row[1] for row in rows], [-row[2] for row in rows]
+    return (columns["time"],
+            [-current for current in columns["i(vdd)"]],
+            [-current for current in columns["i(vvref)"]])
 
 
 def average(times, values, start, stop):
