@@ -138,8 +138,8 @@ make test-ci
 ### 5.1 Simulation time
 
 The whole CI run took 911 s (15.2 minutes) on 8 cores, 904 s of it in
-`signoff run`, and a second CI run of this release on a clean clone took
-817 s with the same figures. The channel bench costs the most: eight runs of
+`signoff run`. Two later CI runs on clean clones took 817 s and 1038 s with
+the same figures. The channel bench costs the most: eight runs of
 400 s to 640 s each. The 9 MOhm channel run at ss_0C_1v62 took 400 s within
 the first CI run and 345 s within the second.
 
