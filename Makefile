@@ -12,9 +12,9 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists rtl test test-ci signoff clean
+.PHONY: all netlists rtl python-packages test test-ci signoff clean
 
-all: netlists rtl
+all: netlists rtl python-packages
 
 # ----------------------------------------------------------------------------
 # xschem cells
@@ -45,14 +45,17 @@ $(BUILD)/rtl/fuksa_ctrl.vvp: $(wildcard rtl/*.sv)
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: all
+python-packages:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: all python-packages
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/fuksa.toml
 
 # The README's test command: unit tests, then every sign-off configuration
-test-ci: all
+test-ci: all python-packages
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
