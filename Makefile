@@ -48,14 +48,14 @@ $(BUILD)/rtl/fuksa_ctrl.vvp: $(wildcard rtl/*.sv)
 python-packages:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-test: all python-packages
+test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/fuksa.toml
 
 # The README's test command: unit tests, then every sign-off configuration
-test-ci: all python-packages
+test-ci: all
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
