@@ -45,19 +45,24 @@ says that it was run by hand.
      - Levels 4 and 5 at -3% and +3% made 300 kOhm alternate between ranges
        with the hold band of 480 to 1000.
      - serious
-     - Hold band of 450 to 1000, step up while (c + 1) x 2^j <= 900.
-     - The model sweep comes with the model and is open in signoff/pending.
+     - Hold band of 450 to 1000. The rule was later made memoryless (R11),
+       and a step up now keeps (c + 16) x 2^j <= 940.
+     - tests/test_ranging.py sweeps 400 resistances from every start range
+       with level errors of plus and minus 3% in opposite directions, and
+       fails on a range visited twice. The model sweep comes with the model
+       and is open in signoff/pending.
    * - R4
      - An over-range code after a step restarted at range 0 and took five
        conversions at 100 kOhm.
      - moderate
-     - Over-range ranges are masked for steps up, and an over-range code
-       after a step moves down one more range.
-     - tests/test_ranging.py sweeps 300 resistances from every start range
+     - First fixed with a mask of over-range ranges, which R11 showed could
+       lock the range. The memoryless rule keeps a step up below code 1000
+       for a steady resistance, so every over-range code restarts at range 0.
+     - tests/test_ranging.py sweeps 400 resistances from every start range
        with level errors of 0 and plus and minus 3% and offsets of plus and
-       minus 12 mV, and fails on a range visited twice. tests/test_rtl.py
-       holds the logic to the same rules. The model sweep comes with the
-       model.
+       minus 12.3 codes, and fails on more than five conversions or a range
+       visited twice. tests/test_rtl.py holds the logic to the same rule. The
+       model sweep comes with the model.
    * - R5
      - Calibration references at the window ends clipped the ADC with a level
        3% high and 14 mV of offset.
