@@ -1,5 +1,5 @@
 # ============================================================================
-# ranging.py              Reference range rules of the logic
+# ranging.py              Reference range rule of the logic
 # ============================================================================
 import math
 from dataclasses import dataclass
@@ -10,20 +10,9 @@ TOP_CODE = 1023
 OVER_RANGE_CODE = 1020
 HOLD_HIGH = 1000
 HOLD_LOW = 450
-STEP_LIMIT = 900
+STEP_MARGIN = 16
+STEP_LIMIT = 940
 TOP_RANGE = 8
-
-HOLD = "hold"
-UP = "up"
-DOWN = "down"
-
-
-@dataclass(frozen=True)
-class RangeState:
-    """What the next range depends on besides the code and the range."""
-    move: str = HOLD
-    forced: bool = False
-    over: frozenset = frozenset()
 
 
 @dataclass(frozen=True)
@@ -34,44 +23,32 @@ class Reading:
 
 
 # ----------------------------------------------------------------------------
-# Range rules
+# Range rule
 # ----------------------------------------------------------------------------
 def step_size(code):
-    """Largest j with (code + 1) x 2^j <= 900, and at least 1."""
-    sizes = [size for size in range(2, 10) if (code + 1) * 2 ** size <= STEP_LIMIT]
-    return max(sizes, default=1)
+    """Largest j with (code + 16) x 2^j <= 940, and at least 1."""
+    size = 1
+    while (code + STEP_MARGIN) * 2 ** (size + 1) <= STEP_LIMIT:
+        size += 1
+    return size
 
 
-def next_range(code, range_index, state):
-    """Range and state for the conversion after one that read code."""
-    held = state.forced or state.move == HOLD
-
-    # Range 0 keeps every code, and the logic raises over above 1019
-    if range_index == 0 and code > HOLD_HIGH:
-        return 0, RangeState(HOLD)
-
+def next_range(code, range_index):
+    """Range of the conversion after one that read code on range_index."""
     if code >= OVER_RANGE_CODE:
-        over = state.over | {range_index}
-        if held:
-            return 0, RangeState(DOWN, over=over)
-        return range_index - 1, RangeState(DOWN, over=over)
-
+        return 0
     if code > HOLD_HIGH:
-        return range_index - 1, RangeState(DOWN, over=state.over)
+        target = range_index - 1
+    elif code < HOLD_LOW:
+        target = range_index + step_size(code)
+    else:
+        target = range_index
+    return min(max(target, 0), TOP_RANGE)
 
-    if code < HOLD_LOW and range_index < TOP_RANGE:
-        target = min(range_index + step_size(code), TOP_RANGE)
-        blocked = [index for index in state.over if range_index < index <= target]
-        if blocked:
-            target = min(blocked) - 1
 
-        # A step that is blocked outright is no hold, so the set stays and
-        # the blocked range is not tried on the next conversion either.
-        if target == range_index:
-            return range_index, RangeState(state.move, over=state.over)
-        return target, RangeState(UP, over=state.over)
-
-    return range_index, RangeState(HOLD)
+def holds(code, range_index):
+    """The code keeps its range and is a reading, not over range."""
+    return code < OVER_RANGE_CODE and next_range(code, range_index) == range_index
 
 
 # ----------------------------------------------------------------------------
@@ -96,20 +73,21 @@ def ideal_code(resistance, range_index, vref=1.0):
 
 def conversions(resistance, start_range, count, level_error=0.0, offset=0.0,
                 vref=1.0, forced=1):
-    """Readings of count conversions of one resistance from start_range.
+    """Readings of count conversions from start_range.
 
-    The range is forced to start_range for the first conversions, as many as
-    forced, and the rules act on the code of the last of them. A start range
-    above 8 is taken as 8, as range_in is."""
+    resistance is one value, or one for each conversion. The range is forced
+    to start_range for the first conversions, as many as forced, and the rule
+    acts on the code of the last of them. A start range above 8 is taken as
+    8, as range_in is."""
+    if isinstance(resistance, (int, float)):
+        resistance = [resistance] * count
     range_index = min(start_range, TOP_RANGE)
-    state = RangeState(HOLD, forced=forced > 0)
     found = []
-    for number in range(1, count + 1):
-        code = reading(resistance, range_index, level_error, offset, vref)
+    for number, value in enumerate(resistance[:count], start=1):
+        code = reading(value, range_index, level_error, offset, vref)
         found.append(Reading(range_index, code, code >= OVER_RANGE_CODE))
-        if number < forced:
-            continue
-        range_index, state = next_range(code, range_index, state)
+        if number >= forced:
+            range_index = next_range(code, range_index)
     return found
 
 

@@ -28,11 +28,12 @@ module fuksa_ctrl (
     // ------------------------------------------------------------------------
     // Constants
     // ------------------------------------------------------------------------
-    localparam logic [9:0] CODE_OVER  = 10'd1020;
-    localparam logic [9:0] CODE_HIGH  = 10'd1000;
-    localparam logic [9:0] CODE_LOW   = 10'd450;
-    localparam int         STEP_LIMIT = 900;
-    localparam logic [3:0] RANGE_TOP  = 4'd8;
+    localparam logic [9:0] CODE_OVER   = 10'd1020;
+    localparam logic [9:0] CODE_HIGH   = 10'd1000;
+    localparam logic [9:0] CODE_LOW    = 10'd450;
+    localparam int         STEP_MARGIN = 16;
+    localparam int         STEP_LIMIT  = 940;
+    localparam logic [3:0] RANGE_TOP   = 4'd8;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -42,18 +43,9 @@ module fuksa_ctrl (
         TRIALS
     } state_t;
 
-    typedef enum logic [1:0] {
-        MOVE_HOLD,
-        MOVE_UP,
-        MOVE_DOWN
-    } move_t;
-
     state_t      state;
-    move_t       last_move;
-    logic [8:0]  over_mask;
     logic [3:0]  present_range;
     logic [3:0]  active_range;
-    logic        active_forced;
     logic [12:0] settle_count;
     logic [3:0]  trial;
     logic [2:0]  start_sync;
@@ -104,69 +96,29 @@ module fuksa_ctrl (
     wire [9:0] result = {bits[9:1], comp};
 
     logic [3:0] step_size;
-    logic [3:0] step_target;
-    logic       blocked;
+    logic [4:0] step_target;
     logic [3:0] next_range;
-    move_t      next_move;
-    logic [8:0] next_mask;
 
+    // A step up keeps 16 codes for the comparator offset and stops at 940
+    // for two levels 3% off in opposite directions, so it never lands above
+    // the hold band. Every over-range code restarts at range 0.
     always_comb begin
         step_size = 4'd1;
-        for (int j = 2; j <= 9; j++)
-            if ((int'(result) + 1) * (1 << j) <= STEP_LIMIT)
+        for (int j = 2; j <= 8; j++)
+            if ((int'(result) + STEP_MARGIN) * (1 << j) <= STEP_LIMIT)
                 step_size = 4'(j);
+        step_target = 5'(active_range) + 5'(step_size);
 
-        // Stop below the first range that was over range since the last hold
-        step_target = active_range;
-        blocked     = 1'b0;
-        for (int j = 1; j <= 8; j++)
-            if (!blocked && j <= int'(step_size) && int'(active_range) + j <= 8) begin
-                if (over_mask[int'(active_range) + j])
-                    blocked = 1'b1;
-                else
-                    step_target = 4'(int'(active_range) + j);
-            end
-
-        next_range = active_range;
-        next_move  = last_move;
-        next_mask  = over_mask;
-
-        if (force_range) begin
+        if (force_range)
             next_range = range_limited;
-            next_move  = MOVE_HOLD;
-            next_mask  = '0;
-        end else if (result >= CODE_OVER) begin
-            next_mask[active_range] = 1'b1;
-            if (active_range == 4'd0) begin
-                next_range = 4'd0;
-                next_move  = MOVE_HOLD;
-                next_mask  = '0;
-            end else if (active_forced || last_move == MOVE_HOLD) begin
-                next_range = 4'd0;
-                next_move  = MOVE_DOWN;
-            end else begin
-                next_range = active_range - 4'd1;
-                next_move  = MOVE_DOWN;
-            end
-        end else if (result > CODE_HIGH) begin
-            if (active_range == 4'd0) begin
-                next_move = MOVE_HOLD;
-                next_mask = '0;
-            end else begin
-                next_range = active_range - 4'd1;
-                next_move  = MOVE_DOWN;
-            end
-        end else if (result < CODE_LOW && active_range != RANGE_TOP) begin
-            // A step blocked by the mask keeps the mask, so that the blocked
-            // range is not tried again on the next conversion.
-            if (step_target != active_range) begin
-                next_range = step_target;
-                next_move  = MOVE_UP;
-            end
-        end else begin
-            next_move = MOVE_HOLD;
-            next_mask = '0;
-        end
+        else if (result >= CODE_OVER)
+            next_range = 4'd0;
+        else if (result > CODE_HIGH)
+            next_range = (active_range == 4'd0) ? 4'd0 : active_range - 4'd1;
+        else if (result < CODE_LOW)
+            next_range = (step_target > 5'(RANGE_TOP)) ? RANGE_TOP : 4'(step_target);
+        else
+            next_range = active_range;
     end
 
     // ------------------------------------------------------------------------
@@ -175,11 +127,8 @@ module fuksa_ctrl (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state         <= IDLE;
-            last_move     <= MOVE_HOLD;
-            over_mask     <= '0;
             present_range <= 4'd0;
             active_range  <= 4'd0;
-            active_forced <= 1'b0;
             settle_count  <= '0;
             trial         <= 4'd0;
             en            <= '0;
@@ -198,7 +147,6 @@ module fuksa_ctrl (
                     if (start_edge) begin
                         state         <= SETTLING;
                         active_range  <= start_range;
-                        active_forced <= force_range;
                         settle_count  <= settle_cycles - 13'd1;
                         en            <= groups(start_range);
                         selref        <= sel_ref;
@@ -243,8 +191,6 @@ module fuksa_ctrl (
                         over          <= (result >= CODE_OVER);
                         done          <= 1'b1;
                         present_range <= next_range;
-                        last_move     <= next_move;
-                        over_mask     <= next_mask;
                     end
                 end
 

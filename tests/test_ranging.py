@@ -1,15 +1,22 @@
 # ============================================================================
-# test_ranging.py         Reference range rules and settling sweep
+# test_ranging.py         Reference range rule and settling sweep
 # ============================================================================
 import pytest
 
 from fuksa import ranging
-from fuksa.ranging import DOWN, HOLD, UP, RangeState
 
 OFFSET_12MV = 12.288
-HELD = RangeState(HOLD)
-AFTER_UP = RangeState(UP)
-AFTER_DOWN = RangeState(DOWN)
+OFFSETS = [0.0, OFFSET_12MV, -OFFSET_12MV]
+PLUS_MINUS = [0.03 * (-1) ** index for index in range(9)]
+MINUS_PLUS = [-0.03 * (-1) ** index for index in range(9)]
+LEVELS = {
+    "none":       0.0,
+    "plus3":      0.03,
+    "minus3":     -0.03,
+    "plus_minus": PLUS_MINUS,
+    "minus_plus": MINUS_PLUS,
+}
+PATTERNS = [(levels, offset) for levels in LEVELS.values() for offset in OFFSETS]
 
 
 def triples(found):
@@ -19,13 +26,31 @@ def triples(found):
 def log_grid(points):
     resistances = [1e4 * 900 ** (index / (points - 1)) for index in range(points)]
 
-    # Half an LSB above every threshold code on every range
+    # Half an LSB above every band-edge code on every range
     for range_index in range(9):
         for code in (449, 450, 1000, 1001, 1019, 1020):
             resistance = (code + 0.5) / 1024 / (100e-9 * 2 ** range_index)
             if 1e4 <= resistance <= 9e6:
                 resistances.append(resistance)
     return resistances
+
+
+def settled_at(found):
+    """Number of the first conversion whose reading holds its range, or None."""
+    for number, reading in enumerate(found, start=1):
+        if ranging.holds(reading.code, reading.range):
+            return number
+    return None
+
+
+def check_settles(found, within, label):
+    """Settled within so many conversions, on no range twice, and stays."""
+    ranges = [reading.range for reading in found]
+    count = settled_at(found)
+    assert count is not None and count <= within, (label, triples(found))
+    assert len(set(ranges[:count])) == count, (label, ranges)
+    assert set(ranges[count - 1:]) == {ranges[count - 1]}, (label, ranges)
+    return count
 
 
 # ----------------------------------------------------------------------------
@@ -57,82 +82,39 @@ def test_reading_level_error_and_offset_signs():
 # Single decisions
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("code, size", [
-    (0, 9), (1, 8), (2, 8), (3, 7), (6, 7), (7, 6), (13, 6), (14, 5), (27, 5),
-    (28, 4), (55, 4), (56, 3), (111, 3), (112, 2), (224, 2), (225, 1), (449, 1),
+    (0, 5), (1, 5), (13, 5), (14, 4), (42, 4), (43, 3), (101, 3), (102, 2),
+    (219, 2), (220, 1), (449, 1),
 ])
 def test_step_size_edges(code, size):
     assert ranging.step_size(code) == size
-    expected = min(size, 8)
-    assert ranging.next_range(code, 0, HELD) == (expected, RangeState(UP))
+    assert ranging.next_range(code, 0) == size
+    assert ranging.next_range(code, 2) == 2 + size
 
 
-@pytest.mark.parametrize("code, expected", [
-    (0,    (8, RangeState(UP))),
-    (224,  (6, RangeState(UP))),
-    (225,  (5, RangeState(UP))),
-    (449,  (5, RangeState(UP))),
-    (450,  (4, RangeState(HOLD))),
-    (1000, (4, RangeState(HOLD))),
-    (1001, (3, RangeState(DOWN))),
-    (1019, (3, RangeState(DOWN))),
-    (1020, (0, RangeState(DOWN, over=frozenset({4})))),
-    (1023, (0, RangeState(DOWN, over=frozenset({4})))),
+@pytest.mark.parametrize("range_index, code, expected", [
+    (0, 449, 1), (0, 450, 0), (0, 1000, 0), (0, 1001, 0), (0, 1019, 0), (0, 1020, 0),
+    (4, 449, 5), (4, 450, 4), (4, 1000, 4), (4, 1001, 3), (4, 1019, 3), (4, 1020, 0),
+    (8, 449, 8), (8, 450, 8), (8, 1000, 8), (8, 1001, 7), (8, 1019, 7), (8, 1020, 0),
 ])
-def test_thresholds_on_held_range(code, expected):
-    assert ranging.next_range(code, 4, HELD) == expected
+def test_band_edges(range_index, code, expected):
+    assert ranging.next_range(code, range_index) == expected
 
 
-@pytest.mark.parametrize("code, expected", [
-    (0,    (8, RangeState(HOLD))),
-    (262,  (8, RangeState(HOLD))),
-    (449,  (8, RangeState(HOLD))),
-    (450,  (8, RangeState(HOLD))),
-    (1000, (8, RangeState(HOLD))),
-    (1001, (7, RangeState(DOWN))),
-    (1019, (7, RangeState(DOWN))),
-    (1020, (0, RangeState(DOWN, over=frozenset({8})))),
-])
-def test_thresholds_on_range_8(code, expected):
-    assert ranging.next_range(code, 8, HELD) == expected
+def test_clamps_and_over_range():
+    assert ranging.next_range(0, 4) == 8
+    assert ranging.next_range(262, 8) == 8
+    assert ranging.next_range(0, 8) == 8
+    assert ranging.next_range(1003, 0) == 0
+    for range_index in range(9):
+        assert ranging.next_range(1023, range_index) == 0
 
 
-@pytest.mark.parametrize("code, expected", [
-    (0,    (8, RangeState(UP))),
-    (449,  (1, RangeState(UP))),
-    (450,  (0, RangeState(HOLD))),
-    (1000, (0, RangeState(HOLD))),
-    (1001, (0, RangeState(HOLD))),
-    (1003, (0, RangeState(HOLD))),
-    (1019, (0, RangeState(HOLD))),
-    (1020, (0, RangeState(HOLD))),
-    (1023, (0, RangeState(HOLD))),
-])
-def test_thresholds_on_range_0(code, expected):
-    assert ranging.next_range(code, 0, AFTER_DOWN) == expected
-
-
-def test_over_range_after_a_step_moves_down_one_more():
-    assert ranging.next_range(1020, 8, AFTER_UP) == (7, RangeState(DOWN, over=frozenset({8})))
-    after_8 = RangeState(DOWN, over=frozenset({8}))
-    assert ranging.next_range(1023, 7, after_8) == (6, RangeState(DOWN, over=frozenset({7, 8})))
-    assert ranging.next_range(1020, 1, AFTER_UP) == (0, RangeState(DOWN, over=frozenset({1})))
-    assert ranging.next_range(1019, 6, after_8) == (5, after_8)
-
-
-def test_forced_range_restarts_like_a_held_one():
-    forced = RangeState(UP, forced=True)
-    assert ranging.next_range(1020, 5, forced) == (0, RangeState(DOWN, over=frozenset({5})))
-    assert ranging.next_range(700, 5, forced) == (5, RangeState(HOLD))
-    assert ranging.next_range(200, 5, forced) == (7, RangeState(UP))
-
-
-def test_step_up_stops_below_an_over_range():
-    masked = RangeState(DOWN, over=frozenset({5, 8}))
-    assert ranging.next_range(10, 2, masked) == (4, RangeState(UP, over=frozenset({5, 8})))
-    assert ranging.next_range(449, 3, masked) == (4, RangeState(UP, over=frozenset({5, 8})))
-    assert ranging.next_range(449, 5, masked) == (6, RangeState(UP, over=frozenset({5, 8})))
-    assert ranging.next_range(100, 4, masked) == (4, masked)
-    assert ranging.next_range(700, 4, masked) == (4, RangeState(HOLD))
+def test_holds_on_either_side_of_each_edge():
+    assert ranging.holds(450, 4) and not ranging.holds(449, 4)
+    assert ranging.holds(1000, 4) and not ranging.holds(1001, 4)
+    assert ranging.holds(0, 8) and not ranging.holds(1001, 8)
+    assert ranging.holds(1019, 0) and not ranging.holds(1020, 0)
+    assert not ranging.holds(449, 0)
 
 
 # ----------------------------------------------------------------------------
@@ -140,9 +122,11 @@ def test_step_up_stops_below_an_over_range():
 # ----------------------------------------------------------------------------
 def test_10k_from_range_0():
     found = ranging.conversions(1e4, 0, 3)
-    assert triples(found) == [(0, 1, False), (8, 262, False), (8, 262, False)]
-    assert ranging.visited_ranges(1e4, 0, 4, offset=OFFSET_12MV) == [0, 6, 8, 8]
-    assert ranging.visited_ranges(1e4, 0, 3, offset=-OFFSET_12MV) == [0, 8, 8]
+    assert triples(found) == [(0, 1, False), (5, 32, False), (8, 262, False)]
+    assert triples(ranging.conversions(1e4, 0, 3, offset=OFFSET_12MV)) == \
+        [(0, 13, False), (5, 45, False), (8, 274, False)]
+    assert triples(ranging.conversions(1e4, 0, 3, offset=-OFFSET_12MV)) == \
+        [(0, 0, False), (5, 20, False), (8, 249, False)]
 
 
 def test_9meg_from_range_8():
@@ -150,10 +134,17 @@ def test_9meg_from_range_8():
     assert triples(found) == [(8, 1023, True), (0, 921, False), (0, 921, False)]
 
 
-def test_100k_from_range_0_with_offset_low():
-    found = ranging.conversions(1e5, 0, 5, offset=-OFFSET_12MV)
-    assert [(r.range, r.over) for r in found] == [(0, False), (8, True), (7, True), (6, False),
-                                                  (6, False)]
+def test_1meg_from_range_8_takes_four():
+    found = ranging.conversions(1e6, 8, 5)
+    assert triples(found) == [(8, 1023, True), (0, 102, False), (2, 409, False),
+                              (3, 819, False), (3, 819, False)]
+
+
+def test_opposite_ends_settle_within_three():
+    for levels, offset in PATTERNS:
+        label = (levels, offset)
+        check_settles(ranging.conversions(1e4, 0, 6, levels, offset), 3, label)
+        check_settles(ranging.conversions(9e6, 8, 6, levels, offset), 3, label)
 
 
 def test_300k_does_not_alternate_between_4_and_5():
@@ -176,70 +167,73 @@ def test_forced_conversions_and_range_in_above_8():
     assert [r.range for r in ranging.conversions(1e6, 2, 4, forced=3)] == [2, 2, 2, 3]
 
 
-@pytest.mark.xfail(strict=True, reason="a step up that the over-range set blocks outright keeps "
-                   "the set, and only a hold clears it, so a sensor that falls from 9 MOhm to "
-                   "10 kOhm just after range 7 was over range stays on range 6 at code 65")
 def test_range_recovers_after_resistance_falls():
-    range_index, state = 7, RangeState(HOLD, forced=True)
-    ranges = []
-    for resistance in [9e6] + [1e4] * 6:
-        ranges.append(range_index)
-        code = ranging.reading(resistance, range_index)
-        range_index, state = ranging.next_range(code, range_index, state)
-    assert ranges[:3] == [7, 0, 6]
+    found = ranging.conversions([9e6] + [1e4] * 6, 7, 7)
+    ranges = [reading.range for reading in found]
+    assert ranges[:4] == [7, 0, 5, 8]
     assert ranges[-2:] == [8, 8]
+
+
+def test_r11_reference_reading_on_range_8():
+    # 10 kOhm held on range 8, one reading of a 9 MOhm reference, then the sensor
+    for levels, offset in PATTERNS:
+        found = ranging.conversions([1e4] * 3 + [9e6] + [1e4] * 5, 8, 9, levels, offset)
+        assert [reading.range for reading in found[:4]] == [8, 8, 8, 8]
+        assert found[3].over
+        back = [reading.range for reading in found[4:]]
+        assert 8 in back[:3] and set(back[back.index(8):]) == {8}, (levels, offset, back)
+
+
+def test_r12_9meg_selected_after_a_step_up_from_range_0():
+    for levels, offset in PATTERNS:
+        found = ranging.conversions([1e4] + [9e6] * 5, 0, 6, levels, offset)
+        assert found[0].code <= 13
+        assert found[1].range == 5 and found[1].over
+        after = found[1:]
+        assert check_settles(after, 2, (levels, offset)) == 2
+        assert after[1].range == 0
 
 
 # ----------------------------------------------------------------------------
 # Settling sweep
 # ----------------------------------------------------------------------------
-PLUS_MINUS = [0.03 * (-1) ** index for index in range(9)]
-MINUS_PLUS = [-0.03 * (-1) ** index for index in range(9)]
-LEVELS = {
-    "none":       0.0,
-    "plus3":      0.03,
-    "minus3":     -0.03,
-    "plus_minus": PLUS_MINUS,
-    "minus_plus": MINUS_PLUS,
-}
+def test_check_settles_catches_a_revisit_and_a_late_hold():
+    def at(*pairs):
+        return [ranging.Reading(rng, code, code >= 1020) for rng, code in pairs]
+    assert check_settles(at((0, 1), (5, 32), (8, 262), (8, 262)), 3, "10k") == 3
+    with pytest.raises(AssertionError):
+        check_settles(at((8, 1023), (7, 1023), (8, 262), (8, 262)), 5, "revisit")
+    with pytest.raises(AssertionError):
+        check_settles(at((0, 1), (5, 32), (8, 262)), 2, "late")
+    with pytest.raises(AssertionError):
+        check_settles(at((4, 476), (5, 1012)), 5, "moves after a hold")
 
 
-def settling(ranges):
-    """Conversions up to the first on the final range, or None if it moves again."""
-    final = ranges[-1]
-    first = ranges.index(final)
-    if any(visited != final for visited in ranges[first:]):
-        return None
-    return first + 1
-
-
-def test_settling_helper_catches_a_revisit():
-    assert settling([0, 8, 8, 8]) == 2
-    assert settling([8, 7, 8, 8]) is None
-    assert settling([4, 5, 4, 5, 4]) is None
-
-
-@pytest.mark.parametrize("offset", [0.0, OFFSET_12MV, -OFFSET_12MV],
-                         ids=["no_offset", "offset_high", "offset_low"])
+@pytest.mark.parametrize("offset", OFFSETS, ids=["no_offset", "offset_high", "offset_low"])
 @pytest.mark.parametrize("levels", LEVELS, ids=list(LEVELS))
 def test_every_resistance_settles_within_five(levels, offset):
     level_error = LEVELS[levels]
     worst = 0
-    for resistance in log_grid(300):
+    for resistance in log_grid(400):
         for start in range(9):
-            found = ranging.conversions(resistance, start, 10, level_error, offset)
-            ranges = [r.range for r in found]
-            count = settling(ranges)
-            assert count is not None, (resistance, start, ranges)
-            assert count <= 5, (resistance, start, ranges)
-            assert len(set(ranges[:count])) == count, (resistance, start, ranges)
-
-            # Final range holds on its own reading
-            final = found[-1]
-            in_band = ranging.HOLD_LOW <= final.code <= ranging.HOLD_HIGH
-            in_band |= final.range == 8 and final.code <= ranging.HOLD_HIGH
-            in_band |= final.range == 0 and final.code < ranging.OVER_RANGE_CODE
-            assert in_band, (resistance, start, found[-1])
-            assert ranging.next_range(final.code, final.range, RangeState(UP))[1].move == HOLD
+            found = ranging.conversions(resistance, start, 7, level_error, offset)
+            count = check_settles(found, 5, (resistance, start))
             worst = max(worst, count)
-    assert worst >= 3
+
+            # A step up never lands above the hold band
+            for before, after in zip(found, found[1:]):
+                if after.range > before.range:
+                    assert after.code <= ranging.HOLD_HIGH, (resistance, start, triples(found))
+    assert worst >= 4
+
+
+def test_change_between_conversions_settles_within_five():
+    grid = [1e4 * 900 ** (index / 15) for index in range(16)]
+    for levels, offset in PATTERNS:
+        for first in grid:
+            for start in (0, 4, 8):
+                for change in range(2, 6):
+                    for second in grid:
+                        values = [first] * (change - 1) + [second] * 7
+                        found = ranging.conversions(values, start, len(values), levels, offset)
+                        check_settles(found[change - 1:], 5, (first, second, start, change))

@@ -64,22 +64,18 @@ module fuksa_ctrl_tb;
     // ------------------------------------------------------------------------
     // Case and bookkeeping
     // ------------------------------------------------------------------------
-    real    first_resistance;
-    real    second_resistance;
-    real    resistance;
+    real    sensor;
+    real    reference;
     real    offset;
     real    level [0:8];
-    integer change_at;
-    integer start_range;
-    integer free;
-    integer forced;
+    integer force_code;
     integer release_force;
-    integer settle_code;
     integer select;
     integer extra;
-    integer count;
     integer case_number = 0;
+    integer line_case   = 0;
     integer number      = 0;
+    integer total       = 0;
     integer errors      = 0;
 
     task automatic fail(input string what);
@@ -90,8 +86,8 @@ module fuksa_ctrl_tb;
     // ------------------------------------------------------------------------
     // Sensor and comparator
     // ------------------------------------------------------------------------
-    // The cdac holds the pin voltage from SAMPLE falling, and the latch
-    // decides on the trial bits present when LATCH rises.
+    // The cdac holds the selected pin's voltage from SAMPLE falling, and the
+    // latch decides on the trial bits present when LATCH rises.
     real        vin = 0.0;
     logic [8:0] en_sampled;
     logic       selref_sampled;
@@ -113,7 +109,7 @@ module fuksa_ctrl_tb;
     always @(negedge sample) begin
         en_sampled     = en;
         selref_sampled = selref;
-        vin = resistance * UNIT_CURRENT * cells(en) * level[top_group(en)];
+        vin = (selref ? reference : sensor) * UNIT_CURRENT * cells(en) * level[top_group(en)];
     end
 
     always @(posedge latch)
@@ -217,15 +213,13 @@ module fuksa_ctrl_tb;
         latches            = 0;
         half_cycle_latches = 0;
         busy_cycles        = 0;
-        force_range        = (number > free && number <= free + forced);
-        resistance         = (change_at > 0 && number >= change_at) ? second_resistance
-                                                                    : first_resistance;
+        force_range        = force_code[0];
         start_time         = $time;
 
         fork
             pulse_start;
             begin
-                if (release_force != 0 && number == free + forced) begin
+                if (force_code != 0 && release_force != 0) begin
                     @(posedge sample);
                     #(2 * PERIOD + QUIET);
                     force_range = 1'b0;
@@ -286,6 +280,7 @@ module fuksa_ctrl_tb;
         if (sample_rises != 1)
             fail($sformatf("%0d conversions for one START", sample_rises));
 
+        total = total + 1;
         $display("conversion case=%0d index=%0d range=%0d code=%0d over=%0d",
                  case_number, number, range_done, code_done, over_done,
                  " en=%0d selref=%0d settle=%0d latches=%0d", en_sampled, selref_sampled,
@@ -295,18 +290,36 @@ module fuksa_ctrl_tb;
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
-    // Each line of the case file holds these fields, separated by blanks:
-    //   first_resistance second_resistance change_at start_range free forced
-    //   release_force settle sel_ref extra count offset l0 l1 l2 l3 l4 l5 l6 l7 l8
-    // The second resistance applies from conversion change_at (0 for never).
-    // Conversions free + 1 to free + forced are forced to start_range, and
-    // with release_force = 1 the last of them drops force_range while SAMPLE is
-    // high, so the range rules act on its code. extra = 1 pulses START once
-    // while settling and once during the trials. offset is the comparator
-    // offset in LSB, and l0 to l8 scale the level currents.
+    // Each line of the case file is one conversion, with these fields:
+    //   case force range_in release settle sel_ref extra sensor reference
+    //   offset l0 l1 l2 l3 l4 l5 l6 l7 l8
+    // A new case number resets the logic first. force = 1 raises force_range
+    // before START, and release = 1 then drops it while SAMPLE is high, so the
+    // range rule acts on the code. extra = 1 pulses START once while settling
+    // and once during the trials. offset is the comparator offset in LSB, and
+    // l0 to l8 scale the level currents.
     string  path;
     integer file;
     integer fields;
+    integer range_code;
+    integer settle_code;
+    integer select_code;
+
+    task automatic reset_logic;
+        rst_n       = 1'b0;
+        start       = 1'b0;
+        force_range = 1'b0;
+        comp        = 1'b0;
+        busy_cycles = 0;
+        repeat (2) @(posedge clk);
+        #1;
+        if ((^outputs) === 1'bx)
+            fail("unknown output in reset");
+        if ({en, track, sample, preen, latch, done} !== '0)
+            fail("control output high in reset");
+        @(negedge clk);
+        rst_n = 1'b1;
+    endtask
 
     initial begin
         if (!$value$plusargs("cases=%s", path)) begin
@@ -320,43 +333,33 @@ module fuksa_ctrl_tb;
         end
 
         while (!$feof(file)) begin
-            fields = $fscanf(file, "%f %f %d %d %d %d %d %d %d %d %d %f %f %f %f %f %f %f %f %f %f\n",
-                             first_resistance, second_resistance, change_at, start_range, free,
-                             forced, release_force, settle_code, select, extra, count, offset,
+            fields = $fscanf(file, "%d %d %d %d %d %d %d %f %f %f %f %f %f %f %f %f %f %f %f\n",
+                             line_case, force_code, range_code, release_force, settle_code,
+                             select_code, extra, sensor, reference, offset,
                              level[0], level[1], level[2], level[3], level[4], level[5],
                              level[6], level[7], level[8]);
-            if (fields != 21) begin
+            if (fields != 19) begin
                 number = 0;
                 case_number = case_number + 1;
                 fail($sformatf("case line has %0d fields", fields));
                 break;
             end
-            case_number = case_number + 1;
-            number      = 0;
 
-            // Reset
-            rst_n       = 1'b0;
-            start       = 1'b0;
-            force_range = 1'b0;
-            comp        = 1'b0;
-            range_in    = 4'(start_range);
-            settle      = 2'(settle_code);
-            sel_ref     = select[0];
-            busy_cycles = 0;
-            repeat (2) @(posedge clk);
-            #1;
-            if ((^outputs) === 1'bx)
-                fail("unknown output in reset");
-            if ({en, track, sample, preen, latch, done} !== '0)
-                fail("control output high in reset");
-            @(negedge clk);
-            rst_n = 1'b1;
+            range_in = 4'(range_code);
+            settle   = 2'(settle_code);
+            sel_ref  = select_code[0];
+            select   = select_code;
+            if (line_case != case_number) begin
+                case_number = line_case;
+                number      = 0;
+                reset_logic;
+            end
 
-            for (number = 1; number <= count; number++)
-                convert;
+            number = number + 1;
+            convert;
         end
 
-        $display("result errors=%0d cases=%0d", errors, case_number);
+        $display("result errors=%0d cases=%0d conversions=%0d", errors, case_number, total);
         $finish;
     end
 
