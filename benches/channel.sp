@@ -10,6 +10,7 @@ FUKSA channel reading from the opposite-end range
 * Gear integration, because the latch decides in about 0.3 ns and trapezoidal
 * steps across the LATCH edge ring. It also halves the run time here.
 .options method=gear
+.options klu
 
 * Start at the range farther from the correct one
 .param start_high = {rsensor > 3e5 ? 1 : 0}
@@ -47,14 +48,55 @@ Xlogic rst_n start low force low low low rin3 low low comp
 
 .save v(done) v(over) v(range0) v(range1) v(range2) v(range3)
 + v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9)
-+ v(sensor)
++ v(track) v(sample) v(sensor) v(xchannel.vb)
 
+* The run pauses at every DONE edge and stops after the first conversion that
+* holds its range, or after six. The stop time only bounds six conversions on
+* range 0. The result is read 0.5 us after DONE rises, when the bits are settled.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2u 680u 0 0.1u
-linearize done over range0 range1 range2 range3 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9
-wrdata channel.txt done over range0 range1 range2 range3 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9
+let count = 0
+stop when v(done) > 0.9
+tran 0.2u 3.3m 0 0.1u
+while count < 6
+  let last = length(time) - 1
+  if time[last] > 3.29m
+    break
+  end
+
+  * result
+  let later = time[last] + 0.5u
+  delete all
+  stop when time > $&later
+  resume
+  let last = length(time) - 1
+  let code = (v(bit0)[last] gt 0.9) + 2 * (v(bit1)[last] gt 0.9) + 4 * (v(bit2)[last] gt 0.9)
+  let code = code + 8 * (v(bit3)[last] gt 0.9) + 16 * (v(bit4)[last] gt 0.9)
+  let code = code + 32 * (v(bit5)[last] gt 0.9) + 64 * (v(bit6)[last] gt 0.9)
+  let code = code + 128 * (v(bit7)[last] gt 0.9) + 256 * (v(bit8)[last] gt 0.9)
+  let code = code + 512 * (v(bit9)[last] gt 0.9)
+  let rng = (v(range0)[last] gt 0.9) + 2 * (v(range1)[last] gt 0.9)
+  let rng = rng + 4 * (v(range2)[last] gt 0.9) + 8 * (v(range3)[last] gt 0.9)
+  let count = count + 1
+  echo conversion $&count range $&rng code $&code
+
+  * hold
+  let held = (code lt 1020) and ((code ge 450) or (rng eq 8)) and ((code le 1000) or (rng eq 0))
+  if held or (count ge 6)
+    break
+  end
+
+  * next DONE edge
+  delete all
+  stop when v(done) < 0.9
+  resume
+  delete all
+  stop when v(done) > 0.9
+  resume
+end
+wrdata channel.txt done over range0 range1 range2 range3 bit0 bit1 bit2 bit3 bit4 bit5 bit6
++ bit7 bit8 bit9 track sample sensor v(xchannel.vb)
 .endc
 
 .end

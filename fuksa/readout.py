@@ -2,13 +2,15 @@
 # readout.py              Channel readings from a transient record
 # ============================================================================
 """Conversions of the channel bench, taken from the logic outputs that the
-deck writes with wrdata, and the figures read_error_pct and
-settle_conversions."""
+deck writes with wrdata, and the figures read_error_pct, settle_conversions,
+vb_kick_v and drift_pct of the conversion that holds its range."""
 
+import bisect
 import os
 import sys
 from dataclasses import dataclass
 
+from fuksa import ranging
 from fuksa.records import RecordError, environment, load_columns
 
 UNIT_CURRENT = 100e-9
@@ -17,11 +19,14 @@ HOLD_LOW = 450
 HOLD_HIGH = 1000
 TOP_RANGE = 8
 OVER_RANGE_CODE = 1020
+MAX_CONVERSIONS = 6
+READ_DELAY = 0.3e-6
+DRIFT_WINDOW = 4e-6
 
 # The trial bits hold the code while done is high.
 CODE_NODES = ["bit%d" % bit for bit in range(10)]
 RANGE_NODES = ["range%d" % bit for bit in range(4)]
-NODES = ["done", "over"] + RANGE_NODES + CODE_NODES
+NODES = ["done", "over"] + RANGE_NODES + CODE_NODES + ["track", "sample", "sensor", "vb"]
 
 
 @dataclass
@@ -40,20 +45,59 @@ def load_record(path):
     return load_columns(path, NODES, rows=1)
 
 
-def conversions(columns, vdd):
-    """One Conversion for each rising edge of done, read one sample after it."""
-    threshold = vdd / 2
-    done = columns["done"]
+def crossings(times, values, threshold, rising=True):
+    """Times at which values cross threshold in one direction, interpolated."""
     found = []
-    for index in range(1, len(done) - 1):
-        if done[index - 1] < threshold <= done[index]:
-            sample = index + 1
-            if done[sample] < threshold:
-                raise RecordError("done pulse at %.3g s is one sample long" % columns["time"][index])
-            bits = lambda nodes: sum(1 << n for n, node in enumerate(nodes) if columns[node][sample] >= threshold)
-            found.append(Conversion(columns["time"][index], bits(CODE_NODES), bits(RANGE_NODES),
-                                    columns["over"][sample] >= threshold))
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if (before < threshold <= after) if rising else (before >= threshold > after):
+            fraction = (threshold - before) / (after - before)
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
     return found
+
+
+def value_at(times, values, when):
+    """Linear interpolation of values at a time inside the record."""
+    if not times[0] <= when <= times[-1]:
+        raise RecordError("%.4g s lies outside the record" % when)
+    index = bisect.bisect_left(times, when)
+    if times[index] == when or index == 0:
+        return values[index]
+    fraction = (when - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def conversions(columns, vdd):
+    """One Conversion for each rising edge of done, read 0.3 us after it."""
+    threshold = vdd / 2
+    times = columns["time"]
+    found = []
+    for edge in crossings(times, columns["done"], threshold):
+        sample = bisect.bisect_left(times, edge + READ_DELAY)
+        if sample == len(times):
+            raise RecordError("record ends within %.1f us of DONE at %.4g s"
+                              % (READ_DELAY * 1e6, edge))
+        if columns["done"][sample] < threshold:
+            raise RecordError("done pulse at %.4g s is too short to read" % edge)
+
+        def bits(nodes):
+            return sum(1 << n for n, node in enumerate(nodes) if columns[node][sample] >= threshold)
+
+        found.append(Conversion(edge, bits(CODE_NODES), bits(RANGE_NODES),
+                                columns["over"][sample] >= threshold))
+    return found
+
+
+def settled(found):
+    """The last conversion, which must hold its range within six conversions."""
+    if not found:
+        raise RecordError("no conversion in the record")
+    if len(found) > MAX_CONVERSIONS:
+        raise RecordError("%d conversions, the bench stops after %d" % (len(found), MAX_CONVERSIONS))
+    last = found[-1]
+    if not ranging.holds(last.code, last.range):
+        raise RecordError("no conversion held its range in %d conversions" % len(found))
+    return last
 
 
 # ----------------------------------------------------------------------------
@@ -99,6 +143,46 @@ def settle_conversions(found, rsensor, vref):
 
 
 # ----------------------------------------------------------------------------
+# Tracking phase of the settled conversion
+# ----------------------------------------------------------------------------
+def tracking_window(columns, conversion, vdd):
+    """TRACK rising and SAMPLE falling of the conversion that ends at its DONE."""
+    times = columns["time"]
+    sample_falls = [edge for edge in crossings(times, columns["sample"], vdd / 2, rising=False)
+                    if edge < conversion.time]
+    if not sample_falls:
+        raise RecordError("no SAMPLE fall before DONE at %.4g s" % conversion.time)
+    sample_fall = sample_falls[-1]
+    track_rises = [edge for edge in crossings(times, columns["track"], vdd / 2)
+                   if edge < sample_fall]
+    if not track_rises:
+        raise RecordError("no TRACK rise before SAMPLE fell at %.4g s" % sample_fall)
+    track_rise = track_rises[-1]
+    if sample_fall - track_rise < DRIFT_WINDOW:
+        raise RecordError("tracking lasted %.2f us, less than the drift window"
+                          % ((sample_fall - track_rise) * 1e6))
+    return track_rise, sample_fall
+
+
+def vb_kick_v(columns, track_rise, sample_fall):
+    """Largest rise of VB above its value at TRACK rising, up to SAMPLE falling."""
+    times, vb = columns["time"], columns["vb"]
+    start = value_at(times, vb, track_rise)
+    inside = [value for when, value in zip(times, vb) if track_rise <= when <= sample_fall]
+    return max([start] + inside) - start
+
+
+def drift_pct(columns, sample_fall):
+    """Change of the sensor voltage over the 4 us before SAMPLE falls, in percent."""
+    times, sensor = columns["time"], columns["sensor"]
+    final = value_at(times, sensor, sample_fall)
+    if final <= 0:
+        raise RecordError("sensor voltage at SAMPLE falling is %.4g V" % final)
+    earlier = value_at(times, sensor, sample_fall - DRIFT_WINDOW)
+    return 100 * abs(final - earlier) / final
+
+
+# ----------------------------------------------------------------------------
 # Bench post step
 # ----------------------------------------------------------------------------
 def main():
@@ -107,14 +191,19 @@ def main():
     vref = environment("SIGNOFF_VREF")
     vdd = environment("SIGNOFF_VDD")
 
-    found = conversions(load_record(os.path.join(folder, "channel.txt")), vdd)
+    columns = load_record(os.path.join(folder, "channel.txt"))
+    found = conversions(columns, vdd)
     for number, conversion in enumerate(found, start=1):
         print("conversion %d at %.1f us: range %d code %d%s" % (
             number, conversion.time * 1e6, conversion.range, conversion.code,
             " over" if conversion.over else ""))
 
-    print("read_error_pct = %.4f" % read_error_pct(found[-1], rsensor, vref))
+    last = settled(found)
+    track_rise, sample_fall = tracking_window(columns, last, vdd)
+    print("read_error_pct = %.4f" % read_error_pct(last, rsensor, vref))
     print("settle_conversions = %d" % settle_conversions(found, rsensor, vref))
+    print("vb_kick_v = %.4g" % vb_kick_v(columns, track_rise, sample_fall))
+    print("drift_pct = %.4g" % drift_pct(columns, sample_fall))
 
 
 if __name__ == "__main__":

@@ -1,15 +1,42 @@
 # ============================================================================
-# test_readout.py         Channel reading arithmetic
+# test_readout.py         Channel reading arithmetic and post step
 # ============================================================================
 import os
+import subprocess
+import sys
 
 import pytest
 
 from fuksa import readout
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RECORD = os.path.join(ROOT, "tests", "cases", "channel_10k_from_0.txt")
 
 
+def at(range_index, code):
+    return readout.Conversion(0.0, code, range_index, code >= 1020)
+
+
+def ramp(times, start, slope):
+    return [start + slope * time for time in times]
+
+
+def record_lines():
+    with open(RECORD) as record:
+        return record.read().splitlines()
+
+
+def post_step(folder, lines, rsensor="1e4"):
+    (folder / "channel.txt").write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_RSENSOR=rsensor,
+                       SIGNOFF_VREF="1.0", SIGNOFF_VDD="1.8")
+    return subprocess.run([sys.executable, "-m", "fuksa.readout"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+# ----------------------------------------------------------------------------
+# Readings
+# ----------------------------------------------------------------------------
 def test_resistance_known_answers():
     assert readout.resistance(922, 0, 1.0) == pytest.approx(9.0039e6, rel=1e-4)
     assert readout.resistance(262, 8, 1.0) == pytest.approx(9994.7, rel=1e-4)
@@ -25,17 +52,7 @@ def test_correct_range():
     assert not readout.is_correct_range(1e5, 5, 1.0)
 
 
-def test_record_gives_both_conversions_in_order():
-    columns = readout.load_record(os.path.join(CASES, "channel_two_conversions.txt"))
-    found = readout.conversions(columns, 1.8)
-    assert [(c.range, c.code, c.over) for c in found] == [(8, 1023, True), (0, 922, False)]
-    assert found[0].time < found[1].time
-    assert readout.settle_conversions(found, 9e6, 1.0) == 2
-    assert readout.read_error_pct(found[-1], 9e6, 1.0) == pytest.approx(0.0434, abs=1e-3)
-
-
 def test_settle_counts_first_correct_range_either_order():
-    at = lambda rng, code: readout.Conversion(0.0, code, rng, False)
     assert readout.settle_conversions([at(0, 1), at(8, 262)], 1e4, 1.0) == 2
     assert readout.settle_conversions([at(8, 262), at(8, 262)], 1e4, 1.0) == 1
     with pytest.raises(readout.RecordError):
@@ -45,25 +62,127 @@ def test_settle_counts_first_correct_range_either_order():
 
 
 def test_read_error_sign_and_over_range():
-    low = readout.Conversion(0.0, 250, 8, False)
-    high = readout.Conversion(0.0, 275, 8, False)
-    assert readout.read_error_pct(low, 1e4, 1.0) == pytest.approx(4.63, abs=0.01)
-    assert readout.read_error_pct(high, 1e4, 1.0) == pytest.approx(4.90, abs=0.01)
+    assert readout.read_error_pct(at(8, 250), 1e4, 1.0) == pytest.approx(4.63, abs=0.01)
+    assert readout.read_error_pct(at(8, 275), 1e4, 1.0) == pytest.approx(4.90, abs=0.01)
     with pytest.raises(readout.RecordError):
-        readout.read_error_pct(readout.Conversion(0.0, 1023, 0, True), 9e6, 1.0)
+        readout.read_error_pct(at(0, 1023), 9e6, 1.0)
 
 
+def test_settled_needs_a_hold_within_six():
+    assert readout.settled([at(8, 1023), at(0, 102), at(2, 409), at(3, 819)]).range == 3
+    assert readout.settled([at(0, 1), at(5, 32), at(8, 262)]).code == 262
+    for found in ([], [at(0, 1)], [at(8, 1023), at(0, 102), at(2, 409)], [at(0, 1020)],
+                  [at(4, 1001)], [at(3, 600)] * 7):
+        with pytest.raises(readout.RecordError):
+            readout.settled(found)
+
+
+# ----------------------------------------------------------------------------
+# Record of 10 kOhm from range 0
+# ----------------------------------------------------------------------------
+def test_record_gives_three_conversions_read_after_done():
+    columns = readout.load_record(RECORD)
+    found = readout.conversions(columns, 1.8)
+
+    # The third result is read 0.3 us after DONE, past the sample where the bits still move
+    assert [(c.range, c.code, c.over) for c in found] == [(0, 1, False), (5, 32, False),
+                                                          (8, 262, False)]
+    assert [c.time for c in found] == pytest.approx([530.5e-6, 570.5e-6, 610.5015e-6], abs=1e-10)
+    assert readout.settled(found) is found[-1]
+    assert readout.settle_conversions(found, 1e4, 1.0) == 3
+    assert readout.read_error_pct(found[-1], 1e4, 1.0) == pytest.approx(0.05493, abs=1e-4)
+
+
+def test_record_gives_kick_and_drift_of_the_settled_conversion():
+    columns = readout.load_record(RECORD)
+    last = readout.conversions(columns, 1.8)[-1]
+    track_rise, sample_fall = readout.tracking_window(columns, last, 1.8)
+    assert (track_rise, sample_fall) == pytest.approx((580.5e-6, 597.5e-6), abs=1e-10)
+
+    # VB rises 0.08 V in the second conversion and 0.1 V after SAMPLE falls, both outside
+    assert readout.vb_kick_v(columns, track_rise, sample_fall) == pytest.approx(0.030, abs=1e-9)
+    assert readout.drift_pct(columns, sample_fall) == pytest.approx(0.0195313, rel=1e-5)
+
+
+def test_post_step_prints_every_figure(tmp_path):
+    result = post_step(tmp_path, record_lines())
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert figures == {"read_error_pct": "0.0549", "settle_conversions": "3",
+                       "vb_kick_v": "0.03", "drift_pct": "0.01953"}
+
+
+# ----------------------------------------------------------------------------
+# Kick and drift
+# ----------------------------------------------------------------------------
+def test_vb_kick_takes_the_largest_rise_in_either_order():
+    times = [0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6]
+    for vb, kick in (([0.5, 0.5, 0.52, 0.5, 0.55, 0.5], 0.05),
+                     ([0.5, 0.5, 0.55, 0.5, 0.52, 0.5], 0.05),
+                     ([0.5, 0.5, 0.45, 0.48, 0.49, 0.5], 0.0)):
+        columns = {"time": times, "vb": vb}
+        assert readout.vb_kick_v(columns, 0.5e-6, 4.5e-6) == pytest.approx(kick, abs=1e-12)
+
+
+def test_drift_known_answer_either_sign():
+    times = [index * 1e-6 for index in range(12)]
+    rising = {"time": times, "sensor": ramp(times, 0.2, 100.0)}
+    falling = {"time": times, "sensor": ramp(times, 0.202, -100.0)}
+    for columns in (rising, falling):
+        assert readout.drift_pct(columns, 10e-6) == pytest.approx(0.4e-3 / 0.201 * 100, rel=1e-9)
+
+
+def test_tracking_window_must_cover_the_drift_window():
+    times = [0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6]
+    columns = {"time": times, "track": [0, 1.8, 1.8, 1.8, 1.8, 0, 0],
+               "sample": [0, 1.8, 1.8, 1.8, 0, 0, 0]}
+    with pytest.raises(readout.RecordError):
+        readout.tracking_window(columns, readout.Conversion(5.5e-6, 262, 8, False), 1.8)
+    with pytest.raises(readout.RecordError):
+        readout.tracking_window(columns, readout.Conversion(0.5e-6, 262, 8, False), 1.8)
+    with pytest.raises(readout.RecordError):
+        readout.drift_pct({"time": times, "sensor": [0.0] * 7}, 5e-6)
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled records
+# ----------------------------------------------------------------------------
 def test_missing_and_garbled_records_fail(tmp_path):
     with pytest.raises(readout.RecordError):
         readout.load_record(str(tmp_path / "absent.txt"))
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("time v(done)\n0 1.8\n")
+
+    lines = record_lines()
+    no_vb = tmp_path / "no_vb.txt"
+    no_vb.write_text("\n".join(line.rsplit(None, 1)[0] for line in lines) + "\n")
     with pytest.raises(readout.RecordError):
-        readout.load_record(str(garbled))
-    source = open(os.path.join(CASES, "channel_two_conversions.txt")).read().splitlines()
+        readout.load_record(str(no_vb))
+
     broken = tmp_path / "broken.txt"
-    broken.write_text("\n".join(source[:3] + ["1e-6 x"] + source[4:]) + "\n")
+    broken.write_text("\n".join(lines[:3] + [lines[3].replace("0.600", "x")] + lines[4:]) + "\n")
     with pytest.raises(readout.RecordError):
         readout.load_record(str(broken))
+
+
+def test_record_that_ends_at_done_fails(tmp_path):
+    columns = readout.load_record(RECORD)
+    cut = {name: values[:-2] for name, values in columns.items()}
     with pytest.raises(readout.RecordError):
-        readout.settle_conversions([], 1e4, 1.0)
+        readout.conversions(cut, 1.8)
+
+
+def test_post_step_fails_without_a_hold_or_record(tmp_path):
+    lines = record_lines()
+
+    # Up to the second conversion, which reads code 32 on range 5
+    second = post_step(tmp_path, lines[:19])
+    assert second.returncode == 1
+    assert "no conversion held its range" in second.stderr
+    assert " = " not in second.stdout
+
+    (tmp_path / "channel.txt").unlink()
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_RSENSOR="1e4",
+                       SIGNOFF_VREF="1.0", SIGNOFF_VDD="1.8")
+    missing = subprocess.run([sys.executable, "-m", "fuksa.readout"], cwd=ROOT, env=environment,
+                             capture_output=True, text=True, timeout=60)
+    assert missing.returncode == 1
+    assert "no record" in missing.stderr
