@@ -56,14 +56,15 @@ after the edge, which still leaves the cdac 400 ns before each decision.
 1.6 Range lock after a change of resistance
 -------------------------------------------
 
-The range rules can lock on a wrong range when the resistance changes before a
-hold. With 9 MOhm on a forced range 7 (over range), followed by 10 kOhm, the
-logic visits ranges 7, 0 and 6 and then stays at range 6 with code 65,
-because the mask of over-range ranges blocks every step up and only a hold
-clears it. The logic and its Python reference agree on this sequence. The
-case stays in tests/test_ranging.py as an expected failure and is open. A
-step that is blocked outright could count as a hold, which clears the mask.
-That changes the range rules of the plan, so it is not applied yet.
+The first range rule could lock on a wrong range when the resistance changed
+before a hold. With 9 MOhm on a forced range 7 (over range), followed by
+10 kOhm, the logic visited ranges 7, 0 and 6 and then stayed at range 6 with
+code 65, because the mask of over-range ranges blocked every step up and only
+a hold cleared it. The rule is now memoryless: the next range follows from the
+code and the range alone, and a step up keeps (c + 16) x 2^j <= 940, so a
+steady resistance never lands over range and every over-range code restarts
+at range 0. The same sequence now visits ranges 7, 0, 5 and 8, and its test in
+tests/test_ranging.py passes.
 
 1.7 Comparator trip points set by the integrator
 ------------------------------------------------
@@ -95,3 +96,19 @@ The first preamp pair of 10 um^2 per device gave an estimated 2.1 mV offset
 sigma against the 2.5 mV target, too close for a 30-sample estimate. The pair
 is now W = 20 um, L = 1 um, and the bench gives 1.27 mV over 30 samples at
 tt_27C_1v80.
+
+1.10 Channel run on a stale logic image
+---------------------------------------
+
+The first channel run after the range rule changed stepped from code 0 at
+range 0 to range 8, which only the old rule does. ``signoff sim`` loads
+build/rtl/fuksa_ctrl.vvp as it finds it and does not rebuild it, and the RTL
+had been edited after ``make all``. Run ``make rtl`` (or ``make all``) before
+any channel or power run. CI builds the image before every sign-off run.
+
+1.11 Bias node missing from the channel record
+----------------------------------------------
+
+``wrdata`` of the bare vector ``xchannel.vb`` writes the header
+``xchannel.vb``, which the record reader does not map to ``vb``, so the VB
+kick could not be read. The deck now writes ``v(xchannel.vb)``.
