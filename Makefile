@@ -1,9 +1,10 @@
 # ============================================================================
-# Makefile                FUKSA netlists, logic and tests
+# Makefile                FUKSA netlists, layout, logic and tests
 # ============================================================================
 
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 KIT_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 BUILD     := build
@@ -12,9 +13,9 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists rtl test test-ci signoff clean
+.PHONY: all netlists layout layout-png rtl test test-ci signoff clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 # ----------------------------------------------------------------------------
 # xschem cells
@@ -32,6 +33,25 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 $(BUILD)/netlist/kit_cells.spice: $(KIT_HD) tools/kit_cells.py Makefile
 	@mkdir -p $(BUILD)/netlist
 	$(PYTHON) tools/kit_cells.py $(KIT_HD) $(KIT_CELLS) > $@
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+layout: $(BUILD)/layout/fuksa_dac_array.gds
+
+# Magic keeps reading commands after a failed script, so it reads /dev/null
+# and only a written GDS counts as a build.
+$(BUILD)/layout/fuksa_dac_array.gds: layout/fuksa_dac_array.tcl
+	@mkdir -p $(BUILD)/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fuksa_dac_array.tcl \
+	    < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -s $@ || { echo "no GDS written, see $(BUILD)/layout/magic.log"; exit 1; }
+
+# The datasheet's picture of the array, committed
+layout-png: $(BUILD)/layout/fuksa_dac_array.gds tools/plot_layout.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with klayout"; exit 1; }
+	$(PYTHON_EXE) tools/plot_layout.py $< doc/fuksa_dac_array.png
 
 # ----------------------------------------------------------------------------
 # Logic

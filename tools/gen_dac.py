@@ -45,16 +45,6 @@ def array():
         for index in range(count):
             lines.append(f"Xg{group}c{index} OUTS OUTR VC GS[{group}] "
                          f"GR[{group}] GD[{group}] VDD VSS fuksa_dac_cell")
-        # Each line runs over the cells of its group in the array.
-        for line in ("GS", "GR", "GD"):
-            load = 2 + 0.5 * count
-            lines.append(f"Cw{line.lower()}{group} {line}[{group}] VSS "
-                         f"{load:g}f  $ estimated wire load")
-    lines.append("")
-    lines.append("* output lines, estimated wire loads")
-    lines.append("Cwouts OUTS VSS 150f")
-    lines.append("Cwoutr OUTR VSS 150f")
-    lines.append("Cwvc VC VSS 300f")
     lines.append(".ends fuksa_dac_array")
     return lines
 
