@@ -1,0 +1,50 @@
+# ============================================================================
+# plot_layout.py          Generates doc/fuksa_dac_array.png from the GDS
+# ============================================================================
+"""Usage: $PYTHON_EXE tools/plot_layout.py GDS PNG  (make layout-png)"""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+# drawing layers shown, as GDS layer and datatype
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20)}
+HEIGHT = 1200
+
+
+def main(gds, png):
+    if not os.path.isfile(gds):
+        sys.exit("plot_layout: no GDS at " + gds)
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds, True)
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.max_hier()
+
+    shown = 0
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current()
+        visible = (node.source_layer, node.source_datatype) in SHOWN
+        node.visible = visible
+        shown += visible
+        view.set_layer_properties(layers, node)
+        layers.next()
+    if shown == 0:
+        sys.exit("plot_layout: none of the drawing layers is in " + LAYER_PROPERTIES)
+
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+    width = int(HEIGHT * box.width() / box.height())
+    view.save_image_with_options(png, width, HEIGHT, 0, 1, 0, box, False)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    main(sys.argv[1], sys.argv[2])
