@@ -239,8 +239,6 @@ rect nwell -0.5 -0.5 [expr {$width + 0.5}] [expr {$height + 0.5}]
 
 # Tracks of each row: the larger groups sit nearer the cascodes.
 set line_names {GS GR GD}
-set line_offset [dict create GS 0 GR 1 GD 2]
-set cascode_of [dict create GS 0 GR 1 GD 2]
 dict for {group cells} $members {
     foreach cell $cells {
         dict lappend row_groups [lindex $cell 0] $group
@@ -271,15 +269,14 @@ for {set group 0} {$group < $groups} {incr group} {
 
 # stubs, lines and spines of every group
 dict for {group cells} $members {
-    foreach name $line_names {
-        set cascode [lindex $cascode_x [dict get $cascode_of $name]]
+    foreach name $line_names cascode $cascode_x offset {0 1 2} {
         set spine [dict get $spine_x $name $group]
         set low {}
         set high {}
         set reach [dict create]
         foreach cell $cells {
             lassign $cell row column
-            set track [expr {[dict get $track_base $row $group] + [dict get $line_offset $name]}]
+            set track [expr {[dict get $track_base $row $group] + $offset}]
             set y [track_y $row $track]
             set x [expr {$column * $cell_w + $cascode}]
             rect metal2 [expr {$x - $stub_w / 2}] $y [expr {$x + $stub_w / 2}] [expr {$row * $cell_h + $gate_via_y}]
