@@ -108,3 +108,65 @@ says that it was run by hand.
      - moderate
      - The model takes its ADC offset and gain from a transient run.
      - Comes with the model and is open in signoff/pending.
+   * - R11
+     - 10 kOhm held on range 8 and one reading of a 9 MOhm reference through
+       sel_ref. The bar on over-range ranges sent range 0 to range 7, code
+       131 there could not step to the barred range 8, and no hold ever
+       lifted the bar, so the channel stayed on range 7.
+     - serious
+     - The range rule has no memory. The next range follows from the code
+       and the range alone.
+     - tests/test_ranging.py runs this case and the earlier lock (forced
+       range 7 over range, then 10 kOhm) by name, and a change of resistance
+       or of the selected input between any two conversions settles within
+       five. The Icarus testbench in tests/test_rtl.py runs every code on
+       every range through the logic and the named sequences against the
+       reference.
+   * - R12
+     - 10 kOhm on range 0 stepped to range 8, and a 9 MOhm reference selected
+       before that conversion walked down one range at a time, nine
+       conversions in all.
+     - serious
+     - A step up keeps (c + 16) x 2^j <= 940, so a steady resistance never
+       lands over range, and every over-range code restarts at range 0.
+     - tests/test_ranging.py sweeps 400 resistances from every start range
+       with five level patterns and offsets of plus and minus 12.3 codes
+       (at most five conversions, no range visited twice) and runs this
+       case by name, as does the Icarus testbench.
+   * - R13
+     - Drawn gate lines along every row would put 6 pC to 9 pC on VB at
+       range 8 and push every M1 into triode, which no DC bench can see.
+     - serious
+     - The large groups take whole rows, so most rows carry three lines,
+       and each of the GS, GR and GD line sets is held to 1.5 pF in the
+       extraction. The channel bench prints the VB kick and the drift of
+       the sensor voltage over the 4 us before SAMPLE.
+     - Rows array_gs_lines, array_gr_lines and array_gd_lines of
+       ``signoff run signoff/dac_array.toml``, and row sensor_drift (0.05 %
+       at most) of the channel bench on the extracted array at every corner.
+   * - R14
+     - Leakage through the off sense switch of the unselected input vanishes
+       when a bench leaves that pin open.
+     - moderate
+     - Benches and the model load the unselected pin with a resistor to
+       ground.
+     - The channel bench has loaded REFRES with 35 kOhm since the first
+       landing. The model's share comes with the model and is open in
+       signoff/pending.
+   * - R15
+     - 1 MOhm from range 8 needs four conversions, and any resistance that
+       needs range 0 and two more outlasts a channel bench of fixed length.
+     - moderate
+     - The channel bench runs each resistance until a conversion reads a code
+       that holds its range, at most six conversions, and fails otherwise.
+     - The channel bench at its named resistances. Runs by hand outside CI
+       with ``signoff sim`` at tt_27C_1v80 on the schematic took four
+       conversions at 1.07 MOhm (ranges 8, 0, 2, 3) and at 68.6 kOhm
+       (ranges 0, 5, 6, 7), and three at 1 MOhm, where range 0 read 99.
+   * - R16
+     - The plan's M1 of two 0.85 um x 20 um devices gave 34 um^2 and a cell
+       sigma of 0.69 %.
+     - moderate
+     - The cell uses two devices of 1.25 um x 20 um (50 um^2).
+     - Row dac_ratio_mismatch, dac bench with 10 samples.
+
