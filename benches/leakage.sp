@@ -11,7 +11,7 @@ FUKSA leakage bench: output current with every group disabled
 Vdd   vdd 0 {vdd}
 Vss   vss 0 0
 Ibias vdd ibias 1u
-Rbias ibias 0 100meg
+Rbias vdd ibias 100meg
 
 * controls, through a 1 kOhm source resistance
 Ven0 en0_s 0 0
