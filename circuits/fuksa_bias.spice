@@ -4,11 +4,21 @@
 
 .subckt fuksa_bias IBIAS VC VB VCM VNB VDD VSS
 
-* reference sink, the bench sources 1 uA into IBIAS
-XMN0    IBIAS  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-XMN1    VC     IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-XMN2A   VB     IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-XMN2B   VB     IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+* reference sink and its copies, the bench sources 1 uA into IBIAS
+* The copies into VC and VB sit under lvt cascodes with their gates at IBIAS,
+* so each mirror device holds the diode's own drain voltage (about 0.18 V).
+* XMN1 would otherwise run at VC, 0.28 V at ss_0C_1v62 against 0.70 V on the
+* diode, and sink 2.7% less than IBIAS.
+XMN0    d0     IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0       $ 8 um2, saturates at 0.12 V
+XMC0    IBIAS  IBIAS  d0     VSS  sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 $ weak inversion, holds d0 near 0.18 V
+XMN1    d1     IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMC1    VC     IBIAS  d1     VSS  sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 $ needs 0.05 V, has 0.11 V at ss_0C_1v62
+XMN2A   d2a    IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMC2A   VB     IBIAS  d2a    VSS  sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMN2B   d2b    IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMC2B   VB     IBIAS  d2b    VSS  sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+* XMN3 feeds only the preamp tail, which takes a few percent more current
+* without harm, and has no cascode.
 XMN3    pref   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 * replica of ten unit cells
