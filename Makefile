@@ -8,11 +8,13 @@ KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 KIT_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 BUILD     := build
 PYTHON    ?= python3
+JOBS      ?= 3
+RUNS      ?= $(BUILD)/signoff
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists rtl test test-ci signoff clean
+.PHONY: all netlists rtl test test-ci signoff crossings mismatch clean
 
 all: netlists rtl
 
@@ -60,6 +62,24 @@ test-ci: all
 	    signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
 	    tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Runs outside CI
+# ----------------------------------------------------------------------------
+CROSSINGS := ss_0C_1v62_rclow,ff_70C_1v62_rclow,ff_70C_1v98_rchigh
+EXTREMES  := ss_0C_1v62,ff_70C_1v98
+
+# Each block's short bench at the corner crossings, nominal devices
+crossings: all
+	signoff sim corners/crossings.toml dac leakage comparator --corner $(CROSSINGS) \
+	    --samples 0 --out $(RUNS)/crossings -j $(JOBS)
+
+# Mismatch at the slow and fast corners, where CI runs only typical
+mismatch: all
+	signoff sim signoff/fuksa.toml dac --corner $(EXTREMES) --samples 10 \
+	    --out $(RUNS)/mismatch_dac -j $(JOBS)
+	signoff sim signoff/fuksa.toml comparator --corner $(EXTREMES) --samples 30 \
+	    --out $(RUNS)/mismatch_comparator -j $(JOBS)
 
 clean:
 	rm -rf $(BUILD)
