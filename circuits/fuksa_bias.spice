@@ -37,7 +37,7 @@ Xrep9 VC VC VC VB VDD VDD VDD VSS fuksa_dac_cell
 
 * cascode gate, 2 uA
 * The lvt diode runs at 20 times the cascode current in 20 times its width,
-* so X sits one resistor drop (about 0.38 V) below VDD at every corner.
+* so X sits one resistor drop (0.42 V to 0.47 V over the corners) below VDD.
 XRB VDD vs VSS sky130_fd_pr__res_high_po W=0.35 L=195
 XMPB    VB     VB     vs     VDD  sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
