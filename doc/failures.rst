@@ -112,3 +112,43 @@ any channel or power run. CI builds the image before every sign-off run.
 ``wrdata`` of the bare vector ``xchannel.vb`` writes the header
 ``xchannel.vb``, which the record reader does not map to ``vb``, so the VB
 kick could not be read. The deck now writes ``v(xchannel.vb)``.
+
+1.12 Unit current 3.3 % low at ss_0C_1v62
+-----------------------------------------
+
+The 10 kOhm reading at ss_0C_1v62 was 3.11 % off, and 1.8 % of it was the
+DAC current. An operating point of the dac bench at range 0 gave 96.65 nA per
+cell. The copy of IBIAS into VC ran with its drain at VC (0.287 V) while the
+diode sat at 0.703 V, and sank 2.66 % less than IBIAS. The dac and leakage
+benches also put their 100 MOhm from IBIAS to ground (0.70 % low) where the
+plan and the channel bench put it across the current source (0.92 % high).
+The replica gave the array cell its current within 0.001 %, the cascode output
+resistance cost 0.025 % from 0 V to 1.0 V, and leakage nothing. Every copy of
+IBIAS now sits under an lvt cascode whose gate is at IBIAS, the diode has the
+same cascode, and every mirror device holds about 0.18 V on its drain. The
+copy into VC is within 0.31 % of the diode at ss_0C_1v62, and both benches put
+the 100 MOhm across the source. The 10 kOhm reading at ss_0C_1v62 fell to
+0.82 % on the schematic.
+
+1.13 Array schematic refused by LVS
+-----------------------------------
+
+The first LVS of the drawn array failed because the array netlist still held
+the estimated wire capacitors of the schematic, which no layout can match.
+The generator no longer writes them, and the drive keeps its own.
+
+1.14 Metal1 spacing in the first array layout
+---------------------------------------------
+
+KLayout found 2968 m1.2 errors and Magic 6072 met1.2 errors. The kit's
+device generator centres a device that is contacted on one side on its
+bounding box, so each channel sat 0.18 um off the placement point and the
+cascode drain pads touched the X strap. The script now places each device
+with that offset.
+
+1.15 Well taps too far from the M1 ends
+---------------------------------------
+
+Magic reported 36 LU.3 errors, because the far end of each 20 um M1 lay more
+than 15 um from an n-tap. Every cell now has a second well tap at its bottom.
+
