@@ -45,6 +45,7 @@ set m1a_x        1.4
 set m1b_x        4.0
 set cascode_y    22.6
 set cascode_x    {1.15 3.45 5.75}
+set gate_via_x   {1.15 3.77 5.84}   ;# GR's via clear of the VDD strip beside VC
 set gate_via_y   21.78     ;# via1 on each cascode gate strip
 
 # A device contacted on one side only comes out centred on its bounding box,
@@ -52,9 +53,18 @@ set gate_via_y   21.78     ;# via1 on each cascode gate strip
 set channel_offset 0.18
 
 # vertical metal2 in each column
-set bus_x [dict create VDD 4.85 VC 2.70 OUTS 1.795 OUTR 4.095 VSS 6.395]
+set bus_x [dict create OUTS 0.0 VC 2.70 OUTR 5.28 VSS 6.395]
 set bus_w        0.32
 set stub_w       0.37
+
+# VDD metal2 beside the VC bus. The strips (x1 x2 top) run on into the cell
+# above and carry VDD down the column, and the right one drops to the VDD
+# strap. Below the lowest gate stub a solid fill covers each M1.
+set strips       {{2.095 2.40 24.30} {3.00 3.30 24.30}}
+set fill_x       {{0.85 2.40} {3.00 4.40}}
+set strip_base   0.30
+set fill_top     9.45
+set vdd_drop     {3.00 3.30}
 
 # gate line tracks in metal3, track 0 nearest the cascodes
 set track_top    21.10
@@ -129,11 +139,11 @@ foreach child [cellname list children fuksa_dac_devices] {
 # ----------------------------------------------------------------------------
 proc draw_devices {} {
     global m1_cell cascode_cell m1_y m1a_x m1b_x cascode_y cascode_x channel_offset
-    global cell_w cell_h
+    global cell_w cell_h bus_x strips fill_x strip_base fill_top
 
     rect nwell 0 0 $cell_w $cell_h
 
-    # M1A (VDD to Y) and M1B (Y to X), channels running up the cell
+    # M1B (VDD to Y) and M1A (Y to X), channels running up the cell
     place $m1_cell 90 [expr {$m1a_x + $channel_offset}] $m1_y M1A
     place $m1_cell 270 [expr {$m1b_x - $channel_offset}] $m1_y M1B
     foreach name {M2S M2R M3} x $cascode_x {
@@ -142,6 +152,13 @@ proc draw_devices {} {
 
     # VC band joining the inner gate strips
     rect metal1 2.23 [expr {$m1_y - 9.98}] 3.17 [expr {$m1_y + 9.98}]
+
+    # VDD plates over both M1 gates. They keep VC's poly from seeing the
+    # metal above, and M1A's plate takes VDD from the left neighbour's taps.
+    rect metal1 0.50 1.01 2.09 20.79
+    rect metal1 3.31 1.01 4.90 20.93
+    rect metal1 -0.20 1.34 0.50 1.66
+    rect metal1 -0.20 20.155 0.50 20.445
 
     # Y, the bottom pads of M1A and M1B
     rect metal1 0.775 0.30 2.025 [expr {$m1_y - 10.03}]
@@ -157,18 +174,45 @@ proc draw_devices {} {
     }
     rect metal1 0.20 [expr {$cascode_y + 0.8}] [expr {[lindex $cascode_x 2] - 0.53}] [expr {$cascode_y + 1.1}]
 
-    # VDD, top pad of M1B out to the bus and the well tap
+    # VDD, top pad of M1B out to the well tap
     rect metal1 3.375 [expr {$m1_y + 10.03}] 6.045 [expr {$m1_y + 10.35}]
     rect metal1 5.755 20.155 6.045 [expr {$m1_y + 10.35}]
     rect nsubdiff 5.60 19.80 6.20 20.80
     tap_contact nsubdiffcont 5.90 20.30
-    via1 4.85 [expr {$m1_y + 10.19}]
 
     # second well tap at the bottom, so no diffusion is 15 um from a tap
     rect nsubdiff 5.60 1.00 6.20 2.00
     tap_contact nsubdiffcont 5.90 1.50
-    rect metal1 4.69 1.355 6.045 1.645
-    via1 4.85 1.50
+    rect metal1 4.69 1.34 6.045 1.66
+
+    # tap straps out to the right neighbour's M1A plate
+    rect metal1 6.045 1.34 $cell_w 1.66
+    rect metal1 6.045 20.155 $cell_w 20.445
+
+    # VDD local interconnect under OUTS and OUTR. The plates alone leave the
+    # fringe from the M1 poly edges to these buses, which only a shield under
+    # the bus stops.
+    set outs_x [dict get $bus_x OUTS]
+    set outr_x [dict get $bus_x OUTR]
+    rect locali [expr {$outs_x - 0.2}] 1.33 [expr {$outs_x + 0.2}] 20.47
+    rect locali [expr {$outr_x - 0.2}] 1.33 [expr {$outr_x + 0.2}] 21.26
+    foreach {x y} [list $outs_x 1.50 $outs_x 20.30 $outr_x 1.50 $outr_x 21.09] {
+        rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+
+    # VDD strips and fill on the plates
+    foreach strip $strips {
+        lassign $strip x1 x2 top
+        rect metal2 $x1 $strip_base $x2 $top
+    }
+    foreach span $fill_x {
+        lassign $span x1 x2
+        rect metal2 $x1 $strip_base $x2 $fill_top
+    }
+    foreach x {1.15 3.72} {
+        via1 $x 3.0
+        via1 $x 6.0
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -182,14 +226,20 @@ foreach y {3.0 10.9 18.8} {
     via1 [dict get $bus_x VC] $y
 }
 
-# cascode drains up to their buses
+# cascode drains up to metal2 and across to their buses
 foreach x $cascode_x {
     rect metal1 [expr {$x + 0.485}] [expr {$cascode_y - 0.16}] [expr {$x + 0.805}] [expr {$cascode_y + 0.16}]
     via1 [expr {$x + 0.645}] $cascode_y
 }
+set drain_s [expr {[lindex $cascode_x 0] + 0.645}]
+set drain_r [expr {[lindex $cascode_x 1] + 0.645}]
+rect metal2 [expr {[dict get $bus_x OUTS] - $bus_w / 2}] [expr {$cascode_y - 0.16}] \
+    [expr {$drain_s + 0.16}] [expr {$cascode_y + 0.16}]
+rect metal2 [expr {$drain_r - 0.16}] [expr {$cascode_y - 0.16}] \
+    [expr {[dict get $bus_x OUTR] + $bus_w / 2}] [expr {$cascode_y + 0.16}]
 
 # cascode gates up to metal2, where the array's stubs land
-foreach x $cascode_x {
+foreach x $gate_via_x {
     via1 $x $gate_via_y
 }
 
@@ -199,9 +249,9 @@ foreach x $cascode_x {
 load fuksa_dac_dummy
 draw_devices
 
-# VC band onto Y below and onto both top pads above
+# VC band onto Y below, and band and M1A plate onto both top pads above
 rect metal1 2.23 0.30 3.17 [expr {$m1_y - 9.98}]
-rect metal1 0.775 [expr {$m1_y + 9.98}] 4.625 [expr {$m1_y + 10.26}]
+rect metal1 0.775 20.79 4.625 [expr {$m1_y + 10.26}]
 
 # cascode gates, sources and drains in one plate
 foreach x $cascode_x {
@@ -269,7 +319,7 @@ for {set group 0} {$group < $groups} {incr group} {
 
 # stubs, lines and spines of every group
 dict for {group cells} $members {
-    foreach name $line_names cascode $cascode_x offset {0 1 2} {
+    foreach name $line_names via_x $gate_via_x offset {0 1 2} {
         set spine [dict get $spine_x $name $group]
         set low {}
         set high {}
@@ -278,7 +328,10 @@ dict for {group cells} $members {
             lassign $cell row column
             set track [expr {[dict get $track_base $row $group] + $offset}]
             set y [track_y $row $track]
-            set x [expr {$column * $cell_w + $cascode}]
+            if {$y - $row * $cell_h - 0.185 < $fill_top + 0.14} {
+                error "track $track of row $row runs into the VDD fill"
+            }
+            set x [expr {$column * $cell_w + $via_x}]
             rect metal2 [expr {$x - $stub_w / 2}] $y [expr {$x + $stub_w / 2}] [expr {$row * $cell_h + $gate_via_y}]
             via2 $x $y
             if {![dict exists $reach $row] ||
@@ -308,16 +361,21 @@ dict for {group cells} $members {
 }
 
 # ----------------------------------------------------------------------------
-# Column buses and the straps below the array
+# Column buses and their straps
 # ----------------------------------------------------------------------------
-set strap_top [expr {-0.5 - $ring_gap - $ring_w - 1.0}]
-set strap_names {VDD VC OUTS OUTR VSS}
+# VC takes its strap above the array, so that no output bus crosses it.
+set strap_gap [expr {0.5 + $ring_gap + $ring_w + 1.0}]
+set strap_names {VDD OUTS OUTR VSS VC}
 set index 0
 foreach name $strap_names {
-    set y [expr {$strap_top - $index * $strap_pitch - $strap_w / 2}]
+    if {$name eq "VC"} {
+        set y [expr {$height + $strap_gap + $strap_w / 2}]
+    } else {
+        set y [expr {-$strap_gap - $index * $strap_pitch - $strap_w / 2}]
+        incr index
+    }
     dict set strap_y $name $y
     rect metal3 0 [expr {$y - $strap_w / 2}] $width [expr {$y + $strap_w / 2}]
-    incr index
 }
 
 for {set column 0} {$column < $columns} {incr column} {
@@ -326,9 +384,21 @@ for {set column 0} {$column < $columns} {incr column} {
         if {$dummy_column && $name ne "VDD"} {
             continue
         }
-        set x [expr {$column * $cell_w + [dict get $bus_x $name]}]
         set y [dict get $strap_y $name]
-        rect metal2 [expr {$x - $bus_w / 2}] [expr {$y - 0.185}] [expr {$x + $bus_w / 2}] $height
+        if {$name eq "VDD"} {
+            lassign $vdd_drop x1 x2
+            set x1 [expr {$column * $cell_w + $x1}]
+            set x2 [expr {$column * $cell_w + $x2}]
+            rect metal2 $x1 [expr {$y - 0.185}] $x2 $strip_base
+            via2 [expr {($x1 + $x2) / 2}] $y
+            continue
+        }
+        set x [expr {$column * $cell_w + [dict get $bus_x $name]}]
+        if {$name eq "VC"} {
+            rect metal2 [expr {$x - $bus_w / 2}] 0 [expr {$x + $bus_w / 2}] [expr {$y + 0.185}]
+        } else {
+            rect metal2 [expr {$x - $bus_w / 2}] [expr {$y - 0.185}] [expr {$x + $bus_w / 2}] $height
+        }
         via2 $x $y
     }
 }
