@@ -1,8 +1,9 @@
 # ============================================================================
 # gate_lines.py           Gate line loads of the extracted DAC array
 # ============================================================================
-"""Wiring capacitance of the GS, GR and GD line sets, read from the
-capacitors of the extracted array in $SIGNOFF_NETLIST."""
+"""Wiring capacitance of the GS, GR and GD line sets and between VC and the
+outputs, read from the capacitors of the extracted array in
+$SIGNOFF_NETLIST."""
 
 import math
 import os
@@ -14,6 +15,8 @@ from fuksa.records import RecordError
 CELL = "fuksa_dac_array"
 LINE_SETS = ["GS", "GR", "GD"]
 GROUPS = 9
+VC = "VC"
+OUTPUTS = ["OUTS", "OUTR"]
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -97,13 +100,31 @@ def line_set_loads(capacitors):
     return loads
 
 
+def vc_output_coupling(capacitors):
+    """Sum of the capacitors between VC and either output, in farads."""
+    total = 0.0
+    seen = set()
+    for first, second, value in capacitors:
+        nodes = {first.upper(), second.upper()}
+        seen |= nodes
+        if VC in nodes and nodes & set(OUTPUTS):
+            total += value
+    missing = [net for net in [VC] + OUTPUTS if net not in seen]
+    if missing:
+        raise RecordError("no capacitor on %s" % " ".join(missing))
+    return total
+
+
 def main():
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path:
         raise RecordError("SIGNOFF_NETLIST is not set")
-    loads = line_set_loads(read_capacitors(path))
+    capacitors = read_capacitors(path)
+    loads = line_set_loads(capacitors)
+    coupling = vc_output_coupling(capacitors)
     for name in LINE_SETS:
         print("%s_pf = %.4f" % (name.lower(), loads[name] * 1e12))
+    print("vc_output_ff = %.2f" % (coupling * 1e15))
 
 
 if __name__ == "__main__":

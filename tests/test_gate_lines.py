@@ -63,6 +63,28 @@ def test_coupling_counts_for_both_sets_in_either_order(order):
     assert loads["GD"] == pytest.approx(11e-15)
 
 
+def test_known_vc_output_coupling():
+    capacitors = gate_lines.read_capacitors(KNOWN)
+    assert gate_lines.vc_output_coupling(capacitors) == pytest.approx(52.5e-15)
+
+
+@pytest.mark.parametrize("order", [("VC", "OUTS"), ("OUTS", "VC"), ("vc", "outr"), ("OUTR", "VC")])
+def test_vc_output_coupling_in_either_order(order):
+    capacitors = [("VC", "VDD", 1e-12), ("OUTS", "OUTR", 4e-15), ("OUTS", "VSS", 2e-15),
+                  ("OUTR", "VSS", 2e-15), ("GS[0]", "VC", 3e-15)]
+    capacitors.append((order[0], order[1], 7e-15))
+    assert gate_lines.vc_output_coupling(capacitors) == pytest.approx(7e-15)
+
+
+@pytest.mark.parametrize("net", ["VC", "OUTS", "OUTR"])
+def test_vc_output_coupling_without_a_net_fails(net):
+    capacitors = [("VC", "VDD", 1e-12), ("OUTS", "VSS", 2e-15), ("OUTR", "VSS", 2e-15),
+                  ("VC", "OUTS", 1e-15)]
+    kept = [capacitor for capacitor in capacitors if net not in capacitor]
+    with pytest.raises(RecordError, match=net):
+        gate_lines.vc_output_coupling(kept)
+
+
 def test_line_with_no_capacitor_fails(tmp_path):
     path = edited(tmp_path, "C25 GD[7] VSS 0.005p\n", "")
     with pytest.raises(RecordError, match=r"GD\[7\]"):
@@ -70,6 +92,8 @@ def test_line_with_no_capacitor_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
+    ("Cw3 VC OUTS 40f", "Cw3 VC OUTS forty"),
+    ("Cw4 OUTR VC 0.0125p", "Cw4 OUTR VC"),
     ("C3 GS[3] VSS 10f", "C3 GS[3] VSS ten"),
     ("C3 GS[3] VSS 10f", "C3 GS[3] VSS"),
     ("C3 GS[3] VSS 10f", "C3 GS[3] VSS -10f"),
@@ -86,7 +110,15 @@ def test_garbled_netlist_fails(tmp_path, old, new):
 def test_main_prints_each_set():
     result = run_main(KNOWN)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split("\n")[:3] == ["gs_pf = 0.1000", "gr_pf = 0.1870", "gd_pf = 0.0470"]
+    assert result.stdout.split("\n")[:4] == ["gs_pf = 0.1000", "gr_pf = 0.1870", "gd_pf = 0.0470",
+                                             "vc_output_ff = 52.50"]
+
+
+def test_main_without_outr_fails(tmp_path):
+    path = edited(tmp_path, "Cw4 OUTR VC 0.0125p\nCw5 OUTS OUTR 5f\n", "")
+    result = run_main(path)
+    assert result.returncode != 0
+    assert "OUTR" in result.stderr
 
 
 def test_main_without_netlist_fails(tmp_path):

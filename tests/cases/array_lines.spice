@@ -1,10 +1,12 @@
 * ==========================================================================
-* array_lines.spice       Gate line capacitors with known sums
+* array_lines.spice       Array capacitors with known sums
 * ==========================================================================
-* GS sums to 100 fF, GR to 187 fF and GD to 47 fF inside fuksa_dac_array.
+* GS sums to 100 fF, GR to 187 fF and GD to 47 fF inside fuksa_dac_array, and
+* VC to OUTS and OUTR sums to 52.5 fF.
 
-.subckt other GS[0] VSS
+.subckt other GS[0] VC OUTS VSS
 C1 GS[0] VSS 1p
+C2 VC OUTS 1p
 .ends other
 
 .subckt fuksa_dac_array OUTS OUTR VC GS[0] GS[1] GS[2] GS[3] GS[4] GS[5] GS[6] GS[7] GS[8]
@@ -43,4 +45,8 @@ Cw1 GS[1] GS[2] 3fF
 Cw2 GD[4]
 + VC 2e-15
 Cw3 VC OUTS 40f
+Cw4 OUTR VC 0.0125p
+Cw5 OUTS OUTR 5f
+Cw6 VC VDD 1p
+Cw7 OUTS VSS 3f
 .ends fuksa_dac_array
