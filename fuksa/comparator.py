@@ -7,10 +7,9 @@ COMP and the two source nodes with wrdata."""
 
 import bisect
 import os
-import sys
 from dataclasses import dataclass
 
-from fuksa.records import RecordError, environment, load_columns
+from fuksa.records import RecordError, environment, load_columns, run_post
 
 NODES = ["latch", "comp", "rp", "rn"]
 
@@ -125,8 +124,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except RecordError as error:
-        print("comparator: " + str(error), file=sys.stderr)
-        sys.exit(1)
+    run_post("comparator", main)

@@ -5,9 +5,8 @@
 sweeps that the dac bench writes with wrdata, and the bias voltages."""
 
 import os
-import sys
 
-from fuksa.records import RecordError, load_columns
+from fuksa.records import RecordError, load_columns, run_post
 
 OUTPUTS = ["outs", "outr"]
 RANGES = range(9)
@@ -70,8 +69,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except RecordError as error:
-        print("dac: " + str(error), file=sys.stderr)
-        sys.exit(1)
+    run_post("dac", main)

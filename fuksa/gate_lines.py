@@ -8,9 +8,8 @@ $SIGNOFF_NETLIST."""
 import math
 import os
 import re
-import sys
 
-from fuksa.records import RecordError
+from fuksa.records import RecordError, run_post
 
 CELL = "fuksa_dac_array"
 LINE_SETS = ["GS", "GR", "GD"]
@@ -128,8 +127,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except RecordError as error:
-        print("gate_lines: " + str(error), file=sys.stderr)
-        sys.exit(1)
+    run_post("gate_lines", main)

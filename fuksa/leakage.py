@@ -5,9 +5,8 @@
 that the deck writes with wrdata."""
 
 import os
-import sys
 
-from fuksa.records import RecordError, load_columns
+from fuksa.records import RecordError, load_columns, run_post
 
 OUTPUTS = ["outs", "outr"]
 
@@ -34,8 +33,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except RecordError as error:
-        print("leakage: " + str(error), file=sys.stderr)
-        sys.exit(1)
+    run_post("leakage", main)

@@ -5,9 +5,8 @@
 writes with wrdata, over a whole number of START frames."""
 
 import os
-import sys
 
-from fuksa.records import RecordError, environment, load_columns
+from fuksa.records import RecordError, environment, load_columns, run_post
 
 FRAME = 1e-3
 FRAMES = 1
@@ -61,8 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except RecordError as error:
-        print("power: " + str(error), file=sys.stderr)
-        sys.exit(1)
+    run_post("power", main)

@@ -7,11 +7,10 @@ vb_kick_v and drift_pct of the conversion that holds its range."""
 
 import bisect
 import os
-import sys
 from dataclasses import dataclass
 
 from fuksa import ranging
-from fuksa.records import RecordError, environment, load_columns
+from fuksa.records import RecordError, environment, load_columns, run_post
 
 UNIT_CURRENT = 100e-9
 FULL_SCALE_CODES = 1024
@@ -207,8 +206,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except RecordError as error:
-        print("readout: " + str(error), file=sys.stderr)
-        sys.exit(1)
+    run_post("readout", main)

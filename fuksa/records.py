@@ -5,6 +5,7 @@
 
 import math
 import os
+import sys
 
 
 class RecordError(ValueError):
@@ -64,3 +65,13 @@ def load_columns(path, names, scale="time", rows=2):
     if scale is not None and any(later < earlier for earlier, later in zip(steps, steps[1:])):
         raise RecordError("%s: %s steps back" % (path, scale))
     return columns
+
+
+def run_post(name, main):
+    """Runs a bench post step, which exits 1 with its reason when a record
+    cannot give a figure."""
+    try:
+        main()
+    except RecordError as error:
+        print(name + ": " + str(error), file=sys.stderr)
+        sys.exit(1)
