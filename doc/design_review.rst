@@ -5,8 +5,10 @@ FUKSA Design Review Findings
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it.
-The table below lists each finding with its failing case, its severity, the
+The plan was reviewed before design work by reviewers who had no part in it
+(R1 to R10), and read again after the first transistor chain converted and
+after its range rule and layout section were rewritten (R11 to R16). The
+table below lists each finding with its failing case, its severity, the
 fix that the design carries and the run or test that covers it. A run named
 as a bench is a row of ``signoff run signoff/fuksa.toml`` unless the table
 says that it was run by hand.
@@ -84,9 +86,10 @@ says that it was run by hand.
      - moderate
      - 20 pF or more on VB, a VB branch of 2 uA, and a settling floor of 16
        cycles.
-     - The 10 kOhm channel run at every corner reads within its row. A
-       separate comparison of the sensor current at SAMPLE with its DC value
-       is not run yet.
+     - The 10 kOhm channel run at every corner reads within its row, and the
+       channel bench prints the VB kick and holds the drift of the sensor
+       voltage before SAMPLE (row sensor_drift, R13). A separate comparison
+       of the sensor current at SAMPLE with its DC value is not run.
    * - R8
      - CI time did not close against 30 minutes with an analog 1 MHz clock.
      - serious

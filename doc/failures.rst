@@ -5,8 +5,9 @@ FUKSA Design Failures
 1. Failures and fixes
 =====================
 
-Each note below gives a failure met while the first transistor chain was
-brought up, its cause and the fix that the design now carries.
+Each note below gives a failure met while the channel was brought up on
+transistors and its DAC array was drawn, its cause and the fix that the design
+now carries.
 
 1.1 Logic co-simulation hung at the first output change
 -------------------------------------------------------
@@ -151,4 +152,29 @@ with that offset.
 
 Magic reported 36 LU.3 errors, because the far end of each 20 um M1 lay more
 than 15 um from an n-tap. Every cell now has a second well tap at its bottom.
+
+1.16 Output buses coupled to VC in the drawn array
+--------------------------------------------------
+
+On the first extraction of the array, the 10 kOhm reading at range 8 drifted
+by 0.17 % over the 4 us before SAMPLE (limit 0.05 %), and the reading at
+tt_27C_1v80 rose from 0.82 % to 1.58 %. The metal2 bus of VC ran between the
+OUTS and OUTR buses in every column, with 682 fF to OUTS and 409 fF to OUTR.
+Each step of the sensor voltage at a range change put charge on VC, which
+sets the current of every cell and recovers through the replica in about
+15 us, longer than the 16 us settling time of the upper ranges allows. A run
+with only those two capacitors deleted from the extracted netlist gave 0.82 %
+and 0.025 %. VC now runs between two VDD strips, metal1 VDD plates cover the
+M1 gates, and the output buses sit over VDD local interconnect between the M1
+pairs. VC has 3.3 fF to the outputs, the project row array_vc_outputs holds it
+to 10 fF, and the drift is below 0.01 % at every corner.
+
+1.17 Fringe from the M1 poly to the output buses
+------------------------------------------------
+
+With the VDD plates and strips in place, 15.0 fF and 13.9 fF still remained
+between VC and the outputs. Magic's fringe rule reaches from each M1 poly edge
+to metal2 up to 8 um away and counts a shield only where it lies under the
+receiving wire, so wider plates changed nothing. A VDD local interconnect
+strip under each output bus removed it, for about 30 fF more on each output.
 
