@@ -66,6 +66,9 @@ let high = v(vdd)
 set vhigh = "$&high"
 
 * each output, range 0 alone and then one more group at a time
+* The sweeps step 0.1 V because each OUTR point takes dynamic gmin stepping.
+* The currents are smooth in the output voltage, and 0.05 V steps gave the
+* same worst ratio at every corner and sample.
 foreach output 0 1
   if $output = 1
     alter vsel dc = $vhigh
@@ -79,10 +82,10 @@ foreach output 0 1
       alter ven$k dc = $vhigh
     end
     if $output = 0
-      dc vouts 0 1.0 0.05
+      dc vouts 0 1.0 0.1
       wrdata dac_outs_{$k}.txt i(vouts)
     else
-      dc voutr 0 1.0 0.05
+      dc voutr 0 1.0 0.1
       wrdata dac_outr_{$k}.txt i(voutr)
     end
   end
