@@ -5,11 +5,10 @@
 the input difference up and back down while LATCH runs and writes LATCH,
 COMP and the two source nodes with wrdata."""
 
-import bisect
 import os
 from dataclasses import dataclass
 
-from fuksa.records import RecordError, environment, load_columns, run_post
+from fuksa.records import RecordError, crossings, environment, load_columns, run_post, value_at
 
 NODES = ["latch", "comp", "rp", "rn"]
 
@@ -20,31 +19,6 @@ class Decision:
     difference: float  # v(rp) - v(rn) at the edge, V
     high: bool         # COMP at the end of the LATCH phase
     settled: float     # last COMP crossing inside the phase, s, or None
-
-
-# ----------------------------------------------------------------------------
-# Crossings
-# ----------------------------------------------------------------------------
-def crossings(times, values, level, rising):
-    """Interpolated times at which values pass level in one direction."""
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if (rising and before < level <= after) or (not rising and before > level >= after):
-            fraction = (level - before) / (after - before)
-            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
-    return found
-
-
-def value_at(times, values, time):
-    if time < times[0] or time > times[-1]:
-        raise RecordError("%.4g s lies outside the record" % time)
-    high = min(max(bisect.bisect_right(times, time), 1), len(times) - 1)
-    low = high - 1
-    span = times[high] - times[low]
-    if span <= 0:
-        return values[high]
-    return values[low] + (values[high] - values[low]) * (time - times[low]) / span
 
 
 # ----------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import os
 from dataclasses import dataclass
 
 from fuksa import ranging
-from fuksa.records import RecordError, environment, load_columns, run_post
+from fuksa.records import RecordError, crossings, environment, load_columns, run_post, value_at
 
 UNIT_CURRENT = 100e-9
 FULL_SCALE_CODES = 1024
@@ -42,28 +42,6 @@ class Conversion:
 def load_record(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     return load_columns(path, NODES, rows=1)
-
-
-def crossings(times, values, threshold, rising=True):
-    """Times at which values cross threshold in one direction, interpolated."""
-    found = []
-    for index in range(1, len(values)):
-        before, after = values[index - 1], values[index]
-        if (before < threshold <= after) if rising else (before >= threshold > after):
-            fraction = (threshold - before) / (after - before)
-            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
-    return found
-
-
-def value_at(times, values, when):
-    """Linear interpolation of values at a time inside the record."""
-    if not times[0] <= when <= times[-1]:
-        raise RecordError("%.4g s lies outside the record" % when)
-    index = bisect.bisect_left(times, when)
-    if times[index] == when or index == 0:
-        return values[index]
-    fraction = (when - times[index - 1]) / (times[index] - times[index - 1])
-    return values[index - 1] + fraction * (values[index] - values[index - 1])
 
 
 def conversions(columns, vdd):

@@ -3,6 +3,7 @@
 # ============================================================================
 """Reader for files written by wrdata with wr_singlescale and wr_vecnames."""
 
+import bisect
 import math
 import os
 import sys
@@ -65,6 +66,29 @@ def load_columns(path, names, scale="time", rows=2):
     if scale is not None and any(later < earlier for earlier, later in zip(steps, steps[1:])):
         raise RecordError("%s: %s steps back" % (path, scale))
     return columns
+
+
+def crossings(times, values, level, rising=True):
+    """Interpolated times at which values pass level in one direction."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (rising and before < level <= after) or (not rising and before > level >= after):
+            fraction = (level - before) / (after - before)
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return found
+
+
+def value_at(times, values, time):
+    """Linear interpolation of values at a time inside the record."""
+    if time < times[0] or time > times[-1]:
+        raise RecordError("%.4g s lies outside the record" % time)
+    high = min(max(bisect.bisect_right(times, time), 1), len(times) - 1)
+    low = high - 1
+    span = times[high] - times[low]
+    if span <= 0:
+        return values[high]
+    return values[low] + (values[high] - values[low]) * (time - times[low]) / span
 
 
 def run_post(name, main):
