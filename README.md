@@ -276,7 +276,15 @@ targets, which CI does not run.
 
 ### 6.1 Simulation time
 
-CI_TIME_TEXT
+The CI run took 33 min 31 s of wall time on 8 cores, with 147.7 CPU minutes
+of user time and 1.2 of system time, so it misses the 30 minute aim. The
+whole-channel runs cost the time. The eight channel runs took 75 minutes in
+all (6 to 10 minutes each), the thirteen dac runs 40 minutes (2 to 5 minutes
+each, because every point of an OUTR sweep needs dynamic gmin stepping), and
+the power run, the longest single run, took 13.3 minutes. The comparator,
+leakage and array benches and the drawn array's DRC, LVS and extraction take
+the rest. The times are those of each run's own files in the CI run, with
+eight runs sharing the machine.
 
 The 1 MHz clock runs inside the d_cosim model. A copy of the 9 MOhm run at
 ss_0C_1v62 with the clock as an analog pulse through a bridge, run outside CI
