@@ -10,6 +10,7 @@ FUKSA channel power at 1 kS/s with a 10 kOhm sensor
 * Gear integration, because the latch decides in about 0.3 ns and trapezoidal
 * steps across the LATCH edge ring. It also halves the run time here.
 .options method=gear
+.options klu
 
 * Supplies and references
 Vdd     VDD     0       {vdd}
