@@ -72,10 +72,16 @@ module fuksa_ctrl_tb;
     integer release_force;
     integer select;
     integer extra;
+    integer reset_phase;
+    integer expect_range;
+    integer expect_code;
+    integer expect_over;
+    integer expect_settle;
     integer case_number = 0;
     integer line_case   = 0;
     integer number      = 0;
     integer total       = 0;
+    integer resets      = 0;
     integer errors      = 0;
 
     task automatic fail(input string what);
@@ -133,6 +139,8 @@ module fuksa_ctrl_tb;
     integer preen_rises;
     integer latches;
     integer half_cycle_latches;
+    integer track_cycles;
+    integer sample_cycles;
     integer busy_cycles = 0;
 
     always @(posedge sample) begin
@@ -180,12 +188,21 @@ module fuksa_ctrl_tb;
             half_cycle_latches = half_cycle_latches + 1;
     end
 
+    // Counted on the falling edge, away from the edge that moves them
+    always @(negedge clk) begin
+        if (track === 1'b1)
+            track_cycles = track_cycles + 1;
+        if (sample === 1'b1)
+            sample_cycles = sample_cycles + 1;
+    end
+
     always @(posedge clk) begin
         busy_cycles = busy_cycles + 1;
         if (busy_cycles > WATCHDOG) begin
             fail("no done within the watchdog");
-            $display("result errors=%0d cases=%0d", errors, case_number);
-            $finish;
+            $display("result errors=%0d cases=%0d conversions=%0d resets=%0d",
+                     errors, case_number, total, resets);
+            $finish(0);
         end
     end
 
@@ -212,6 +229,8 @@ module fuksa_ctrl_tb;
         preen_rises        = 0;
         latches            = 0;
         half_cycle_latches = 0;
+        track_cycles       = 0;
+        sample_cycles      = 0;
         busy_cycles        = 0;
         force_range        = force_code[0];
         start_time         = $time;
@@ -271,6 +290,22 @@ module fuksa_ctrl_tb;
         if (selref_sampled !== select[0])
             fail("selref differs from sel_ref");
 
+        // Reading against the reference rule
+        if (range_done !== 4'(expect_range) || code_done !== 10'(expect_code)
+            || over_done !== expect_over[0])
+            fail($sformatf("read range %0d code %0d over %0d, expected %0d %0d %0d",
+                           range_done, code_done, over_done, expect_range, expect_code,
+                           expect_over));
+        if (en_sampled !== 9'((1 << (expect_range + 1)) - 1))
+            fail($sformatf("en %0d on range %0d", en_sampled, expect_range));
+
+        // TRACK stays high for the settling time and the release cycle after SAMPLE
+        if (sample_cycles != expect_settle || track_cycles != expect_settle + 1)
+            fail($sformatf("SAMPLE high %0d and TRACK high %0d cycles for %0d of settling",
+                           sample_cycles, track_cycles, expect_settle));
+        if (latches != 10)
+            fail($sformatf("%0d LATCH pulses", latches));
+
         // Result must hold and no conversion may follow
         repeat (8) @(posedge clk);
         #1;
@@ -283,21 +318,88 @@ module fuksa_ctrl_tb;
         total = total + 1;
         $display("conversion case=%0d index=%0d range=%0d code=%0d over=%0d",
                  case_number, number, range_done, code_done, over_done,
-                 " en=%0d selref=%0d settle=%0d latches=%0d", en_sampled, selref_sampled,
-                 (sample_fall_time - sample_rise_time) / PERIOD, latches);
+                 " en=%0d selref=%0d settle=%0d track=%0d latches=%0d", en_sampled,
+                 selref_sampled, (sample_fall_time - sample_rise_time) / PERIOD,
+                 track_cycles, latches);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // One conversion cut short by reset
+    // ------------------------------------------------------------------------
+    // rst_n falls away from the clock edges in the phase that reset_phase
+    // names: 1 settling, 2 release, 3 warm-up, 4 trials, 5 done high.
+    task automatic abort;
+        @(posedge clk);
+        #(QUIET);
+        sample_rises = 0;
+        latches      = 0;
+        busy_cycles  = 0;
+        force_range  = force_code[0];
+
+        fork
+            pulse_start;
+            begin
+                case (reset_phase)
+                    1: begin
+                        @(posedge sample);
+                        #(3 * PERIOD + QUIET);
+                    end
+                    2: begin
+                        @(negedge sample);
+                        #(QUIET);
+                    end
+                    3: begin
+                        @(negedge track);
+                        #(QUIET);
+                    end
+                    4: begin
+                        wait (latches == 5);
+                        #(QUIET / 2);
+                    end
+                    default: begin
+                        @(posedge done);
+                        #(2 * PERIOD + QUIET);
+                    end
+                endcase
+                if (!(reset_phase == 1 && sample === 1'b1 || reset_phase == 2 && track === 1'b1
+                      && sample === 1'b0 || reset_phase == 3 && preen === 1'b1 && track === 1'b0
+                      && latches == 0 || reset_phase == 4 && latch === 1'b1
+                      || reset_phase == 5 && done === 1'b1))
+                    fail($sformatf("phase %0d not reached before reset", reset_phase));
+                rst_n = 1'b0;
+            end
+        join
+
+        #(PERIOD);
+        if (outputs !== '0)
+            fail($sformatf("outputs %h in reset", outputs));
+        @(negedge clk);
+        rst_n = 1'b1;
+
+        // Nothing may start again without START
+        sample_rises = 0;
+        repeat (4) @(posedge clk);
+        #1;
+        if (outputs !== '0 || sample_rises != 0)
+            fail("outputs moved after reset without START");
+
+        resets = resets + 1;
+        $display("abort case=%0d index=%0d phase=%0d", case_number, number, reset_phase);
     endtask
 
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
     // Each line of the case file is one conversion, with these fields:
-    //   case force range_in release settle sel_ref extra sensor reference
-    //   offset l0 l1 l2 l3 l4 l5 l6 l7 l8
+    //   case force range_in release settle sel_ref extra reset sensor
+    //   reference offset l0 l1 l2 l3 l4 l5 l6 l7 l8 range code over cycles
     // A new case number resets the logic first. force = 1 raises force_range
     // before START, and release = 1 then drops it while SAMPLE is high, so the
     // range rule acts on the code. extra = 1 pulses START once while settling
-    // and once during the trials. offset is the comparator offset in LSB, and
-    // l0 to l8 scale the level currents.
+    // and once during the trials. reset names the phase in which rst_n cuts
+    // the conversion short, or is 0. offset is the comparator offset in LSB,
+    // and l0 to l8 scale the level currents. range, code and over are the
+    // reading that the reference rule expects, and cycles its settling time.
     string  path;
     integer file;
     integer fields;
@@ -324,21 +426,22 @@ module fuksa_ctrl_tb;
     initial begin
         if (!$value$plusargs("cases=%s", path)) begin
             $display("error case=0 index=0 no +cases=PATH");
-            $finish;
+            $finish(0);
         end
         file = $fopen(path, "r");
         if (file == 0) begin
             $display("error case=0 index=0 cannot open %s", path);
-            $finish;
+            $finish(0);
         end
 
         while (!$feof(file)) begin
-            fields = $fscanf(file, "%d %d %d %d %d %d %d %f %f %f %f %f %f %f %f %f %f %f %f\n",
+            fields = $fscanf(file, "%d %d %d %d %d %d %d %d %f %f %f %f %f %f %f %f %f %f %f %f %d %d %d %d\n",
                              line_case, force_code, range_code, release_force, settle_code,
-                             select_code, extra, sensor, reference, offset,
+                             select_code, extra, reset_phase, sensor, reference, offset,
                              level[0], level[1], level[2], level[3], level[4], level[5],
-                             level[6], level[7], level[8]);
-            if (fields != 19) begin
+                             level[6], level[7], level[8], expect_range, expect_code,
+                             expect_over, expect_settle);
+            if (fields != 24) begin
                 number = 0;
                 case_number = case_number + 1;
                 fail($sformatf("case line has %0d fields", fields));
@@ -356,11 +459,15 @@ module fuksa_ctrl_tb;
             end
 
             number = number + 1;
-            convert;
+            if (reset_phase != 0)
+                abort;
+            else
+                convert;
         end
 
-        $display("result errors=%0d cases=%0d conversions=%0d", errors, case_number, total);
-        $finish;
+        $display("result errors=%0d cases=%0d conversions=%0d resets=%0d",
+                 errors, case_number, total, resets);
+        $finish(0);
     end
 
 endmodule

@@ -1,0 +1,392 @@
+# ============================================================================
+# logic.py                Logic testbench cases, run and figures
+# ============================================================================
+"""Cases for the Icarus testbench of fuksa_ctrl, with the readings that the
+reference range rule expects, and the bench command that prints
+failures and conversions."""
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+
+from fuksa import ranging
+from fuksa.records import RecordError, run_post
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CTRL = os.path.join(ROOT, "rtl", "fuksa_ctrl.sv")
+BENCH = os.path.join(ROOT, "tests", "rtl", "fuksa_ctrl_tb.sv")
+
+OFFSET_12MV = 12.288
+REFERENCE = 35e3
+PLUS_MINUS = [0.03 * (-1) ** index for index in range(9)]
+MINUS_PLUS = [-0.03 * (-1) ** index for index in range(9)]
+LEVEL_PATTERNS = (0.0, 0.03, -0.03, PLUS_MINUS, MINUS_PLUS)
+OFFSETS = (0.0, OFFSET_12MV, -OFFSET_12MV)
+PATTERNS = [(levels, offset) for levels in LEVEL_PATTERNS for offset in OFFSETS]
+
+# Phases of a conversion in which the bench asserts rst_n
+RESET_PHASES = {1: "settling", 2: "release", 3: "warmup", 4: "trials", 5: "done"}
+
+
+def settle_cycles(range_index, settle):
+    return max(16, 2 ** (9 - range_index)) * 2 ** settle
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+@dataclass
+class Step:
+    """One conversion: the pins, the inputs before START and force_range at done.
+
+    reset names the phase in which rst_n cuts the conversion short, or is 0."""
+    sensor: float
+    force: int = 0
+    range_in: int = 0
+    release: int = 0
+    select: int = 0
+    reference: float = REFERENCE
+    settle: int = 0
+    extra: int = 0
+    reset: int = 0
+
+    def resistance(self):
+        return self.reference if self.select else self.sensor
+
+
+@dataclass
+class Case:
+    name: str
+    steps: list = field(default_factory=list)
+    offset: float = 0.0
+    levels: object = 0.0
+
+    def level_errors(self):
+        if isinstance(self.levels, float):
+            return [self.levels] * 9
+        return list(self.levels)
+
+    def expected(self):
+        """Readings that the range rule gives for the bench's sequence, one
+        for each step, the reading that a reset cuts short included."""
+        errors = self.level_errors()
+        range_index, found = 0, []
+        for step in self.steps:
+            if step.force:
+                range_index = min(step.range_in, ranging.TOP_RANGE)
+            code = ranging.reading(step.resistance(), range_index, errors, self.offset)
+            found.append(ranging.Reading(range_index, code, code >= ranging.OVER_RANGE_CODE))
+
+            # force_range still high at done holds the forced range
+            if step.reset:
+                range_index = 0
+            elif step.force and not step.release:
+                range_index = min(step.range_in, ranging.TOP_RANGE)
+            else:
+                range_index = ranging.next_range(code, range_index)
+        return found
+
+    def conversions(self):
+        return sum(1 for step in self.steps if not step.reset)
+
+    def lines(self, number):
+        factors = " ".join(repr(1 + error) for error in self.level_errors())
+        text = ""
+        for step, reading in zip(self.steps, self.expected()):
+            text += "%d %d %d %d %d %d %d %d %r %r %r %s %d %d %d %d\n" % (
+                number, step.force, step.range_in, step.release, step.settle, step.select,
+                step.extra, step.reset, step.sensor, step.reference, self.offset, factors,
+                reading.range, reading.code, int(reading.over),
+                settle_cycles(reading.range, step.settle))
+        return text
+
+
+def sequence(name, sensors, start, forced=1, free=0, release=1, offset=0.0, levels=0.0,
+             **options):
+    """free conversions from reset, then forced ones at start, the last released."""
+    steps = []
+    for number, sensor in enumerate(sensors, start=1):
+        force = free < number <= free + forced
+        release_now = force and release and number == free + forced
+        steps.append(Step(sensor, int(force), start, int(release_now), **options))
+    return Case(name, steps, offset, levels)
+
+
+def at_code(code, range_index):
+    """Resistance that reads code on range_index, away from ties on every range."""
+    return (code + 0.3) / 1024 / (100e-9 * 2 ** range_index)
+
+
+def every_code_on_every_range():
+    """One run in which every code is read on every range, each followed by a
+    free conversion that shows the next range.
+
+    Where the present range has no code left, a code already read moves on to
+    the range with most codes left, or else a forced conversion jumps there."""
+    left = {range_index: set(range(1024)) for range_index in range(9)}
+    steps, range_index, force = [], 0, 0
+    while any(left.values()):
+        if left[range_index]:
+            code = min(left[range_index])
+            left[range_index].discard(code)
+            following = ranging.next_range(code, range_index)
+        else:
+            following = max(range(9), key=lambda index: (len(left[index]), -index))
+            moves = [code for code in range(1024)
+                     if ranging.next_range(code, range_index) == following]
+            code = moves[0] if moves else 700
+        steps.append(Step(at_code(code, range_index), force, range_index, force))
+        force = int(ranging.next_range(code, range_index) != following)
+        range_index = following
+    steps.append(Step(at_code(700, range_index)))
+    return Case("every_code_on_every_range", steps)
+
+
+def bench_cases(patterns=PATTERNS, exhaustive=True):
+    """Every case of the bench. patterns holds (level errors, offset) pairs,
+    the level errors as one fraction or nine, the offset in LSB."""
+    cases = [
+        sequence("10k_from_0", [1e4] * 3, 0),
+        sequence("10k_from_0_offset_high", [1e4] * 4, 0, offset=OFFSET_12MV),
+        sequence("9meg_from_8", [9e6] * 3, 8),
+        sequence("1meg_from_8", [1e6] * 5, 8),
+        sequence("100k_from_0_offset_low", [1e5] * 4, 0, offset=-OFFSET_12MV),
+        sequence("41k_from_8_offset_low", [4.1e4] * 4, 8, offset=-OFFSET_12MV),
+        sequence("300k_levels_4_low_5_high", [3e5] * 4, 5,
+                 levels=[0, 0, 0, 0, -0.03, 0.03, 0, 0, 0]),
+        sequence("9.8meg_on_0", [9.8e6] * 2, 0),
+        sequence("12meg_from_3", [1.2e7] * 3, 3),
+        sequence("10k_on_8", [1e4] * 2, 8),
+        sequence("1meg_forced_three", [1e6] * 4, 2, forced=3),
+        sequence("1meg_after_reset", [1e6] * 3, 0, forced=0),
+        sequence("9meg_held_on_8", [9e6] * 3, 8, release=0),
+        sequence("100k_forced_after_step", [1e5] * 3, 8, free=1, offset=-OFFSET_12MV),
+        sequence("1meg_reference_input", [1e4] * 2, 3, select=1, reference=1e6),
+        sequence("10k_then_9meg", [1e4] * 2 + [9e6] * 3, 0),
+        sequence("100k_then_10k_offset_low", [1e5] * 4 + [1e4] * 3, 0, offset=-OFFSET_12MV),
+    ]
+
+    # Review findings R11 and R12
+    for suffix, levels, offset in (("", 0.0, 0.0), ("_plus_minus_offset_high", PLUS_MINUS, OFFSET_12MV),
+                                   ("_minus_plus_offset_low", MINUS_PLUS, -OFFSET_12MV)):
+        r11 = sequence("r11_10k_on_8_reads_9meg_reference" + suffix, [1e4] * 8, 8,
+                       offset=offset, levels=levels)
+        r11.steps[3].select, r11.steps[3].reference = 1, 9e6
+        r12 = sequence("r12_10k_on_0_then_9meg_reference" + suffix, [1e4] * 4, 0,
+                       offset=offset, levels=levels)
+        for step in r12.steps[1:]:
+            step.select, step.reference = 1, 9e6
+        cases += [r11, r12,
+                  sequence("r11_lock_forced_7_9meg_then_10k" + suffix, [9e6] + [1e4] * 5, 7,
+                           offset=offset, levels=levels),
+                  sequence("r12_10k_on_0_then_9meg_sensor" + suffix, [1e4] + [9e6] * 3, 0,
+                           offset=offset, levels=levels)]
+
+    # range_in above 8
+    for range_in in range(9, 16):
+        cases.append(sequence("range_in_%d" % range_in, [1e4] * 2, range_in, forced=2))
+
+    # Band edges
+    for range_index in (0, 4, 8):
+        for code in (449, 450, 1000, 1001, 1019, 1020):
+            cases.append(sequence("code_%d_on_%d" % (code, range_index),
+                                  [at_code(code, range_index)] * 2, range_index))
+
+    # Settling time on every range and multiplier
+    for range_index in range(9):
+        cases.append(sequence("settle_on_%d" % range_index, [at_code(700, range_index)],
+                              range_index))
+    for settle in (1, 2, 3):
+        cases.append(sequence("settle_x%d_on_8" % 2 ** settle, [1e4] * 2, 8, forced=2,
+                              settle=settle))
+        cases.append(sequence("settle_x%d_on_5" % 2 ** settle, [at_code(700, 5)], 5,
+                              settle=settle))
+    cases.append(sequence("settle_x8_on_0", [9e6], 0, settle=3))
+
+    # START while busy
+    cases.append(sequence("start_busy_x2_on_0", [9e6] * 2, 0, settle=1, extra=1))
+    cases.append(sequence("start_busy_on_8", [1e4] * 3, 8, extra=1))
+    cases.append(sequence("start_busy_100k_from_0", [1e5] * 3, 0, extra=1, offset=-OFFSET_12MV))
+
+    # Reset in each phase of a conversion, after which the channel starts again at range 0
+    for phase, label in RESET_PHASES.items():
+        levels, offset = patterns[(4 * phase) % len(patterns)]
+        reset = sequence("reset_in_%s_100k_from_6" % label, [1e5] * 6, 6, offset=offset,
+                         levels=levels)
+        reset.steps[1].reset = phase
+        cases.append(reset)
+    held = sequence("reset_in_settling_held_on_8", [1e4] * 4, 8, forced=2, release=0, settle=2)
+    held.steps[1].reset = 1
+    cases.append(held)
+
+    # Level errors and offsets across the span
+    for index, resistance in enumerate((1.3e4, 3.1e4, 7.7e4, 2.2e5, 6.3e5, 1.7e6, 4.6e6, 8.9e6)):
+        for start in (0, 8):
+            levels, offset = patterns[(2 * index + start) % len(patterns)]
+            cases.append(sequence("%g_from_%d_pattern_%d" % (resistance, start, index), [resistance] * 6,
+                                  start, offset=offset, levels=levels))
+
+    # Changes of resistance and of sel_ref between conversions
+    pairs = [(1e4, 9e6), (9e6, 1e4), (1e6, 2e4), (3e4, 3e6), (1.5e5, 7e5), (6e6, 1.2e5),
+             (2.2e4, 4.4e4), (8e5, 9e6)]
+    for index, (first, second) in enumerate(pairs):
+        levels, offset = patterns[(3 * index + 1) % len(patterns)]
+        change = 2 + index % 3
+        start = (0, 4, 8)[index % 3]
+        cases.append(sequence("%g_to_%g_at_%d" % (first, second, change),
+                              [first] * (change - 1) + [second] * 6, start,
+                              offset=offset, levels=levels))
+        selected = sequence("%g_selects_%g_at_%d" % (first, second, change),
+                            [first] * (change + 6), start, offset=offset, levels=levels)
+        for step in selected.steps[change - 1:change + 1]:
+            step.select, step.reference = 1, second
+        cases.append(selected)
+
+    if exhaustive:
+        cases.append(every_code_on_every_range())
+    return cases
+
+
+def case_text(cases):
+    return "".join(case.lines(number) for number, case in enumerate(cases, start=1))
+
+
+# ----------------------------------------------------------------------------
+# Bench output
+# ----------------------------------------------------------------------------
+LINE = re.compile(r"^(conversion|abort|error|result) (\S.*)$")
+FIELD = re.compile(r"^([a-z_]+)=(-?\d+)$")
+CONVERSION_FIELDS = {"case", "index", "range", "code", "over", "en", "selref", "settle",
+                     "track", "latches"}
+ABORT_FIELDS = {"case", "index", "phase"}
+RESULT_FIELDS = {"errors", "cases", "conversions", "resets"}
+
+
+@dataclass
+class BenchOutput:
+    conversions: list = field(default_factory=list)
+    aborts: list = field(default_factory=list)
+    errors: list = field(default_factory=list)
+    result: dict = None
+
+
+def fields_of(text, names, line):
+    words = text.split()
+    values = {}
+    for word in words:
+        match = FIELD.match(word)
+        if not match:
+            raise RecordError("unreadable field %r in line %r" % (word, line))
+        values[match.group(1)] = int(match.group(2))
+    if set(values) != names:
+        raise RecordError("line %r does not hold exactly %s" % (line, " ".join(sorted(names))))
+    return values
+
+
+def parse_output(text):
+    """The bench's lines. Any other line, or a line after the result, is an error."""
+    found = BenchOutput()
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if found.result is not None:
+            raise RecordError("line after the result: %r" % line)
+        match = LINE.match(line)
+        if not match:
+            raise RecordError("unreadable bench line: %r" % line)
+        kind, rest = match.groups()
+        if kind == "error":
+            head = re.match(r"case=(\d+) index=(\d+) (\S.*)$", rest)
+            if not head:
+                raise RecordError("unreadable error line: %r" % line)
+            found.errors.append((int(head.group(1)), int(head.group(2)), head.group(3)))
+        elif kind == "conversion":
+            found.conversions.append(fields_of(rest, CONVERSION_FIELDS, line))
+        elif kind == "abort":
+            found.aborts.append(fields_of(rest, ABORT_FIELDS, line))
+        else:
+            found.result = fields_of(rest, RESULT_FIELDS, line)
+    return found
+
+
+def failures(output, cases):
+    """Failed checks of a whole run. The bench's own count is taken, and a
+    reading that differs from the reference adds one more, so that a bench
+    that stops checking still fails. A run that ended early raises."""
+    if output.result is None:
+        raise RecordError("the bench ended before its result line")
+    result = output.result
+    if result["errors"] != len(output.errors):
+        raise RecordError("result gives %d errors, the bench printed %d"
+                          % (result["errors"], len(output.errors)))
+    expected = {}
+    for number, case in enumerate(cases, start=1):
+        steps = [(index, reading) for index, (step, reading)
+                 in enumerate(zip(case.steps, case.expected()), start=1) if not step.reset]
+        for index, reading in steps:
+            expected[(number, index)] = reading
+    wanted = {"cases": len(cases), "conversions": len(expected),
+              "resets": sum(len(case.steps) - case.conversions() for case in cases)}
+    for name, value in wanted.items():
+        if result[name] != value:
+            raise RecordError("result gives %s=%d, the cases hold %d" % (name, result[name], value))
+    if len(output.conversions) != len(expected) or len(output.aborts) != wanted["resets"]:
+        raise RecordError("the bench printed %d conversions and %d resets"
+                          % (len(output.conversions), len(output.aborts)))
+
+    count = result["errors"]
+    for conversion in output.conversions:
+        reading = expected.get((conversion["case"], conversion["index"]))
+        if reading is None:
+            raise RecordError("conversion %d of case %d is not in the cases"
+                              % (conversion["index"], conversion["case"]))
+        if (conversion["range"], conversion["code"], conversion["over"]) != \
+                (reading.range, reading.code, int(reading.over)):
+            count += 1
+    return count
+
+
+# ----------------------------------------------------------------------------
+# Bench command
+# ----------------------------------------------------------------------------
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise RecordError(name + " is not installed")
+    return path
+
+
+def simulate(folder, text, bench=BENCH, ctrl=CTRL, timeout=900):
+    """Builds the bench, runs it on the case text and returns its output."""
+    os.makedirs(folder, exist_ok=True)
+    cases_file = os.path.join(folder, "cases.txt")
+    image = os.path.join(folder, "fuksa_ctrl_tb.vvp")
+    with open(cases_file, "w") as handle:
+        handle.write(text)
+
+    build = subprocess.run([tool("iverilog"), "-g2012", "-o", image, bench, ctrl],
+                           capture_output=True, text=True, timeout=300)
+    if build.returncode != 0:
+        raise RecordError("iverilog failed:\n" + build.stdout + build.stderr)
+    run = subprocess.run([tool("vvp"), "-n", image, "+cases=" + cases_file],
+                         capture_output=True, text=True, timeout=timeout)
+    with open(os.path.join(folder, "bench.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode != 0 or run.stderr.strip():
+        raise RecordError("vvp exited with %d:\n%s" % (run.returncode, run.stderr[-2000:]))
+    return run.stdout
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
+    cases = bench_cases()
+    output = parse_output(simulate(folder, case_text(cases)))
+    print("failures = %d" % failures(output, cases))
+    print("conversions = %d" % len(output.conversions))
+    print("resets = %d" % len(output.aborts))
+
+
+if __name__ == "__main__":
+    run_post("logic", main)

@@ -1,0 +1,130 @@
+# ============================================================================
+# test_logic.py           Logic testbench output and its figures
+# ============================================================================
+import os
+import subprocess
+import sys
+
+import pytest
+
+from fuksa import logic
+from fuksa.records import RecordError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "tests", "cases", "logic_bench_output.txt")
+
+
+def cases():
+    first = logic.sequence("10k_from_0", [1e4] * 3, 0)
+    second = logic.sequence("reset_in_trials_100k_from_6", [1e5] * 3, 6)
+    second.steps[1].reset = 4
+    return [first, second]
+
+
+def output_lines():
+    with open(OUTPUT) as handle:
+        return [line.rstrip("\n") for line in handle if not line.startswith("#")]
+
+
+def parsed(lines):
+    return logic.parse_output("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+def test_captured_output_gives_no_failure():
+    output = parsed(output_lines())
+    assert [(item["range"], item["code"]) for item in output.conversions] == \
+        [(0, 1), (5, 32), (8, 262), (6, 655), (0, 10)]
+    assert output.aborts == [{"case": 2, "index": 2, "phase": 4}]
+    assert output.result == {"errors": 0, "cases": 2, "conversions": 5, "resets": 1}
+    assert logic.failures(output, cases()) == 0
+
+
+def test_expected_readings_of_the_captured_cases():
+    readings = [(reading.range, reading.code) for case in cases() for reading in case.expected()]
+    assert readings == [(0, 1), (5, 32), (8, 262), (6, 655), (6, 655), (0, 10)]
+
+
+def test_bench_errors_count_as_failures():
+    lines = output_lines()
+    lines.insert(2, "error case=1 index=2 SAMPLE high 32 and TRACK high 33 cycles for 16 of settling")
+    lines[-1] = lines[-1].replace("errors=0", "errors=1")
+    assert logic.failures(parsed(lines), cases()) == 1
+
+
+@pytest.mark.parametrize("field, value", [("code=262", "code=263"), ("range=5", "range=6"),
+                                          ("over=0 en=511", "over=1 en=511")])
+def test_reading_that_differs_from_reference_fails(field, value):
+    lines = output_lines()
+    number = next(index for index, line in enumerate(lines) if field in line)
+    lines[number] = lines[number].replace(field, value)
+    assert logic.failures(parsed(lines), cases()) == 1
+
+
+# ----------------------------------------------------------------------------
+# Garbled and missing output
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("line", [
+    "conversion case=1 index=1 range=0 code=one over=0 en=1 selref=0 settle=512 track=513 latches=10",
+    "conversion case=1 index=1 range=0 code=1 over=0 en=1 selref=0 settle=512 track=513",
+    "conversion case=1 index=1 range=0 code=1 code=1 over=0 en=1 selref=0 settle=512 track=513 latches=10",
+    "fuksa_ctrl_tb.sv:200: $finish called at 10 (1ns)",
+    "error without a case",
+    "result errors=0 cases=2 conversions=5",
+])
+def test_garbled_line_fails(line):
+    lines = output_lines()
+    lines.insert(1, line)
+    with pytest.raises(RecordError):
+        logic.failures(parsed(lines), cases())
+
+
+def test_line_after_result_fails():
+    with pytest.raises(RecordError):
+        parsed(output_lines() + output_lines()[:1])
+
+
+def test_run_that_ends_early_fails():
+    with pytest.raises(RecordError):
+        logic.failures(parsed(output_lines()[:-1]), cases())
+    with pytest.raises(RecordError):
+        logic.failures(parsed(output_lines()[:2] + output_lines()[-1:]), cases())
+    with pytest.raises(RecordError):
+        logic.failures(parsed([]), cases())
+
+
+def test_result_that_disagrees_with_the_lines_fails():
+    for old, new in (("errors=0", "errors=1"), ("conversions=5", "conversions=6"),
+                     ("resets=1", "resets=0"), ("cases=2", "cases=3")):
+        lines = output_lines()
+        lines[-1] = lines[-1].replace(old, new)
+        with pytest.raises(RecordError):
+            logic.failures(parsed(lines), cases())
+
+
+def test_conversion_outside_the_cases_fails():
+    lines = output_lines()
+    lines[0] = lines[0].replace("case=1 index=1", "case=3 index=1")
+    with pytest.raises(RecordError):
+        logic.failures(parsed(lines), cases())
+
+
+# ----------------------------------------------------------------------------
+# Bench command
+# ----------------------------------------------------------------------------
+def test_command_fails_without_icarus(tmp_path):
+    environment = dict(os.environ, PATH=str(tmp_path), SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "fuksa.logic"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "iverilog is not installed" in result.stderr
+    assert "failures" not in result.stdout
+
+
+def test_command_fails_when_the_build_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module fuksa_ctrl_tb; initial begin\nendmodule\n")
+    with pytest.raises(RecordError, match="iverilog failed"):
+        logic.simulate(str(tmp_path), "", bench=str(broken))
