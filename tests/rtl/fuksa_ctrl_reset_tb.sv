@@ -1,0 +1,301 @@
+// ============================================================================
+// fuksa_ctrl_reset_tb.sv  Unknown outputs of fuksa_ctrl after reset
+// ============================================================================
+`timescale 1ns / 1ps
+
+module fuksa_ctrl_reset_tb;
+
+    localparam int PERIOD   = 1000;
+    localparam int HALF     = PERIOD / 2;
+    localparam int QUIET    = 300;
+    localparam int WATCHDOG = 5000;
+
+    localparam int SETTLING = 1;
+    localparam int RELEASE  = 2;
+    localparam int WARMUP   = 3;
+    localparam int TRIAL    = 4;
+    localparam int DONE     = 5;
+    localparam int SHORT    = 6;
+
+    // ------------------------------------------------------------------------
+    // Device under test
+    // ------------------------------------------------------------------------
+    // Every input but the clock starts unknown, as it may at power-up.
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       start;
+    logic       sel_ref;
+    logic       force_range;
+    logic [3:0] range_in;
+    logic [1:0] settle;
+    logic       comp;
+    logic [8:0] en;
+    logic       selref;
+    logic       track;
+    logic       sample;
+    logic [9:0] bits;
+    logic       preen;
+    logic       latch;
+    logic [9:0] code;
+    logic [3:0] range;
+    logic       over;
+    logic       done;
+
+    fuksa_ctrl dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .start      (start),
+        .sel_ref    (sel_ref),
+        .force_range(force_range),
+        .range_in   (range_in),
+        .settle     (settle),
+        .comp       (comp),
+        .en         (en),
+        .selref     (selref),
+        .track      (track),
+        .sample     (sample),
+        .bits       (bits),
+        .preen      (preen),
+        .latch      (latch),
+        .code       (code),
+        .range      (range),
+        .over       (over),
+        .done       (done)
+    );
+
+    wire [39:0] outputs = {en, selref, track, sample, bits, preen, latch, code, range, over, done};
+
+    always #(HALF) clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Bookkeeping
+    // ------------------------------------------------------------------------
+    string  phase       = "start-up";
+    logic   armed       = 1'b0;
+    integer unknown     = 0;
+    integer checks      = 0;
+    integer resets      = 0;
+    integer conversions = 0;
+    integer errors      = 0;
+    integer seed        = 7;
+    integer busy_cycles = 0;
+    integer latches     = 0;
+
+    task automatic fail(input string what);
+        $display("error phase=%s %s", phase, what);
+        errors = errors + 1;
+    endtask
+
+    // Unknown bits go to the count of check, not to the errors
+    function automatic logic known(input logic [39:0] value);
+        known = ((^value) !== 1'bx);
+    endfunction
+
+    task automatic check(input string where);
+        integer count;
+        count = 0;
+        for (int i = 0; i < 40; i++)
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+                count = count + 1;
+        checks = checks + 1;
+        if (count != 0) begin
+            $display("unknown phase=%s at=%s time=%0t bits=%0d outputs=%b", phase, where, $time,
+                     count, outputs);
+            unknown = unknown + count;
+        end
+    endtask
+
+    // Every output is checked on both clock edges once reset has been asserted
+    always @(posedge clk) if (armed) begin
+        #1;
+        check("rise");
+    end
+
+    always @(negedge clk) if (armed) begin
+        #1;
+        check("fall");
+    end
+
+    always @(posedge clk) begin
+        busy_cycles = busy_cycles + 1;
+        if (busy_cycles > WATCHDOG) begin
+            fail("no progress within the watchdog");
+            $display("result unknown=%0d checks=%0d resets=%0d conversions=%0d errors=%0d",
+                     unknown, checks, resets, conversions, errors);
+            $finish(0);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Comparator
+    // ------------------------------------------------------------------------
+    // COMP holds its last decision, and before the first one it is unknown.
+    always @(posedge latch) begin
+        latches = latches + 1;
+        comp <= $random(seed);
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequences
+    // ------------------------------------------------------------------------
+    task automatic assert_reset;
+        rst_n = 1'b0;
+        #1;
+        check("assert");
+        if (known(outputs) && outputs != '0)
+            fail($sformatf("outputs %h one ns after rst_n fell", outputs));
+        resets = resets + 1;
+    endtask
+
+    task automatic release_reset;
+        @(negedge clk);
+        #(QUIET);
+        rst_n = 1'b1;
+    endtask
+
+    task automatic pulse_start;
+        start = 1'b1;
+        #(2 * PERIOD);
+        start = 1'b0;
+    endtask
+
+    task automatic convert;
+        busy_cycles = 0;
+        @(posedge clk);
+        #(QUIET);
+        pulse_start;
+        @(posedge done);
+        #1;
+        check("done");
+        conversions = conversions + 1;
+    endtask
+
+    // Reset cuts a conversion short at the given point, then one whole
+    // conversion must follow.
+    function automatic string name_of(input integer kind, input integer point);
+        case (kind)
+            SETTLING: name_of = "settling";
+            RELEASE:  name_of = "release";
+            WARMUP:   name_of = "warmup";
+            TRIAL:    name_of = $sformatf("trial_%0d", point);
+            DONE:     name_of = "done";
+            default:  name_of = "short";
+        endcase
+    endfunction
+
+    task automatic reset_during(input integer kind, input integer point);
+        phase       = name_of(kind, point);
+        busy_cycles = 0;
+        latches     = 0;
+        @(posedge clk);
+        #(QUIET);
+        fork
+            pulse_start;
+            begin
+                case (kind)
+                    SETTLING: begin
+                        @(posedge sample);
+                        #(3 * PERIOD + QUIET);
+                        if (sample !== 1'b1)
+                            fail("SAMPLE low");
+                    end
+                    RELEASE: begin
+                        @(negedge sample);
+                        #(QUIET);
+                        if (track !== 1'b1 || sample !== 1'b0)
+                            fail("not in the release cycle");
+                    end
+                    WARMUP: begin
+                        @(negedge track);
+                        #(QUIET);
+                        if (preen !== 1'b1 || latches != 0)
+                            fail("not in the warm-up cycle");
+                    end
+                    TRIAL: begin
+                        wait (latches == point);
+                        #(QUIET / 2);
+                        if (latch !== 1'b1)
+                            fail("LATCH low");
+                    end
+                    DONE: begin
+                        @(posedge done);
+                        #(2 * PERIOD + QUIET);
+                    end
+                    SHORT: begin
+                        @(posedge sample);
+                        #(PERIOD + QUIET);
+                    end
+                    default: fail("unknown phase");
+                endcase
+            end
+        join
+
+        assert_reset;
+        if (kind == SHORT) begin
+            // Asserted and released between two clock edges
+            #(HALF - QUIET - 100);
+            rst_n = 1'b1;
+        end else begin
+            repeat (2) @(posedge clk);
+            release_reset;
+        end
+        repeat (3) @(posedge clk);
+        #1;
+        if (known(outputs) && outputs != '0)
+            fail($sformatf("outputs %h after reset without START", outputs));
+        convert;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Run
+    // ------------------------------------------------------------------------
+    initial begin
+        rst_n       = 1'bx;
+        start       = 1'bx;
+        sel_ref     = 1'bx;
+        force_range = 1'bx;
+        range_in    = 4'bx;
+        settle      = 2'bx;
+        comp        = 1'bx;
+
+        // Start-up with reset asserted and the inputs still unknown
+        #(QUIET);
+        armed = 1'b1;
+        assert_reset;
+        repeat (3) @(posedge clk);
+        start       = 1'b0;
+        sel_ref     = 1'b0;
+        force_range = 1'b1;
+        range_in    = 4'd8;
+        settle      = 2'd0;
+        release_reset;
+        phase = "first";
+        convert;
+
+        // Reset in every state of the sequencer and at every trial
+        reset_during(SETTLING, 0);
+        reset_during(RELEASE, 0);
+        reset_during(WARMUP, 0);
+        for (int trial = 1; trial <= 10; trial++)
+            reset_during(TRIAL, trial);
+        reset_during(DONE, 0);
+        reset_during(SHORT, 0);
+
+        // Reset in idle, and once more on the range rule and the reference input
+        phase = "idle";
+        repeat (3) @(posedge clk);
+        #(QUIET);
+        assert_reset;
+        release_reset;
+        force_range = 1'b0;
+        sel_ref     = 1'b1;
+        settle      = 2'd3;
+        convert;
+        reset_during(SETTLING, 0);
+
+        $display("result unknown=%0d checks=%0d resets=%0d conversions=%0d errors=%0d",
+                 unknown, checks, resets, conversions, errors);
+        $finish(0);
+    end
+
+endmodule
