@@ -1,0 +1,274 @@
+# ============================================================================
+# flow.py                 Stock OpenROAD flow of fuksa_ctrl and its figures
+# ============================================================================
+"""Runs OpenROAD-flow-scripts on fuksa_ctrl in build/flow, times the routed
+design in OpenSTA at the slow and the fast library, one at a time, and
+prints route_violations, setup_slack_ns, hold_slack_ns, area_um2 and
+power_uw."""
+
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+from fuksa.records import RecordError, run_post
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = os.path.join(ROOT, "flow", "config.mk")
+TIMING = os.path.join(ROOT, "flow", "timing.tcl")
+WORK = os.path.join(ROOT, "build", "flow")
+CORES = 2
+CORNERS = ("slow", "fast")
+POWER_CORNER = "slow"
+
+# Any slack this large means that no path was timed
+SLACK_BOUND_NS = 1e4
+
+
+def base(folder, kind):
+    return os.path.join(folder, kind, "sky130hd", "fuksa_ctrl", "base")
+
+
+# ----------------------------------------------------------------------------
+# Detailed router
+# ----------------------------------------------------------------------------
+VIOLATION = re.compile(r"^violation type: \S.*$")
+SOURCES = re.compile(r"^\s+srcs:.*$")
+BOX = re.compile(r"^\s+bbox = \(-?[\d.]+, -?[\d.]+\) - \(-?[\d.]+, -?[\d.]+\) on Layer \S+$")
+ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+
+
+def read_text(path, what):
+    if not os.path.isfile(path):
+        raise RecordError("no %s at %s" % (what, path))
+    with open(path) as handle:
+        return handle.read()
+
+
+def report_violations(text):
+    """Violations listed in a detailed router's DRC report, each a type, its
+    sources and its box."""
+    count, expect = 0, VIOLATION
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        if expect is VIOLATION and VIOLATION.match(line):
+            count, expect = count + 1, SOURCES
+        elif expect is SOURCES and SOURCES.match(line):
+            expect = BOX
+        elif expect is BOX and BOX.match(line):
+            expect = VIOLATION
+        else:
+            raise RecordError("DRC report line %d is not a violation's part: %r" % (number, line))
+    if expect is not VIOLATION:
+        raise RecordError("DRC report ends inside a violation")
+    return count
+
+
+def route_violations(report_path, log_path):
+    """Violations of the routed design. The report and the router's last
+    count in its log must agree."""
+    listed = report_violations(read_text(report_path, "DRC report"))
+    counts = ROUTER_COUNT.findall(read_text(log_path, "router log"))
+    if not counts:
+        raise RecordError("the router log gives no violation count")
+    if int(counts[-1]) != listed:
+        raise RecordError("the router counted %s violations, its report lists %d"
+                          % (counts[-1], listed))
+    return listed
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA
+# ----------------------------------------------------------------------------
+SLACK = re.compile(r"^(setup|hold)_slack_ns (\S+)$")
+
+
+def corner_slacks(text):
+    """Setup and hold slack in ns from one corner's OpenSTA log."""
+    found = {}
+    for line in text.splitlines():
+        if re.match(r"^(Error|Warning)\b", line):
+            raise RecordError("OpenSTA: " + line)
+        match = SLACK.match(line)
+        if not match:
+            continue
+        kind, word = match.groups()
+        if kind in found:
+            raise RecordError("OpenSTA gives %s slack twice" % kind)
+        try:
+            value = float(word)
+        except ValueError:
+            raise RecordError("OpenSTA %s slack is %r" % (kind, word)) from None
+        if not math.isfinite(value) or abs(value) >= SLACK_BOUND_NS:
+            raise RecordError("OpenSTA %s slack is %s, so no path was timed" % (kind, word))
+        found[kind] = value
+    if set(found) != {"setup", "hold"}:
+        raise RecordError("OpenSTA gives no %s slack" % " or ".join(
+            kind for kind in ("setup", "hold") if kind not in found))
+    return found["setup"], found["hold"]
+
+
+def worst_slacks(by_corner):
+    """Worst setup and hold slack over the corners, each from its own corner."""
+    if set(by_corner) != set(CORNERS):
+        raise RecordError("slack of corners %s, not %s" % (sorted(by_corner), list(CORNERS)))
+    return (min(setup for setup, hold in by_corner.values()),
+            min(hold for setup, hold in by_corner.values()))
+
+
+def time_corner(corner, library, results, sta):
+    environment = dict(os.environ, TIMING_LIB=library,
+                       TIMING_NETLIST=os.path.join(results, "6_final.v"),
+                       TIMING_SDC=os.path.join(results, "6_final.sdc"),
+                       TIMING_SPEF=os.path.join(results, "6_final.spef"))
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", TIMING], env=environment,
+                         capture_output=True, text=True, timeout=600)
+    with open(os.path.join(WORK, "timing_%s.log" % corner), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise RecordError("OpenSTA exited with %d at the %s corner:\n%s"
+                          % (run.returncode, corner, (run.stdout + run.stderr)[-2000:]))
+    return corner_slacks(run.stdout + run.stderr)
+
+
+# ----------------------------------------------------------------------------
+# Area and power
+# ----------------------------------------------------------------------------
+POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%$")
+
+
+def power_uw(text, corner=POWER_CORNER):
+    """Total power in uW of one corner in the flow's final report."""
+    lines = text.splitlines()
+    try:
+        section = next(number for number, line in enumerate(lines)
+                       if line.strip().endswith("report_power"))
+        start = lines.index("Corner: " + corner, section)
+    except (StopIteration, ValueError):
+        raise RecordError("the final report has no power at corner " + corner) from None
+    for line in lines[start + 1:]:
+        if line.startswith("Corner: "):
+            break
+        match = POWER_TOTAL.match(line)
+        if match:
+            try:
+                total = float(match.group(4))
+            except ValueError:
+                break
+            if not math.isfinite(total) or total <= 0:
+                break
+            return total * 1e6
+    raise RecordError("the final report gives no total power at corner " + corner)
+
+
+def areas_um2(text):
+    """Standard-cell and die area from the flow's final metrics."""
+    try:
+        metrics = json.loads(text)
+        cells = float(metrics["finish__design__instance__area"])
+        die = float(metrics["finish__design__die__area"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise RecordError("final metrics give no area: %s" % error) from None
+    if not (0 < cells <= die and math.isfinite(die)):
+        raise RecordError("final metrics give cell area %g and die area %g" % (cells, die))
+    return cells, die
+
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise RecordError(name + " is not installed")
+    return path
+
+
+def environment_path(name):
+    value = os.environ.get(name, "")
+    if not value or not os.path.isdir(value):
+        raise RecordError("%s does not name a folder" % name)
+    return value
+
+
+def make_command(flow_home, *targets):
+    return [tool("make"), "-f", os.path.join(flow_home, "Makefile"),
+            "DESIGN_CONFIG=" + CONFIG, "WORK_HOME=" + WORK, "NUM_CORES=%d" % CORES] + list(targets)
+
+
+def libraries(flow_home):
+    """The slow and fast Liberty of the configuration, as the flow expands them."""
+    names = ["%s_LIB_FILES" % corner.upper() for corner in CORNERS]
+    run = subprocess.run(make_command(flow_home, *["print-" + name for name in names]),
+                         cwd=WORK, capture_output=True, text=True, timeout=120)
+    found = {}
+    for line in run.stdout.splitlines():
+        for corner, name in zip(CORNERS, names):
+            if line.startswith(name + ": "):
+                files = line.split(": ", 1)[1].split()
+                if len(files) != 1 or not os.path.isfile(files[0]):
+                    raise RecordError("%s is %r" % (name, line))
+                found[corner] = files[0]
+    if run.returncode != 0 or set(found) != set(CORNERS):
+        raise RecordError("the flow does not name both libraries:\n" + run.stdout + run.stderr)
+    return found
+
+
+def run_flow(flow_home):
+    """Runs the whole flow from a clean folder, and returns its wall and CPU
+    seconds."""
+    shutil.rmtree(WORK, ignore_errors=True)
+    os.makedirs(WORK)
+    before, started = os.times(), time.monotonic()
+    with open(os.path.join(WORK, "flow.log"), "w") as log:
+        run = subprocess.run(make_command(flow_home), cwd=WORK, stdout=log,
+                             stderr=subprocess.STDOUT, timeout=1800)
+    after, wall = os.times(), time.monotonic() - started
+    if run.returncode != 0:
+        raise RecordError("the flow stopped with %d, see %s"
+                          % (run.returncode, os.path.join(WORK, "flow.log")))
+    return wall, (after.children_user - before.children_user
+                  + after.children_system - before.children_system)
+
+
+def main():
+    flow_home = environment_path("FLOW_HOME")
+    environment_path("PDK_ROOT")
+    for name in ("yosys", "openroad"):
+        tool(name)
+    sta = tool("sta")
+
+    wall, cpu = run_flow(flow_home)
+    results, reports, logs = (base(WORK, kind) for kind in ("results", "reports", "logs"))
+
+    violations = route_violations(os.path.join(reports, "5_route_drc.rpt"),
+                                  os.path.join(logs, "5_2_route.log"))
+    by_corner = {corner: time_corner(corner, library, results, sta)
+                 for corner, library in libraries(flow_home).items()}
+    setup, hold = worst_slacks(by_corner)
+    cells, die = areas_um2(read_text(os.path.join(logs, "6_report.json"), "final metrics"))
+    report = read_text(os.path.join(reports, "6_finish.rpt"), "final report")
+    power, power_fast = power_uw(report), power_uw(report, "fast")
+
+    print("route_violations = %d" % violations)
+    print("setup_slack_ns = %.4f" % setup)
+    print("hold_slack_ns = %.4f" % hold)
+    for corner, (corner_setup, corner_hold) in by_corner.items():
+        print("setup_slack_%s_ns = %.4f" % (corner, corner_setup))
+        print("hold_slack_%s_ns = %.4f" % (corner, corner_hold))
+    print("area_um2 = %.1f" % cells)
+    print("die_area_um2 = %.1f" % die)
+    print("power_uw = %.3g" % power)
+    print("power_fast_uw = %.3g" % power_fast)
+    print("wall_s = %.0f" % wall)
+    print("cpu_s = %.0f" % cpu)
+    sys.stdout.flush()
+
+
+if __name__ == "__main__":
+    run_post("flow", main)
