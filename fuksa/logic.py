@@ -210,6 +210,13 @@ def bench_cases(patterns=PATTERNS, exhaustive=True):
     cases.append(sequence("start_busy_on_8", [1e4] * 3, 8, extra=1))
     cases.append(sequence("start_busy_100k_from_0", [1e5] * 3, 0, extra=1, offset=-OFFSET_12MV))
 
+    # START at 1 kHz on the ranges where a conversion can outlast 1 ms
+    for settle in (1, 2, 3):
+        for range_index in (0, 1, 2):
+            cases.append(sequence("start_1khz_x%d_on_%d" % (2 ** settle, range_index),
+                                  [at_code(700, range_index)] * 2, range_index, settle=settle,
+                                  extra=2))
+
     # Reset in each phase of a conversion, after which the channel starts again at range 0
     for phase, label in RESET_PHASES.items():
         levels, offset = patterns[(4 * phase) % len(patterns)]

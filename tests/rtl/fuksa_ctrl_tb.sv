@@ -8,7 +8,8 @@ module fuksa_ctrl_tb;
     localparam int  PERIOD       = 1000;
     localparam int  HALF         = PERIOD / 2;
     localparam int  QUIET        = 300;
-    localparam int  WATCHDOG     = 5000;
+    localparam int  WATCHDOG     = 8000;
+    localparam int  KILOHERTZ    = 1000 * PERIOD;
     localparam real UNIT_CURRENT = 100e-9;
     localparam real VREF         = 1.0;
 
@@ -245,13 +246,24 @@ module fuksa_ctrl_tb;
                 end
             end
             begin
-                if (extra != 0) begin
+                if (extra == 1) begin
                     @(posedge sample);
                     #(4 * PERIOD + QUIET);
                     pulse_start;
                     @(negedge sample);
                     #(4 * PERIOD + QUIET);
                     pulse_start;
+                end
+            end
+            begin
+                if (extra == 2) begin
+                    @(posedge sample);
+                    for (int edge_number = 1; edge_number < 8; edge_number++) begin
+                        #(start_time + edge_number * KILOHERTZ - $time);
+                        if (done === 1'b1)
+                            break;
+                        pulse_start;
+                    end
                 end
             end
             @(posedge done);
@@ -396,7 +408,8 @@ module fuksa_ctrl_tb;
     // A new case number resets the logic first. force = 1 raises force_range
     // before START, and release = 1 then drops it while SAMPLE is high, so the
     // range rule acts on the code. extra = 1 pulses START once while settling
-    // and once during the trials. reset names the phase in which rst_n cuts
+    // and once during the trials, and extra = 2 pulses it at 1 kHz from the
+    // first START until done has risen. reset names the phase in which rst_n cuts
     // the conversion short, or is 0. offset is the comparator offset in LSB,
     // and l0 to l8 scale the level currents. range, code and over are the
     // reading that the reference rule expects, and cycles its settling time.
