@@ -178,3 +178,37 @@ to metal2 up to 8 um away and counts a shield only where it lies under the
 receiving wire, so wider plates changed nothing. A VDD local interconnect
 strip under each output bus removed it, for about 30 fF more on each output.
 
+
+1.18 Hold buffers stopped the clock tree
+----------------------------------------
+
+The first run of the OpenROAD flow stopped in clock tree synthesis with
+RSZ-0060 (maximum buffer count) after 133 hold buffers. The SDC set one clock
+uncertainty of 0.5 ns, which applied to hold as well as setup. The SDC now
+gives 0.5 ns for setup and 0.05 ns for hold, and the flow finds no hold
+violation.
+
+1.19 A case statement on strings in Icarus
+------------------------------------------
+
+Icarus 13 ran a ``case`` on string phase names wrongly in the logic testbench,
+printing an operand width warning and still exiting with 0. The testbench now
+uses integer phase codes, and the bench runners fail on any output to stderr.
+
+1.20 Logic power read from a timing report
+------------------------------------------
+
+The first reader of the flow's power took a "Corner: slow" line of a timing
+path for the power report's corner. It now reads only the power section, and
+tests/test_flow.py holds it to a captured report.
+
+1.21 Looser truncation tolerance changed the codes
+--------------------------------------------------
+
+ngspice cuts the truncation tolerance to 1 once XSPICE devices are present.
+Restoring the usual 7 with ``.options xtrtol=7`` made the channel runs about
+40 % faster, but at ff_70C_1v98 the 10 kOhm reading moved from 0.33 % to
+2.34 % and the 9 MOhm reading from 1.13 % to 0.04 %, because latch decisions
+near the threshold changed. The channel and power benches keep the
+tolerance that ngspice chooses. KLU, which gives the same power, now solves
+the power bench as well as the channel bench.
