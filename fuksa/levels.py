@@ -1,0 +1,126 @@
+# ============================================================================
+# levels.py               DAC levels and pin loads against the pin voltage
+# ============================================================================
+"""Currents into a pin from the DC sweeps of the model bench.
+
+A level is I(k, V) = 2^k x Iu(V) x (1 + e_k(V)) + (1 - 2^k / 256) x L(V),
+where Iu is the unit current of range 0 less the leakage of its 255 off
+cells, e_k the ratio error of range k and L the leakage of all 256 cells
+off. While tracking, the ADC input draws D(V) from the selected pin, most of
+it through the off sense switch into the unselected pin at 0 V."""
+
+import os
+from dataclasses import dataclass
+
+import numpy as np
+
+from fuksa.records import RecordError, load_columns
+
+RANGES = 9
+CELLS = 256
+SCALE = "v-sweep"
+
+
+def range_cells(range_index):
+    return 2 ** np.asarray(range_index)
+
+
+# ----------------------------------------------------------------------------
+# DAC levels
+# ----------------------------------------------------------------------------
+@dataclass
+class Output:
+    """Level currents into one output, swept over its pin voltage."""
+    voltages: np.ndarray  # sweep points, V
+    levels: np.ndarray    # current of ranges 0 to 8 at each point, A
+    leakage: np.ndarray   # current with every group off, A
+
+    def __post_init__(self):
+        self.voltages = np.asarray(self.voltages, dtype=float)
+        self.levels = np.asarray(self.levels, dtype=float)
+        self.leakage = np.asarray(self.leakage, dtype=float)
+        if self.levels.shape != (RANGES, len(self.voltages)) or self.leakage.shape != self.voltages.shape:
+            raise RecordError("level sweeps do not share their voltages")
+        if len(self.voltages) < 2 or np.any(np.diff(self.voltages) <= 0):
+            raise RecordError("level sweep voltages do not rise")
+        if np.any(self.unit() <= 0):
+            raise RecordError("range 0 gives no current")
+
+    def off_share(self, range_index):
+        return 1 - range_cells(range_index) / CELLS
+
+    def unit(self):
+        """Unit current Iu at each sweep point."""
+        return self.levels[0] - self.off_share(0) * self.leakage
+
+    def ratio_errors(self):
+        """e_k at each sweep point, one row a range."""
+        on = self.levels - np.outer(self.off_share(np.arange(RANGES)), self.leakage)
+        return on / np.outer(range_cells(np.arange(RANGES)), self.unit()) - 1
+
+    def current(self, range_index, voltage, level_error=0.0):
+        """I(k, V), with the on part scaled by (1 + level_error).
+
+        Beyond the sweep the current holds its end value."""
+        range_index, voltage, level_error = np.broadcast_arrays(
+            np.asarray(range_index), np.asarray(voltage, dtype=float),
+            np.asarray(level_error, dtype=float))
+        unit = np.interp(voltage, self.voltages, self.unit())
+        errors = self.ratio_errors()
+        ratio = np.zeros(voltage.shape)
+        for k in range(RANGES):
+            chosen = range_index == k
+            ratio[chosen] = np.interp(voltage[chosen], self.voltages, errors[k])
+        if np.any((range_index < 0) | (range_index >= RANGES)):
+            raise ValueError("range outside 0 to 8")
+        on = range_cells(range_index) * unit * (1 + ratio) * (1 + level_error)
+        return on + self.off_share(range_index) * np.interp(voltage, self.voltages, self.leakage)
+
+
+def load_output(folder, output):
+    """Sweeps model_<output>_<k>.txt and model_off_<output>.txt of the bench."""
+    current = "i(v%s)" % output
+    voltages, levels = None, []
+    for name in ["model_%s_%d.txt" % (output, k) for k in range(RANGES)] + ["model_off_%s.txt" % output]:
+        columns = load_columns(os.path.join(folder, name), [current], scale=SCALE)
+        if voltages is None:
+            voltages = columns[SCALE]
+        elif columns[SCALE] != voltages:
+            raise RecordError("%s is swept over other voltages than range 0" % name)
+        levels.append(columns[current])
+    return Output(voltages, levels[:RANGES], levels[RANGES])
+
+
+# ----------------------------------------------------------------------------
+# ADC input while tracking
+# ----------------------------------------------------------------------------
+@dataclass
+class InputLoad:
+    """Current that the tracking ADC input draws from the selected pin."""
+    voltages: np.ndarray    # selected pin, V
+    drawn: np.ndarray       # out of the selected pin, A
+    unselected: np.ndarray  # of which into the unselected pin, A
+
+    def __post_init__(self):
+        self.voltages = np.asarray(self.voltages, dtype=float)
+        self.drawn = np.asarray(self.drawn, dtype=float)
+        self.unselected = np.asarray(self.unselected, dtype=float)
+        if len(self.voltages) < 2 or np.any(np.diff(self.voltages) <= 0):
+            raise RecordError("input load sweep voltages do not rise")
+
+    def current(self, voltage):
+        return np.interp(voltage, self.voltages, self.drawn)
+
+
+def load_input(folder, pin):
+    """Sweep model_load_<pin>.txt, pin sensor or refres.
+
+    Each pin sits behind a 0 V source, so the selected source carries the
+    drawn current with a negative sign and the unselected one takes what
+    the off sense switch passes."""
+    other = {"sensor": "refres", "refres": "sensor"}[pin]
+    sources = {"sensor": "i(vsen)", "refres": "i(vref)"}
+    columns = load_columns(os.path.join(folder, "model_load_%s.txt" % pin),
+                           [pin, sources[pin], sources[other]], scale=SCALE)
+    return InputLoad(columns[pin], [-value for value in columns[sources[pin]]],
+                     columns[sources[other]])

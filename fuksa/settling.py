@@ -1,0 +1,87 @@
+# ============================================================================
+# settling.py             Range settling of the model through the logic's rule
+# ============================================================================
+"""Runs the range rule of the logic (fuksa.ranging) on tables of codes, one
+row a case and one column a range, for many cases at once."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from fuksa import ranging
+
+RANGES = ranging.TOP_RANGE + 1
+CODES = ranging.TOP_CODE + 1
+MAX_CONVERSIONS = 10
+
+NEXT_RANGE = np.array([[ranging.next_range(code, k) for k in range(RANGES)] for code in range(CODES)])
+HOLDS = NEXT_RANGE == np.arange(RANGES)
+HOLDS[ranging.OVER_RANGE_CODE:] = False
+
+
+@dataclass
+class Settling:
+    conversions: np.ndarray  # to the first that holds its range, MAX_CONVERSIONS + 1 if none
+    revisited: np.ndarray    # a range was entered again after it was left
+    ranges: np.ndarray       # range of the first conversion that holds, -1 if none
+
+
+def run(first, start, then=None, change_after=0, count=MAX_CONVERSIONS):
+    """Ranges and codes of count conversions from start.
+
+    first[case, k] is the code of range k. With then, the resistance
+    changes after change_after conversions and then[case, k] applies."""
+    first = np.asarray(first)
+    then = first if then is None else np.asarray(then)
+    cases = np.arange(first.shape[0])
+    present = np.broadcast_to(np.asarray(start), cases.shape).copy()
+    ranges = np.empty((count, len(cases)), dtype=int)
+    codes = np.empty((count, len(cases)), dtype=int)
+    for number in range(count):
+        table = first if number < change_after else then
+        ranges[number] = present
+        codes[number] = table[cases, present]
+        present = NEXT_RANGE[codes[number], present]
+    return ranges, codes
+
+
+def settling(ranges, codes):
+    """Conversions until a range holds, and whether one was entered twice."""
+    holding = HOLDS[codes, ranges]
+    settled = holding.any(axis=0)
+    first = np.argmax(holding, axis=0)
+    conversions = np.where(settled, first + 1, len(ranges) + 1)
+
+    within = np.arange(len(ranges))[:, None] <= np.where(settled, first, len(ranges) - 1)
+    revisited = np.zeros(ranges.shape[1], dtype=bool)
+    for k in range(RANGES):
+        on = (ranges == k) & within
+        entries = on[0].astype(int) + (on[1:] & ~on[:-1]).sum(axis=0)
+        revisited |= entries > 1
+    landed = np.where(settled, ranges[first, np.arange(ranges.shape[1])], -1)
+    return Settling(conversions, revisited, landed)
+
+
+def from_every_start(table):
+    """Settling of every case from every start range, one row a start."""
+    results = [settling(*run(table, start)) for start in range(RANGES)]
+    return Settling(np.array([result.conversions for result in results]),
+                    np.array([result.revisited for result in results]),
+                    np.array([result.ranges for result in results]))
+
+
+def after_change(before, after, change_after):
+    """Settling counted from a change of resistance, every start range.
+
+    before[i, k] and after[j, k] are codes of two resistances, and every
+    pair i, j is run."""
+    pairs = np.array([(i, j) for i in range(len(before)) for j in range(len(after))])
+    first, then = np.asarray(before)[pairs[:, 0]], np.asarray(after)[pairs[:, 1]]
+    worst = np.zeros(len(pairs), dtype=int)
+    revisited = np.zeros(len(pairs), dtype=bool)
+    for start in range(RANGES):
+        ranges, codes = run(first, start, then, change_after, change_after + MAX_CONVERSIONS)
+        result = settling(ranges[change_after:], codes[change_after:])
+        worst = np.maximum(worst, result.conversions)
+        revisited |= result.revisited
+    return worst, revisited

@@ -1,0 +1,200 @@
+# ============================================================================
+# test_model.py           Model bench from records, without ngspice
+# ============================================================================
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from fuksa import adc, calibration, levels, model
+from fuksa.channel import Channel
+from fuksa.records import RecordError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VOLTAGES = np.linspace(0, 1.0, 11)
+UNIT = 100e-9
+VDD = 1.8
+
+
+def flat_output(unit=UNIT, scale=None):
+    scale = np.ones(9) if scale is None else scale
+    cells = 2 ** np.arange(9)
+    return levels.Output(VOLTAGES, np.outer(cells * scale, np.full(11, unit)), np.zeros(11))
+
+
+def flat_channel(reference_scale=None):
+    load = levels.InputLoad(VOLTAGES, np.zeros(11), np.zeros(11))
+    return Channel({"sensor": flat_output(), "refres": flat_output(scale=reference_scale)},
+                   {"sensor": load, "refres": load}, adc.Adc(1.0), VDD)
+
+
+# ----------------------------------------------------------------------------
+# Calibrated error
+# ----------------------------------------------------------------------------
+def test_an_ideal_channel_calibrates_to_quantization():
+    error, _, _ = model.calibrated_error(flat_channel(), 0.0, None)
+    assert error < 0.25
+
+
+def test_offset_is_calibrated_out():
+    low, _, _ = model.calibrated_error(flat_channel(), -12e-3, None)
+    high, _, _ = model.calibrated_error(flat_channel(), 12e-3, None)
+    assert low < 0.3 and high < 0.3
+
+
+def test_worst_is_found_on_the_range_whose_reference_output_is_off():
+    # OUTR 2 % high on one range puts every sensor of that range 2 % low
+    for faulty in (0, 8):
+        scale = np.ones(9)
+        scale[faulty] = 1.02
+        error, where, range_index = model.calibrated_error(flat_channel(scale), 0.0, None)
+        assert range_index == faulty
+        assert error == pytest.approx(100 * (1 - 1 / 1.02), abs=0.25)
+
+
+def test_calibration_refuses_a_high_reference():
+    scale = np.full(9, 1.13)
+    with pytest.raises(calibration.CalibrationError):
+        model.calibrate(flat_channel(scale), 12e-3)
+
+
+# ----------------------------------------------------------------------------
+# Agreement and ranging
+# ----------------------------------------------------------------------------
+def test_agreement_known_answer_and_worst_in_both_orders():
+    assert model.agreement_pct(262, 261) == pytest.approx(0.3831, abs=1e-4)
+    assert model.agreement_pct(261, 262) == pytest.approx(0.3817, abs=1e-4)
+    codes, differences = model.agreement(flat_channel(), [261, 921])
+    assert codes == [262, 921]
+    assert max(differences) == pytest.approx(differences[0])
+    codes, differences = model.agreement(flat_channel(), [262, 925])
+    assert max(differences) == pytest.approx(differences[1])
+    assert differences[1] == pytest.approx(100 * 4 / 925)
+    with pytest.raises(RecordError):
+        model.agreement_pct(262, 0)
+
+
+def test_ranging_check_of_an_ideal_channel():
+    worst, revisits = model.ranging_check(flat_channel())
+    assert 4 <= worst <= 5
+    assert revisits == 0
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+def conversion_record(path, conversions, period=32e-6):
+    """A record of conversions, each (range, code, sampled input)."""
+    names = ["done", "over", "range0", "range1", "range2", "range3"]
+    names += ["bit%d" % bit for bit in range(10)] + ["track", "sample", "sensor"]
+    rows = []
+    for number, (range_index, code, volts) in enumerate(conversions):
+        start = number * period
+        fall, done = start + 18e-6, start + 30e-6
+        for time, sample, finished in ((start, VDD, 0), (fall - 1e-8, VDD, 0), (fall + 1e-8, 0, 0),
+                                       (done - 1e-8, 0, 0), (done + 1e-8, 0, VDD), (done + 1e-6, 0, VDD)):
+            values = [finished, 0]
+            values += [VDD * ((range_index >> bit) & 1) if finished else 0 for bit in range(4)]
+            values += [VDD * ((code >> bit) & 1) if finished else 0 for bit in range(10)]
+            values += [VDD, sample, volts]
+            rows.append(" ".join(["%.9e" % time] + ["%.6g" % value for value in values]))
+    path.write_text(" time " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def write_kit(folder):
+    (folder / "models_global.spice").write_text(".param\n+ sw_mm_cmim = 4.700e-03\n")
+    (folder / "parameters_cap_nom.spice").write_text(
+        ".param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0} + 0\n")
+    header = folder / "header.spice"
+    header.write_text(".param corner_factor=1\n.include %s\n.include %s\n"
+                      % (folder / "parameters_cap_nom.spice", folder / "models_global.spice"))
+    return str(header)
+
+
+def write_records(folder):
+    """Every record of the bench for a channel with 1 % of ADC gain error."""
+    cells = 2 ** np.arange(9)
+    for output in ("outs", "outr"):
+        for k in range(9):
+            lines = [" v-sweep  i(v%s)" % output] + [" %.3f  %.10e" % (volts, cells[k] * UNIT)
+                                                     for volts in VOLTAGES]
+            (folder / ("model_%s_%d.txt" % (output, k))).write_text("\n".join(lines) + "\n")
+        lines = [" v-sweep  i(v%s)" % output] + [" %.3f  %.4e" % (volts, 1e-12) for volts in VOLTAGES]
+        (folder / ("model_off_%s.txt" % output)).write_text("\n".join(lines) + "\n")
+    for pin, columns in (("sensor", "v(sensor) i(vsen) i(vref)"), ("refres", "v(refres) i(vref) i(vsen)")):
+        lines = [" v-sweep  " + columns] + [" %.3f  %.3f  %.4e  %.4e" % (volts, volts, -2e-12, 1e-12)
+                                            for volts in VOLTAGES]
+        (folder / ("model_load_%s.txt" % pin)).write_text("\n".join(lines) + "\n")
+    (folder / "model_noise_sampling.txt").write_text(" onoise_total onoise_total\n 5.4e-05 5.4e-05\n")
+    (folder / "model_noise_comparator.txt").write_text(" onoise_total onoise_total\n 9.6e-03 9.6e-03\n")
+    (folder / "model_gain_comparator.txt").write_text(
+        " frequency vm(xcn.p2,xcn.n2)\n 1e3 120\n 2e3 120\n")
+    targets = [100.0625, 262.1875, 400.3125, 512.4375, 650.5625, 800.6875, 928.8125, 990.9375]
+    transfer = adc.Adc(1.0, gain=1.01)
+    conversion_record(folder / "model_adc.txt",
+                      [(8, int(transfer.convert(code / 1024)), code / 1024) for code in targets])
+
+
+def test_build_and_report_from_records(tmp_path, capsys):
+    write_records(tmp_path)
+    header = write_kit(tmp_path)
+    ran = []
+    channel, residual = model.build(str(tmp_path), header, 1.0, VDD, lambda bench, records: ran.append(bench))
+    assert ran == ["benches/model_input.sp", "benches/model_adc.sp", "benches/model_dac.sp"]
+    assert channel.adc.gain == pytest.approx(1.01, abs=1e-3)
+    assert channel.adc.comparator_noise == pytest.approx(80e-6)
+    assert residual < 0.6
+
+    model.report(channel, residual, [264, 930], [0.2561, 0.9])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert int(printed["code_10k_model"]) == 264
+    assert int(printed["code_9m_model"]) in (929, 930)
+    assert float(printed["agreement_pct"]) < 0.2
+    assert float(printed["ktc_noise_uv"]) == pytest.approx(54.0)
+    for name in ("cal_error_pct", "cal_error_pos_pct", "cal_error_neg_pct", "enob",
+                 "settle_worst", "ranges_revisited"):
+        assert name in printed
+
+
+def test_missing_or_garbled_records_fail(tmp_path):
+    header = write_kit(tmp_path)
+
+    def build():
+        return model.build(str(tmp_path), header, 1.0, VDD, lambda bench, records: None)
+
+    write_records(tmp_path)
+    (tmp_path / "model_noise_comparator.txt").unlink()
+    with pytest.raises(RecordError):
+        build()
+
+    write_records(tmp_path)
+    lines = (tmp_path / "model_adc.txt").read_text().splitlines()
+    (tmp_path / "model_adc.txt").write_text("\n".join(lines[:-12]) + "\n")
+    with pytest.raises(RecordError, match="conversions"):
+        build()
+
+    write_records(tmp_path)
+    (tmp_path / "model_outr_6.txt").write_text(" v-sweep  i(voutr)\n 0.0  1e-7\n 0.1  nan\n")
+    with pytest.raises(RecordError):
+        build()
+
+
+def test_forced_conversions_must_be_the_two_ranges(tmp_path):
+    conversion_record(tmp_path / "model_channel.txt", [(8, 262, 0.256), (0, 921, 0.9)])
+    codes, pins = model.transistor_conversions(str(tmp_path / "model_channel.txt"), VDD)
+    assert codes == [262, 921] and pins == pytest.approx([0.256, 0.9])
+    conversion_record(tmp_path / "model_channel.txt", [(8, 262, 0.256), (1, 921, 0.9)])
+    with pytest.raises(RecordError):
+        model.transistor_conversions(str(tmp_path / "model_channel.txt"), VDD)
+
+
+def test_bench_exits_non_zero_without_its_inputs(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "none.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SIGNOFF_VREF="1.0", SIGNOFF_VDD="1.8")
+    finished = subprocess.run([sys.executable, "-m", "fuksa.model"], cwd=ROOT, env=environment,
+                              capture_output=True, text=True, timeout=60)
+    assert finished.returncode == 1
+    assert "SIGNOFF_HEADER" in finished.stderr
+    assert " = " not in finished.stdout
