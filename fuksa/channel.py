@@ -13,8 +13,7 @@ from fuksa.adc import Adc
 from fuksa.levels import InputLoad, Output
 
 PINS = ("sensor", "refres")
-ITERATIONS = 50
-TOLERANCE = 1e-9
+ITERATIONS = 48
 
 
 @dataclass
@@ -30,23 +29,30 @@ class Channel:
                 raise ValueError("the model lacks the %s pin" % pin)
 
     def pin_voltage(self, resistance, range_index, pin="sensor", level_error=0.0):
-        """Settled voltage of the selected pin, held below VDD.
+        """Settled voltage of the selected pin, between 0 V and VDD.
 
-        The DAC's output impedance is far above any sensor, so the fixed
-        point converges in a few steps."""
+        The excess R x (I - D) - V falls as V rises, so the voltage is found
+        by bisection. A fixed point would not converge where the input load
+        is steep against the sensor's own conductance."""
         resistance, range_index, level_error = np.broadcast_arrays(
             np.asarray(resistance, dtype=float), np.asarray(range_index),
             np.asarray(level_error, dtype=float))
         output, load = self.outputs[pin], self.loads[pin]
-        voltage = np.zeros(resistance.shape)
-        for _ in range(ITERATIONS):
+
+        def excess(voltage):
             current = output.current(range_index, voltage, level_error) - load.current(voltage)
-            settled = np.clip(resistance * current, 0.0, self.vdd)
-            step = np.max(np.abs(settled - voltage), initial=0.0)
-            voltage = settled
-            if step < TOLERANCE:
-                return voltage
-        raise ArithmeticError("the pin voltage did not settle in %d steps" % ITERATIONS)
+            return resistance * current - voltage
+
+        low = np.zeros(resistance.shape)
+        high = np.full(resistance.shape, self.vdd)
+        for _ in range(ITERATIONS):
+            middle = (low + high) / 2
+            above = excess(middle) > 0
+            low = np.where(above, middle, low)
+            high = np.where(above, high, middle)
+        voltage = (low + high) / 2
+        voltage = np.where(excess(np.zeros(voltage.shape)) <= 0, 0.0, voltage)
+        return np.where(excess(np.full(voltage.shape, self.vdd)) >= 0, self.vdd, voltage)
 
     def code(self, resistance, range_index, pin="sensor", level_error=0.0,
              comparator_offset=0.0, rng=None, adc=None):

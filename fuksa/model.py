@@ -247,6 +247,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RecordError, calibration.CalibrationError, ArithmeticError) as error:
+    except (RecordError, calibration.CalibrationError) as error:
         print("model: " + str(error), file=sys.stderr)
         sys.exit(1)

@@ -38,6 +38,13 @@ def test_drawn_current_lowers_the_pin():
     assert channel(-1e-9).pin_voltage(9e6, 0) == pytest.approx(0.909, rel=1e-9)
 
 
+def test_steep_load_is_solved():
+    # an unselected 35 kOhm switched onto the pin takes nearly all of 9 MOhm's current
+    model = channel()
+    model.loads["sensor"] = levels.InputLoad(VOLTAGES, VOLTAGES / 35e3, VOLTAGES / 35e3)
+    assert model.pin_voltage(9e6, 0) == pytest.approx(0.9 / (1 + 9e6 / 35e3), rel=1e-9)
+
+
 def test_pin_is_held_below_vdd():
     assert channel().pin_voltage(9e6, 4) == pytest.approx(1.8)
 
