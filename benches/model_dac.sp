@@ -50,8 +50,10 @@ Xdac outs outr vc
 + gr0 gr1 gr2 gr3 gr4 gr5 gr6 gr7 gr8
 + gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 gd8 vdd vss fuksa_dac_array
 
-* The sweeps step 0.1 V. The currents are smooth in the pin voltage, and
-* the model interpolates between the points.
+* The currents are smooth in the pin voltage, and the model interpolates
+* between the points. OUTS steps 0.1 V from 0 V. OUTR feeds only the
+* reference readings, which lie between 0.24 V and 0.95 V, and most OUTR
+* points need dynamic gmin stepping, so OUTR steps 0.2 V from 0.2 V.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -64,7 +66,7 @@ set vhigh = "$&high"
 * every group to the dump cascode
 dc vouts 0 1.0 0.1
 wrdata model_off_outs.txt i(vouts)
-dc voutr 0 1.0 0.1
+dc voutr 0.2 1.0 0.2
 wrdata model_off_outr.txt i(voutr)
 
 * each output, range 0 alone and then one more group at a time
@@ -84,7 +86,7 @@ foreach output 0 1
       dc vouts 0 1.0 0.1
       wrdata model_outs_{$k}.txt i(vouts)
     else
-      dc voutr 0 1.0 0.1
+      dc voutr 0.2 1.0 0.2
       wrdata model_outr_{$k}.txt i(voutr)
     end
   end
