@@ -40,9 +40,10 @@ says that it was run by hand.
      - serious
      - The next range is clamped to 0 to 8 and range_in above 8 is taken as 8.
      - The reference rules in tests/test_ranging.py (every code edge from 0
-       to 1023 on ranges 0, 4 and 8) and the Icarus testbench in
-       tests/test_rtl.py, which compares every conversion of the logic with
-       the reference and forces range_in 9 to 15.
+       to 1023 on ranges 0, 4 and 8) and the logic bench (rows logic_bench
+       and logic_bench_size), whose Icarus testbench compares every
+       conversion of the logic with the reference, among them code 262 on
+       range 8, codes 0 and 1003 on range 0 and range_in 9 to 15.
    * - R3
      - Levels 4 and 5 at -3% and +3% made 300 kOhm alternate between ranges
        with the hold band of 480 to 1000.
@@ -51,8 +52,11 @@ says that it was run by hand.
        and a step up now keeps (c + 16) x 2^j <= 940.
      - tests/test_ranging.py sweeps 400 resistances from every start range
        with level errors of plus and minus 3% in opposite directions, and
-       fails on a range visited twice. The model sweep comes with the model
-       and is open in signoff/pending.
+       fails on a range visited twice. The model bench runs the same sweep
+       on its own levels and on four patterns of plus and minus 3%, with the
+       offset at plus and minus 12 mV and a resistance that changes between
+       conversions, at every corner (rows model_settling and
+       model_range_revisits).
    * - R4
      - An over-range code after a step restarted at range 0 and took five
        conversions at 100 kOhm.
@@ -63,16 +67,20 @@ says that it was run by hand.
      - tests/test_ranging.py sweeps 400 resistances from every start range
        with level errors of 0 and plus and minus 3% and offsets of plus and
        minus 12.3 codes, and fails on more than five conversions or a range
-       visited twice. tests/test_rtl.py holds the logic to the same rule. The
-       model sweep comes with the model.
+       visited twice. The logic bench holds the logic to the same rule, and
+       the model bench prints the worst count at every corner (row
+       model_settling, at most five).
    * - R5
      - Calibration references at the window ends clipped the ADC with a level
        3% high and 14 mV of offset.
      - serious
      - References at 0.50 V and 0.90 V of ideal sensor voltage, and readings
        over range or above 1000 are rejected.
-     - The model's calibrated_error run comes with the model and is open in
-       signoff/pending.
+     - The model bench calibrates every range from reference readings taken
+       with the comparator offset at plus and minus 12 mV and refuses any
+       reference reading over range or above 1000, so a reference that clips
+       stops the run (row calibrated_error at every corner). The refusal is
+       held by tests/test_calibration.py.
    * - R6
      - The 3% ratio budget did not close at 3 sigma with 25 um^2 of M1, and
        the default gmin added 0.46 nA across 256 drains.
@@ -103,14 +111,18 @@ says that it was run by hand.
      - With the 2x multiplier a range 0 conversion outlasts a 1 kHz START.
      - moderate
      - START is ignored while a conversion runs.
-     - START pulses while busy, at range 0 with the 2x multiplier among
-       them, in the Icarus testbench of tests/test_rtl.py.
+     - The logic bench pulses START at 1 kHz through conversions on ranges
+       0 to 2 at the 2x, 4x and 8x multipliers and checks that every DONE
+       arrives (rows logic_bench and logic_bench_size).
    * - R10
      - A static trip point misses the dynamic offset of the SAR loop, and one
        code at 10 kOhm is 0.38% of the 0.5% agreement row.
      - moderate
      - The model takes its ADC offset and gain from a transient run.
-     - Comes with the model and is open in signoff/pending.
+     - The model bench fits the ADC's gain and offset to a transient run of
+       the mux, cdac and comparator under the logic at its own corner, and
+       prints the model's and the transistors' codes at 10 kOhm and 9 MOhm
+       at every corner (row model_agreement).
    * - R11
      - 10 kOhm held on range 8 and one reading of a 9 MOhm reference through
        sel_ref. The bar on over-range ranges sent range 0 to range 7, code
@@ -154,8 +166,10 @@ says that it was run by hand.
      - Benches and the model load the unselected pin with a resistor to
        ground.
      - The channel bench has loaded REFRES with 35 kOhm since the first
-       landing. The model's share comes with the model and is open in
-       signoff/pending.
+       landing. The model bench measures the current that the off sense
+       switch of the unselected input takes from each pin, with that pin
+       loaded, and subtracts it in the reference readings and the sensor
+       readings alike (rows calibrated_error and model_agreement).
    * - R15
      - 1 MOhm from range 8 needs four conversions, and any resistance that
        needs range 0 and two more outlasts a channel bench of fixed length.
