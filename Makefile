@@ -15,7 +15,7 @@ RUNS      ?= $(BUILD)/signoff
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists layout layout-png rtl python-packages test test-ci signoff crossings mismatch clean
+.PHONY: all netlists layout layout-png plots rtl python-packages test test-ci signoff crossings mismatch clean
 
 all: netlists layout rtl python-packages
 
@@ -54,6 +54,14 @@ $(BUILD)/layout/fuksa_dac_array.gds: layout/fuksa_dac_array.tcl
 layout-png: $(BUILD)/layout/fuksa_dac_array.gds tools/plot_layout.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with klayout"; exit 1; }
 	$(PYTHON_EXE) tools/plot_layout.py $< doc/fuksa_dac_array.png
+
+# The datasheet's plots, committed. Their run folders hold the dac bench at
+# every corner and the model bench at every corner.
+PLOT_RUNS ?= $(RUNS)/fuksa
+
+plots: python-packages
+	$(PYTHON) -m pip install -q -r requirements-plots.txt
+	$(PYTHON) tools/plot_datasheet.py $(PLOT_RUNS)
 
 # ----------------------------------------------------------------------------
 # Logic
