@@ -579,7 +579,7 @@ in 71,035 um^2 (CI run). Every cell faces the same way, with the 20 um M1
 channels running up the cell.
 
 .. image:: fuksa_dac_array.png
-   :width: 400px
+   :width: 300px
 
 The groups are placed in common-centroid order. The centroid of each group
 of two or more cells lies at the centre of the array. The table gives
