@@ -29,7 +29,6 @@ DAC_PNG = "fuksa_dac_ratio.png"
 ERROR_PNG = "fuksa_read_error.png"
 SIZE_INCHES = (8.0, 5.0)
 DPI = 100
-SWEEP_POINTS = 300
 
 
 # ----------------------------------------------------------------------------
@@ -189,7 +188,9 @@ def error_data(runs):
     """Reading errors before and after calibration at every corner, after
     checking the rebuilt model against the calibrated error that the model
     bench printed."""
-    resistances = np.geomspace(10e3, 9e6, SWEEP_POINTS)
+    from fuksa import model
+
+    resistances = np.geomspace(model.LOWEST, model.HIGHEST, model.SWEEP_POINTS)
     found = {}
     for corner in CORNERS:
         folder = bench_folder(runs, "model", corner)
