@@ -21,8 +21,8 @@ supply (1.62 V to 1.98 V) over 0 C to 70 C.
 
 Each unit cell steers its current through one of three cascodes to the
 sensor pin, the reference pin or ground, and no switch carries the DAC
-current. The cascode of a cell that is off is held off by a reverse bias, so
-off cells do not leak in proportion to the sensor voltage. The DAC array is
+current. A cascode that is off has its gate at VDD, about 0.4 V above its
+source, so off cells do not leak in proportion to the sensor voltage. The DAC array is
 drawn in Magic as a common-centroid array with a ring of dummy cells. The
 other analog blocks are schematics, and the logic is SystemVerilog.
 
