@@ -149,7 +149,7 @@ START                    Through 1 kOhm with 50 fF and 5 ns edges, 1 kHz in
 4.1 Runs
 --------
 
-Each figure below names the run that made it. The runs are listed here.
+Each figure below names the run that made it. Every figure of this section comes from the run listed here.
 
 .. list-table::
    :header-rows: 1
@@ -161,15 +161,9 @@ Each figure below names the run that made it. The runs are listed here.
    * - CI run
      - ``.ci/run`` on a clean clone (2026-12-23), which runs ``signoff run``
        on signoff/fuksa.toml and signoff/dac_array.toml
-     - Every transistor row, the drawn array's DRC, LVS and extraction, and
-       the planted faults of the DAC
-   * - Logic run
-     - ``signoff sim signoff/fuksa.toml logic reset flow -j 1``, outside CI,
-       on the RTL of the CI run
-     - Logic testbench, Icarus reset test and the stock OpenROAD flow
-   * - Model run
-     - ``signoff sim signoff/fuksa.toml model --corner C``, at each corner
-     - Not run yet on this release
+     - Every transistor row, the model bench at each corner, the logic
+       testbench, the Icarus reset test and the stock OpenROAD flow, the drawn
+       array's DRC, LVS and extraction, and the four planted faults
 
 The source column says what was simulated. "Extracted array" means that the
 DAC array is simulated from its Magic extraction (capacitance only) while the
@@ -251,64 +245,77 @@ and gate nothing.
      - CI run, power bench
    * - calibrated_error, 10 kOhm to 9 MOhm, comparator offset at 3 sigma
      - 2 % max
-     - not measured
-     -
+     - 0.309 % at 10.95 kOhm
+     - ss_0C_1v62
      - model
-     - model run
+     - CI run, model bench
    * - calibrated_error_stretch (stretch)
      - 1 % max
-     - not measured
-     -
+     - 0.309 %
+     - ss_0C_1v62
      - model
-     - model run
+     - CI run, model bench
    * - adc_enob (stretch)
      - 9.3 bit min
-     - not measured
-     -
+     - 9.84 bit
+     - ff_70C_1v98
      - model
-     - model run
+     - CI run, model bench
    * - model_agreement, uncalibrated 10 kOhm and 9 MOhm
      - 0.5 % max
-     - not measured
-     -
-     - model against schematic and extracted array
-     - model run
+     - 0.38 % at 10 kOhm (one code)
+     - tt_27C_1v80
+     - model against the channel on the extracted array
+     - CI run, model bench
+   * - model_settling (project), conversions until the range holds, every
+       resistance, start range, level pattern and offset, and after a change
+     - 5 max
+     - 5
+     - every corner
+     - model
+     - CI run, model bench
+   * - model_range_revisits (project), cases that enter a range twice
+     - 0 max
+     - 0
+     - every corner
+     - model
+     - CI run, model bench
    * - logic_bench, failed checks
      - 0 max
      - 0
      - no analog corner
      - RTL in Icarus
-     - logic run, logic bench
+     - CI run, logic bench
    * - logic_bench_size, conversions compared
      - 200 min
      - 10531
      - no analog corner
      - RTL in Icarus
-     - logic run, logic bench
+     - CI run, logic bench
    * - logic_reset, outputs unknown after reset
      - 0 max
      - 0
      - no analog corner
      - RTL in Icarus
-     - logic run, reset bench
+     - CI run, reset bench
    * - flow_routing, routing violations
      - 0 max
      - 0
      -
      - routed logic
-     - logic run, flow bench
+     - CI run, flow bench
    * - flow_setup_slack, 5 % derate
      - 0 ns min
      - 296.79 ns
      - ss_n40C_1v60 library
      - routed logic
-     - logic run, flow bench
+     - CI run, flow bench
    * - flow_hold_slack, 5 % derate
      - 0 ns min
      - 0.1427 ns
      - ff_n40C_1v95 library
      - routed logic
-     - logic run, flow bench
+     - CI run, flow bench
    * - sensor_drift (project), sensor voltage over the 4 us before SAMPLE
      - 0.05 % max
      - 0.0093 % at 10 kOhm
@@ -381,6 +388,56 @@ carries the leakage of its 255 off cells. At ff_70C_1v98 that leakage is
    :width: 800px
 
 The plot is made by ``make plots`` (tools/plot_datasheet.py).
+
+4.4 Channel model
+-----------------
+
+The model bench simulates the blocks at its corner and builds the channel
+model from those runs: the level currents and the leakage against the pin
+voltage on the extracted array, the tracking load and the off-switch
+leakage of the unselected pin loaded as in use, the ADC's gain and offset
+from a transient of eight conversions of the cdac and comparator, the MIM
+mismatch of the kit for the ADC's nonlinearity, and the noise estimates of
+section 7. It checks the model against two conversions of the whole channel
+on forced ranges. The table gives its figures in the CI run.
+
+==============================  ============  ============  ============
+Figure                          tt_27C_1v80   ss_0C_1v62    ff_70C_1v98
+==============================  ============  ============  ============
+Unit current at 0.5 V           100.99 nA     100.56 nA     101.38 nA
+Off-switch leakage, unselected  0.00025 nA    0.000012 nA   0.0082 nA
+ADC gain                        1.000107      0.999718      0.999619
+ADC offset                      -2.81 LSB     -2.96 LSB     -1.65 LSB
+ADC fit residual                0.46 LSB      0.57 LSB      0.59 LSB
+MIM DNL, INL                    0.12, 0.09    0.11, 0.09    0.13, 0.10
+                                LSB           LSB           LSB
+10 kOhm on range 8, model and   261, 262      260, 260      264, 263
+channel codes
+9 MOhm on range 0, model and    927, 927      923, 922      931, 931
+channel codes
+model_agreement                 0.38 %        0.11 %        0.38 %
+calibrated_error, +12 mV        0.267 %       0.309 %       0.251 %
+calibrated_error, -12 mV        0.244 %       0.255 %       0.241 %
+ENOB                            9.90 bit      9.93 bit      9.84 bit
+==============================  ============  ============  ============
+
+The model and the channel differ by one code at most, which is 0.38 % at the
+10 kOhm code of 262. The worst calibrated error lies on range 8 between
+10 kOhm and 12.6 kOhm at every corner, where the code is lowest. The
+calibration removes the ADC offset of 1.7 LSB to 3 LSB along with the level
+errors.
+
+The plot gives the reading error of the model before calibration (no added
+comparator offset) and after it (offset at plus and minus 12 mV) over 300
+resistances from 10 kOhm to 9 MOhm, on the range at which the rule settles
+from either end, at the three corners of the CI run.
+
+.. image:: fuksa_read_error.png
+   :width: 800px
+
+The plot is made by ``make plots`` (tools/plot_datasheet.py), which rebuilds
+the model from the model bench's records and checks it against the
+calibrated error that the bench printed.
 
 5. Operation
 ============
@@ -508,13 +565,20 @@ the comparator's input noise from a .noise run of the two preamps, divided by
 their gain, at its corner. The model adds one draw of each to each
 conversion and decision.
 
-==========================  ============  =============  ====================
-Source                      Plan          Estimate       Run
-==========================  ============  =============  ====================
-kT/C of the cdac            39 uV rms     not estimated  model run
-Comparator input            150 uV rms    not estimated  model run
-                            max
-==========================  ============  =============  ====================
+==========================  ============  ===========================  ==================
+Source                      Plan          Estimate                     Run
+==========================  ============  ===========================  ==================
+kT/C of the sampling        39 uV rms     54.0 uV (tt), 45.7 uV (ss),  CI run, model bench
+network                                   64.2 uV (ff) rms
+Comparator input            150 uV rms    82.0 uV (tt), 68.7 uV (ss),  CI run, model bench
+                            max           105.3 uV (ff) rms
+==========================  ============  ===========================  ==================
+
+The sampled noise is that of the charge held when SAMPLE falls, the
+reference-side hold against the top plate and its bottom plates. It lies
+above the plan's 39 uV at every corner. The two sources add to 123 uV rms at
+ff_70C_1v98, an eighth of an LSB, and the ENOB of section 4.2, which includes
+them, is met at every corner.
 
 For scale, one LSB is 977 uV with the 1.0 V full scale.
 
@@ -542,7 +606,7 @@ The DAC cells alone take 256 x 100.99 nA at 1.8 V, 46.5 uW, from the unit
 current of the dac bench (CI run, extracted array). The logic is simulated in
 d_cosim and draws no power in ngspice. The OpenROAD flow estimates it at
 11.7 uW at 1 MHz with the ss_n40C_1v60 library and 17.3 uW with the
-ff_n40C_1v95 library, at OpenSTA's default switching activity (logic run).
+ff_n40C_1v95 library, at OpenSTA's default switching activity (CI run, flow bench).
 With the higher of the two, the channel takes about 84 uW.
 
 9. Logic implementation
@@ -552,7 +616,7 @@ fuksa_ctrl goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd with
 a 1 MHz clock and is timed at the slowest and fastest libraries of the kit
 with a 5 % derate. Both libraries are at -40 C, beyond the channel's 0 C to
 70 C, because the library is slower cold than hot at 1.60 V, and the kit has
-no library above 1.95 V. The table gives the figures of the logic run.
+no library above 1.95 V. The table gives the figures of the CI run's flow bench.
 
 ======================  ==========================================
 Figure                  Value

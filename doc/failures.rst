@@ -212,3 +212,24 @@ Restoring the usual 7 with ``.options xtrtol=7`` made the channel runs about
 near the threshold changed. The channel and power benches keep the
 tolerance that ngspice chooses. KLU, which gives the same power, now solves
 the power bench as well as the channel bench.
+
+1.22 Two more trials to shorten the channel runs
+------------------------------------------------
+
+The CI run took 217.5 CPU minutes, over its budget of about 150, and the
+channel bench is the largest part of it (section 6.1 of the README). Two
+changes to benches/channel.sp were run outside CI with
+``signoff sim signoff/fuksa.toml channel`` on the extracted array, and
+neither is adopted.
+
+- A largest time step of 0.5 us in place of 0.1 us gave the same
+  conversions in seven of the eight runs, each about a tenth faster, but the
+  100 kOhm run at tt_27C_1v80 stopped with a time reversal in the Icarus
+  shim at 549.5 us, so read_error_typical could not be measured.
+- ``.options bypass=1``, which skips the evaluation of devices whose
+  voltages have not moved, made the runs about a quarter faster, but the
+  10 kOhm reading at ff_70C_1v98 moved from code 263 to 264, so the figures
+  would depend on the option. It gave the dac bench no gain (3.7 min
+  against 3.0 min at tt_27C_1v80).
+
+The overrun stands, written down in the README with what costs the time.

@@ -10,7 +10,7 @@ R = code x VREF / 1024 / I(k). Analog and logic run from one 1.8 V supply
 (1.62 V to 1.98 V) over 0 C to 70 C. The DAC array is drawn in Magic as a
 common-centroid array with a ring of dummy cells, and every row that holds it
 runs on its extraction. The other analog blocks are schematics, and the logic
-runs in ngspice through d_cosim.
+runs in ngspice through d_cosim. doc/datasheet.rst is the datasheet.
 
 ## 1. Block diagram
 
@@ -33,12 +33,13 @@ START --> [fuksa_ctrl, d_cosim] --BIT[9:0], TRACK, SAMPLE--> [fuksa_cdac, 1024 M
 
 The table gives each row of the specification and of the project with its
 limit and its worst figure. The figures come from one CI run on a clean
-clone on 2026-12-23 (`.ci/run`, which runs `signoff run` on
+clone of commit f9936df on 2026-12-23 (`.ci/run`, which runs `signoff run` on
 signoff/fuksa.toml and signoff/dac_array.toml), called the CI run below. In
 the source column, "extracted array" means that the DAC array is simulated
 from its Magic extraction (capacitance only) while the bias, drive, mux,
-cdac, comparator and kit buffers are schematics. Rows that no bench can
-measure yet stand open in signoff/pending.
+cdac, comparator and kit buffers are schematics. "Model" means the Python
+channel model, built at each corner from block simulations of that corner.
+Every row is met, and signoff/pending is empty.
 
 | Row | Limit | Figure | Worst corner | Source | Run |
 |---|---|---|---|---|---|
@@ -57,17 +58,34 @@ measure yet stand open in signoff/pending.
 | array_gd_lines (project), GD line set | 1.5 pF max | 0.990 pF | any | extracted array | CI run, lines bench of dac_array |
 | array_vc_outputs (project), VC to OUTS and OUTR | 10 fF max | 3.33 fF | any | extracted array | CI run, lines bench of dac_array |
 | DRC and LVS of the array | 0 errors, match | 0 errors, 1280 devices and 32 ports match | | layout | CI run, dac_array |
-| calibrated_error (and its 1 % stretch) | 2 % max | not measured | | model | open, the model is not built |
-| adc_enob (stretch) | 9.3 bit min | not measured | | model | open, the model is not built |
-| model_agreement | 0.5 % max | not measured | | model | open, the model is not built |
-| logic_bench, logic_bench_size, logic_reset | 0 failures, 200 conversions, 0 unknown | not measured | | logic | open, not built |
-| flow_routing, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not measured | | logic | open, not built |
+| calibrated_error, 10 kOhm to 9 MOhm, comparator offset at plus and minus 12 mV | 2 % max | 0.309 % (at 10.95 kOhm, range 8) | ss_0C_1v62 | model | CI run, model bench |
+| calibrated_error_stretch (stretch) | 1 % max | 0.309 % | ss_0C_1v62 | model | CI run, model bench |
+| adc_enob (stretch) | 9.3 bit min | 9.84 bit | ff_70C_1v98 | model | CI run, model bench |
+| model_agreement, uncalibrated 10 kOhm and 9 MOhm | 0.5 % max | 0.38 % (one code at 10 kOhm) | tt_27C_1v80 | model against the channel on the extracted array | CI run, model bench |
+| model_settling (project), every resistance, start, level pattern, offset and change | 5 max | 5 conversions | every corner | model | CI run, model bench |
+| model_range_revisits (project) | 0 max | 0 | every corner | model | CI run, model bench |
+| logic_bench, failed checks | 0 max | 0 | no analog corner | RTL in Icarus | CI run, logic bench |
+| logic_bench_size, conversions compared | 200 min | 10531 | no analog corner | RTL in Icarus | CI run, logic bench |
+| logic_reset, outputs unknown after reset | 0 max | 0 (18393 checks, 18 resets) | no analog corner | RTL in Icarus | CI run, reset bench |
+| flow_routing, routing violations | 0 max | 0 | | routed logic | CI run, flow bench |
+| flow_setup_slack, 5 % derate | 0 ns min | 296.79 ns | ss_n40C_1v60 library | routed logic | CI run, flow bench |
+| flow_hold_slack, 5 % derate | 0 ns min | 0.1427 ns | ff_n40C_1v95 library | routed logic | CI run, flow bench |
 
-Both planted faults of this release are caught in the CI run. A cascode-bias
-resistor entered at a tenth of its length (tests/cases/faults/short_cascode_resistor.patch)
-raises the leakage to 28 nA at ff_70C_1v98 and fails dac_leakage, and one
-cell of a group 8 row drawn on the group 7 lines
-(tests/cases/faults/array_cell_on_wrong_group.patch) fails LVS.
+All four planted faults are caught in the CI run. A cascode-bias resistor
+entered at a tenth of its length (tests/cases/faults/short_cascode_resistor.patch)
+raises the leakage to 28 nA at ff_70C_1v98 and fails dac_leakage. One cell of
+a group 8 row drawn on the group 7 lines
+(tests/cases/faults/array_cell_on_wrong_group.patch) fails LVS. The PMOS
+gate of the reference sense switch decoded from the inverted select, as the
+sensor switch's is (tests/cases/faults/reference_switch_decode.patch), loads
+the sensor pin with the 35 kOhm reference while the sensor is read and fails
+calibrated_error, and
+a step limit of 960 in place of 940 in the range rule
+(tests/cases/faults/step_limit_960.patch) fails logic_bench.
+
+In the CI run the mux fault gives a calibrated error of 36.9 % to 93.2 %
+(worst at ff_70C_1v98) and the step limit fault 315 failed checks in the logic
+bench.
 
 ### 2.1 Channel readings
 
@@ -121,8 +139,10 @@ with `make mismatch` (dac bench with 10 samples and comparator bench with
 
 The comparator's hysteresis over those samples is 0.04 mV to 0.14 mV, below
 the bench's resolution of 0.2 mV per LATCH cycle, and it decides in 0.69 ns
-to 0.91 ns at ss_0C_1v62. Comparator noise (the 150 uV rms target) is not
-estimated yet.
+to 0.91 ns at ss_0C_1v62. The comparator's input noise, estimated by the model bench from
+a .noise run of the preamps (ngspice has no periodic noise analysis), is
+68.7 uV to 105.3 uV rms over the corners of the CI run, against the 150 uV
+target.
 
 ### 2.3 Unit current
 
@@ -167,6 +187,8 @@ levels are hand-written SPICE.
 | fuksa_analog | circuits/fuksa_analog.spice | Analog top with a kit buffer on every control input and on COMP |
 | fuksa_ctrl | rtl/fuksa_ctrl.sv | Sequencer, SAR register and memoryless range control |
 | fuksa_ctrl (ngspice) | circuits/fuksa_ctrl.spice, rtl/fuksa_ctrl_cosim.sv | The logic in d_cosim behind one input and one output vector, with its 1 MHz clock inside the model |
+| Channel model | fuksa/model.py, levels.py, adc.py, calibration.py, channel.py, settling.py, spice.py, benches/model_*.sp | The channel model with the host calibration, built at each corner from block runs (bench `model`) |
+| Logic benches | fuksa/logic.py, reset.py, flow.py, tests/rtl/, flow/ | Self-checking Icarus testbench against the reference rule, the reset test, and the stock OpenROAD flow on sky130hd (benches `logic`, `reset`, `flow`) |
 
 ## 4. Layout
 
@@ -273,34 +295,57 @@ targets, which CI does not run.
 | `make crossings` | dac, leakage and comparator benches at the three corner crossings of corners/crossings.toml |
 | `make mismatch` | dac bench with 10 samples and comparator bench with 30 samples at ss_0C_1v62 and ff_70C_1v98 |
 | `make layout-png` | the picture of the array, with $PYTHON_EXE (a Python with the klayout module) |
+| `make plots` | the datasheet's plots from a run folder (PLOT_RUNS, by default build/signoff/fuksa), after installing matplotlib from requirements-plots.txt |
 
 ### 6.1 Simulation time
 
-The CI run took 33 min 31 s of wall time on 8 cores, with 147.7 CPU minutes
-of user time and 1.2 of system time, so it misses the 30 minute aim. The
-whole-channel runs cost the time. The eight channel runs took 75 minutes in
-all (6 to 10 minutes each), the thirteen dac runs 40 minutes (2 to 5 minutes
-each, because every point of an OUTR sweep needs dynamic gmin stepping), and
-the power run, the longest single run, took 13.3 minutes. The comparator,
-leakage and array benches and the drawn array's DRC, LVS and extraction take
-the rest. The times are those of each run's own files in the CI run, with
-eight runs sharing the machine.
+The CI run took 53 min 15 s of wall time on 8 cores, with 217.5 CPU minutes
+of user time and 1.5 of system time. It misses the 30 minute aim and the
+budget of about 150 CPU minutes, and on two cores it would take at least the
+CPU time halved, about 110 minutes, close to the 120 minute limit of a run.
+The table gives the cost of each bench in the CI run, from the times of each
+run's own files, with eight runs sharing the machine.
+
+| Bench | Runs | CPU minutes | Longest run |
+|---|---|---|---|
+| channel | 8 | 76 | 10.5 min |
+| dac (3 corners and 10 samples) | 13 | 48 | 5.3 min |
+| model | 3 | 28 | 9.7 min |
+| model under the mux fault | 3 | 32 | 11.2 min |
+| array (signoff/dac_array.toml) | 3 | 9 | 3.6 min |
+| comparator (30 samples) | 30 | 8.5 | 0.3 min |
+| power | 1 | 6.5 | 6.5 min |
+| flow | 1 | 3.6 | 3.6 min |
+| leakage, and leakage under the cascode fault | 6 | 3 | 1.6 min |
+
+Three things cost the time. Every whole-channel run simulates a conversion
+on range 0, whose 512 us of settling the 1 MHz clock of the logic cuts into
+steps of under 0.1 us, at about 40 ms a step with the extracted array. Every
+OUTR point of the dac bench from range 2 needs dynamic gmin stepping with KLU
+on the extracted array. The model bench spends 374 s to 389 s of its 9.5
+minutes on its two whole-channel conversions, 92 s to 124 s on the level
+sweeps, 62 s to 71 s on the ADC transient and 5 s to 11 s on the load and
+noise runs, and signoff reruns it at every corner under the mux fault after
+the rows are done, which makes most of the 22 minutes of the fault stage.
+Two trials to shorten the channel runs failed (doc/failures.rst).
 
 The 1 MHz clock runs inside the d_cosim model. A copy of the 9 MOhm run at
 ss_0C_1v62 with the clock as an analog pulse through a bridge, run outside CI
 on the first transistor chain with the trapezoidal method, gave the same
 conversions in 986 s against 617 s with the clock inside the model, so the
 clock stays inside the model. Gear integration and KLU, which the channel and
-power benches now use, take each channel run to 4 to 9 minutes.
+power benches use, take each channel run to 8 to 10.5 minutes on the
+extracted array.
 
 ## 7. Open items
 
-signoff/pending lists every row of the specification that is not met yet,
-with its best figure, and every part that is not built yet: the Python model
-with the host calibration, the logic bench, the reset test, the OpenROAD flow,
-the circuit fault that must move a model figure, the logic fault and the
-datasheet. The model must carry the leakage of the unselected input's off
-sense switch, with that pin loaded as the channel bench loads it (35 kOhm on
-REFRES), in the calibration readings and the sensor readings alike.
-doc/design_review.rst keeps the design review findings and the run or test
-that covers each, and doc/failures.rst the design failures met so far.
+signoff/pending is empty: every row of the specification is met and every
+part of it is built. doc/datasheet.rst is the datasheet, with its plots in
+doc/. doc/design_review.rst keeps the design review findings and the run or
+test that covers each, and doc/failures.rst the design failures met.
+
+What was not run: the noise of the clocked ADC is an estimate from .noise
+runs, because ngspice has no periodic noise analysis; the model bench and the
+channel run without transistor mismatch, which the dac and comparator benches
+carry; the leakage rows run without mismatch; and the logic's power is
+OpenSTA's estimate at its default switching activity.
