@@ -36,27 +36,8 @@ module fuksa_ctrl_tb;
     logic       over;
     logic       done;
 
-    fuksa_ctrl dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .start      (start),
-        .sel_ref    (sel_ref),
-        .force_range(force_range),
-        .range_in   (range_in),
-        .settle     (settle),
-        .comp       (comp),
-        .en         (en),
-        .selref     (selref),
-        .track      (track),
-        .sample     (sample),
-        .bits       (bits),
-        .preen      (preen),
-        .latch      (latch),
-        .code       (code),
-        .range      (range),
-        .over       (over),
-        .done       (done)
-    );
+    // every port meets the signal of its own name
+    fuksa_ctrl dut (.*);
 
     wire [39:0] outputs = {en, selref, track, sample, bits, preen, latch, code, range, over, done};
 
