@@ -365,25 +365,33 @@ def tool(name):
     return path
 
 
-def simulate(folder, text, bench=BENCH, ctrl=CTRL, timeout=900):
-    """Builds the bench, runs it on the case text and returns its output."""
+def icarus(folder, image, sources, log, arguments=(), timeout=900):
+    """Builds sources into folder/image with iverilog, runs it with vvp,
+    writes its output to folder/log and returns it. A failed build, a non-zero
+    exit or anything on standard error is an error."""
     os.makedirs(folder, exist_ok=True)
-    cases_file = os.path.join(folder, "cases.txt")
-    image = os.path.join(folder, "fuksa_ctrl_tb.vvp")
-    with open(cases_file, "w") as handle:
-        handle.write(text)
-
-    build = subprocess.run([tool("iverilog"), "-g2012", "-o", image, bench, ctrl],
+    image = os.path.join(folder, image)
+    build = subprocess.run([tool("iverilog"), "-g2012", "-o", image] + list(sources),
                            capture_output=True, text=True, timeout=300)
     if build.returncode != 0:
         raise RecordError("iverilog failed:\n" + build.stdout + build.stderr)
-    run = subprocess.run([tool("vvp"), "-n", image, "+cases=" + cases_file],
+    run = subprocess.run([tool("vvp"), "-n", image] + list(arguments),
                          capture_output=True, text=True, timeout=timeout)
-    with open(os.path.join(folder, "bench.log"), "w") as handle:
+    with open(os.path.join(folder, log), "w") as handle:
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0 or run.stderr.strip():
         raise RecordError("vvp exited with %d:\n%s" % (run.returncode, run.stderr[-2000:]))
     return run.stdout
+
+
+def simulate(folder, text, bench=BENCH, ctrl=CTRL, timeout=900):
+    """Builds the bench, runs it on the case text and returns its output."""
+    os.makedirs(folder, exist_ok=True)
+    cases_file = os.path.join(folder, "cases.txt")
+    with open(cases_file, "w") as handle:
+        handle.write(text)
+    return icarus(folder, "fuksa_ctrl_tb.vvp", [bench, ctrl], "bench.log",
+                  ["+cases=" + cases_file], timeout)
 
 
 def main():

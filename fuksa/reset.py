@@ -6,10 +6,9 @@ count of output bits found unknown after reset was first asserted."""
 
 import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 
-from fuksa.logic import CTRL, ROOT, tool
+from fuksa.logic import CTRL, ROOT, icarus
 from fuksa.records import RecordError, run_post
 
 BENCH = os.path.join(ROOT, "tests", "rtl", "fuksa_ctrl_reset_tb.sv")
@@ -81,18 +80,8 @@ def check_sequence(output):
 
 
 def simulate(folder, bench=BENCH, ctrl=CTRL):
-    os.makedirs(folder, exist_ok=True)
-    image = os.path.join(folder, "fuksa_ctrl_reset_tb.vvp")
-    build = subprocess.run([tool("iverilog"), "-g2012", "-o", image, bench, ctrl],
-                           capture_output=True, text=True, timeout=300)
-    if build.returncode != 0:
-        raise RecordError("iverilog failed:\n" + build.stdout + build.stderr)
-    run = subprocess.run([tool("vvp"), "-n", image], capture_output=True, text=True, timeout=600)
-    with open(os.path.join(folder, "reset.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0 or run.stderr.strip():
-        raise RecordError("vvp exited with %d:\n%s" % (run.returncode, run.stderr[-2000:]))
-    return run.stdout
+    """Builds and runs the reset test and returns its output."""
+    return icarus(folder, "fuksa_ctrl_reset_tb.vvp", [bench, ctrl], "reset.log", timeout=600)
 
 
 def main():
