@@ -216,9 +216,9 @@ the power bench as well as the channel bench.
 1.22 Two more trials to shorten the channel runs
 ------------------------------------------------
 
-The CI run took 217.5 CPU minutes, over its budget of about 150, and the
-channel bench is the largest part of it (section 6.1 of the README). Two
-changes to benches/channel.sp were run outside CI with
+The CI run on commit f9936df took 217.5 CPU minutes, over its budget of
+about 150, and the channel bench is the largest part of it (section 6.1 of
+the README). Two changes to benches/channel.sp were run outside CI with
 ``signoff sim signoff/fuksa.toml channel`` on the extracted array, and
 neither is adopted.
 

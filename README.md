@@ -33,7 +33,7 @@ START --> [fuksa_ctrl, d_cosim] --BIT[9:0], TRACK, SAMPLE--> [fuksa_cdac, 1024 M
 
 The table gives each row of the specification and of the project with its
 limit and its worst figure. The figures come from one CI run on a clean
-clone of commit f9936df on 2026-12-23 (`.ci/run`, which runs `signoff run` on
+clone of commit 9e26874 on 2026-12-23 (`.ci/run`, which runs `signoff run` on
 signoff/fuksa.toml and signoff/dac_array.toml), called the CI run below. In
 the source column, "extracted array" means that the DAC array is simulated
 from its Magic extraction (capacitance only) while the bias, drive, mux,
@@ -299,34 +299,37 @@ targets, which CI does not run.
 
 ### 6.1 Simulation time
 
-The CI run took 53 min 15 s of wall time on 8 cores, with 217.5 CPU minutes
-of user time and 1.5 of system time. It misses the 30 minute aim and the
+The CI run took 48 min 34 s of wall time on 8 cores, with 200.3 CPU minutes
+of user time and 1.2 of system time. It misses the 30 minute aim and the
 budget of about 150 CPU minutes, and on two cores it would take at least the
-CPU time halved, about 110 minutes, close to the 120 minute limit of a run.
-The table gives the cost of each bench in the CI run, from the times of each
-run's own files, with eight runs sharing the machine.
+CPU time halved, about 100 minutes, close to the 120 minute limit of a run.
+An earlier CI run on commit f9936df, which differs only in the Icarus
+testbenches' port connections, their build helper and the documents, gave the same figures in
+53 min 15 s with 217.5 CPU minutes. The table gives the cost of each bench
+in the CI run, from the times of each run's own files, with eight runs
+sharing the machine.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| channel | 8 | 76 | 10.5 min |
-| dac (3 corners and 10 samples) | 13 | 48 | 5.3 min |
-| model | 3 | 28 | 9.7 min |
-| model under the mux fault | 3 | 32 | 11.2 min |
-| array (signoff/dac_array.toml) | 3 | 9 | 3.6 min |
-| comparator (30 samples) | 30 | 8.5 | 0.3 min |
-| power | 1 | 6.5 | 6.5 min |
-| flow | 1 | 3.6 | 3.6 min |
-| leakage, and leakage under the cascode fault | 6 | 3 | 1.6 min |
+| channel | 8 | 70 | 9.8 min |
+| dac (3 corners and 10 samples) | 13 | 44 | 4.8 min |
+| model | 3 | 28 | 9.4 min |
+| model under the mux fault | 3 | 29 | 10.5 min |
+| array (signoff/dac_array.toml) | 3 | 7.4 | 3.0 min |
+| comparator (30 samples) | 30 | 8.2 | 0.4 min |
+| power | 1 | 6.4 | 6.4 min |
+| flow | 1 | 3.4 | 3.4 min |
+| leakage, and leakage under the cascode fault | 6 | 2.8 | 1.5 min |
 
 Three things cost the time. Every whole-channel run simulates a conversion
 on range 0, whose 512 us of settling the 1 MHz clock of the logic cuts into
 steps of under 0.1 us, at about 40 ms a step with the extracted array. Every
 OUTR point of the dac bench from range 2 needs dynamic gmin stepping with KLU
-on the extracted array. The model bench spends 374 s to 389 s of its 9.5
-minutes on its two whole-channel conversions, 92 s to 124 s on the level
-sweeps, 62 s to 71 s on the ADC transient and 5 s to 11 s on the load and
+on the extracted array. The model bench spends 360 s to 383 s of its 9.4
+minutes on its two whole-channel conversions, 87 s to 121 s on the level
+sweeps, 66 s to 76 s on the ADC transient and 5 s to 15 s on the load and
 noise runs, and signoff reruns it at every corner under the mux fault after
-the rows are done, which makes most of the 22 minutes of the fault stage.
+the rows are done, which makes most of the 20 minutes of the fault stage.
 Two trials to shorten the channel runs failed (doc/failures.rst).
 
 The 1 MHz clock runs inside the d_cosim model. A copy of the 9 MOhm run at
@@ -334,7 +337,7 @@ ss_0C_1v62 with the clock as an analog pulse through a bridge, run outside CI
 on the first transistor chain with the trapezoidal method, gave the same
 conversions in 986 s against 617 s with the clock inside the model, so the
 clock stays inside the model. Gear integration and KLU, which the channel and
-power benches use, take each channel run to 8 to 10.5 minutes on the
+power benches use, take each channel run to 7 to 10 minutes on the
 extracted array.
 
 ## 7. Open items
