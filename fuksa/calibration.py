@@ -6,11 +6,8 @@ input and fits the true resistance as a straight line of the reading."""
 
 from dataclasses import dataclass
 
-UNIT_CURRENT = 100e-9
-FULL_SCALE_CODES = 1024
-OVER_RANGE_CODE = 1020
-HOLD_HIGH = 1000
-TOP_RANGE = 8
+from fuksa.ranging import FULL_SCALE_CODES, HOLD_HIGH, OVER_RANGE_CODE, TOP_RANGE, UNIT_CURRENT
+
 LOW_VOLTAGE = 0.50
 HIGH_VOLTAGE = 0.90
 LOWEST_SENSOR = 10e3

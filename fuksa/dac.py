@@ -13,19 +13,29 @@ RANGES = range(9)
 SCALE = "v-sweep"
 
 
-def load_sweeps(folder, output):
-    """The current of each range into one output, over the common sweep."""
+def load_sweep_set(folder, names, output):
+    """The common sweep voltages and the current into one output of each
+    named record, which must all be swept over the same voltages."""
     current = "i(v%s)" % output
     voltages, levels = None, []
-    for range_index in RANGES:
-        path = os.path.join(folder, "dac_%s_%d.txt" % (output, range_index))
+    for name in names:
+        path = os.path.join(folder, name)
         columns = load_columns(path, [current], scale=SCALE)
         if voltages is None:
             voltages = columns[SCALE]
         elif columns[SCALE] != voltages:
-            raise RecordError("%s is swept over other voltages than range 0" % path)
+            raise RecordError("%s is swept over other voltages than %s" % (path, names[0]))
         levels.append(columns[current])
-    return levels
+    return voltages, levels
+
+
+def sweep_names(output, prefix="dac"):
+    return ["%s_%s_%d.txt" % (prefix, output, range_index) for range_index in RANGES]
+
+
+def load_sweeps(folder, output):
+    """The current of each range into one output, over the common sweep."""
+    return load_sweep_set(folder, sweep_names(output), output)[1]
 
 
 def unit_current(levels):

@@ -14,11 +14,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from fuksa import dac
 from fuksa.records import RecordError, load_columns
 
-RANGES = 9
+RANGES = len(dac.RANGES)
 CELLS = 256
-SCALE = "v-sweep"
+SCALE = dac.SCALE
 
 
 def range_cells(range_index):
@@ -79,15 +80,8 @@ class Output:
 
 def load_output(folder, output):
     """Sweeps model_<output>_<k>.txt and model_off_<output>.txt of the bench."""
-    current = "i(v%s)" % output
-    voltages, levels = None, []
-    for name in ["model_%s_%d.txt" % (output, k) for k in range(RANGES)] + ["model_off_%s.txt" % output]:
-        columns = load_columns(os.path.join(folder, name), [current], scale=SCALE)
-        if voltages is None:
-            voltages = columns[SCALE]
-        elif columns[SCALE] != voltages:
-            raise RecordError("%s is swept over other voltages than range 0" % name)
-        levels.append(columns[current])
+    names = dac.sweep_names(output, prefix="model") + ["model_off_%s.txt" % output]
+    voltages, levels = dac.load_sweep_set(folder, names, output)
     return Output(voltages, levels[:RANGES], levels[RANGES])
 
 

@@ -20,7 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from fuksa import dac  # noqa: E402
-from fuksa.records import RecordError, load_columns  # noqa: E402
+from fuksa.records import RecordError  # noqa: E402
 
 CORNERS = ["tt_27C_1v80", "ss_0C_1v62", "ff_70C_1v98"]
 OUTPUTS = {"outs": "OUTS", "outr": "OUTR"}
@@ -72,10 +72,8 @@ def ratio_error_curves(levels):
 
 def dac_curves(folder, output):
     """Sweep voltages and the signed ratio error curves of one output."""
-    current = "i(v%s)" % output
-    voltages = load_columns(os.path.join(folder, "dac_%s_0.txt" % output),
-                            [current], scale=dac.SCALE)[dac.SCALE]
-    return np.asarray(voltages), ratio_error_curves(dac.load_sweeps(folder, output))
+    voltages, levels = dac.load_sweep_set(folder, dac.sweep_names(output), output)
+    return np.asarray(voltages), ratio_error_curves(levels)
 
 
 # ----------------------------------------------------------------------------
