@@ -15,7 +15,7 @@ import subprocess
 import sys
 import time
 
-from fuksa.records import RecordError, run_post
+from fuksa.records import RecordError, run_post, tool
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
@@ -182,13 +182,6 @@ def areas_um2(text):
 # ----------------------------------------------------------------------------
 # Flow
 # ----------------------------------------------------------------------------
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise RecordError(name + " is not installed")
-    return path
-
-
 def environment_path(name):
     value = os.environ.get(name, "")
     if not value or not os.path.isdir(value):

@@ -7,12 +7,11 @@ failures and conversions."""
 
 import os
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass, field
 
 from fuksa import ranging
-from fuksa.records import RecordError, run_post
+from fuksa.records import RecordError, run_post, tool
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CTRL = os.path.join(ROOT, "rtl", "fuksa_ctrl.sv")
@@ -358,13 +357,6 @@ def failures(output, cases):
 # ----------------------------------------------------------------------------
 # Bench command
 # ----------------------------------------------------------------------------
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise RecordError(name + " is not installed")
-    return path
-
-
 def icarus(folder, image, sources, log, arguments=(), timeout=900):
     """Builds sources into folder/image with iverilog, runs it with vvp,
     writes its output to folder/log and returns it. A failed build, a non-zero

@@ -6,11 +6,20 @@
 import bisect
 import math
 import os
+import shutil
 import sys
 
 
 class RecordError(ValueError):
     """The record cannot give a figure."""
+
+
+def tool(name):
+    """The path of a program on PATH, which must be installed."""
+    path = shutil.which(name)
+    if path is None:
+        raise RecordError(name + " is not installed")
+    return path
 
 
 def environment(name):
