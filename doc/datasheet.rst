@@ -159,7 +159,7 @@ Each figure below names the run that made it. Every figure of this section comes
      - Command
      - Contents
    * - CI run
-     - ``.ci/run`` on a clean clone of commit 9e26874 (2026-12-23), which
+     - ``.ci/run`` on a clean clone of commit 885e1c5 (2026-12-23), which
        runs ``signoff run``
        on signoff/fuksa.toml and signoff/dac_array.toml
      - Every transistor row, the model bench at each corner, the logic

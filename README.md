@@ -33,7 +33,7 @@ START --> [fuksa_ctrl, d_cosim] --BIT[9:0], TRACK, SAMPLE--> [fuksa_cdac, 1024 M
 
 The table gives each row of the specification and of the project with its
 limit and its worst figure. The figures come from one CI run on a clean
-clone of commit 9e26874 on 2026-12-23 (`.ci/run`, which runs `signoff run` on
+clone of commit 885e1c5 on 2026-12-23 (`.ci/run`, which runs `signoff run` on
 signoff/fuksa.toml and signoff/dac_array.toml), called the CI run below. In
 the source column, "extracted array" means that the DAC array is simulated
 from its Magic extraction (capacitance only) while the bias, drive, mux,
@@ -299,37 +299,39 @@ targets, which CI does not run.
 
 ### 6.1 Simulation time
 
-The CI run took 48 min 34 s of wall time on 8 cores, with 200.3 CPU minutes
+The CI run took 45 min 9 s of wall time on 8 cores, with 192.3 CPU minutes
 of user time and 1.2 of system time. It misses the 30 minute aim and the
 budget of about 150 CPU minutes, and on two cores it would take at least the
-CPU time halved, about 100 minutes, close to the 120 minute limit of a run.
-An earlier CI run on commit f9936df, which differs only in the Icarus
-testbenches' port connections, their build helper and the documents, gave the same figures in
-53 min 15 s with 217.5 CPU minutes. The table gives the cost of each bench
-in the CI run, from the times of each run's own files, with eight runs
-sharing the machine.
+CPU time halved, about 96 minutes, close to the 120 minute limit of a run.
+Two earlier CI runs gave the same figures: on commit 9e26874 in 48 min 34 s
+with 200.3 CPU minutes, and on commit f9936df in 53 min 15 s with 217.5. The
+commits between them move shared helpers of the benches and change the
+documents. The table gives the time of each bench in the CI run, summed over
+its runs from the times of each run's own files. Eight runs share the
+machine, so a run's time includes some waiting and the sum is a little above
+the CPU time.
 
-| Bench | Runs | CPU minutes | Longest run |
+| Bench | Runs | Run minutes | Longest run |
 |---|---|---|---|
-| channel | 8 | 70 | 9.8 min |
-| dac (3 corners and 10 samples) | 13 | 44 | 4.8 min |
-| model | 3 | 28 | 9.4 min |
-| model under the mux fault | 3 | 29 | 10.5 min |
-| array (signoff/dac_array.toml) | 3 | 7.4 | 3.0 min |
-| comparator (30 samples) | 30 | 8.2 | 0.4 min |
-| power | 1 | 6.4 | 6.4 min |
-| flow | 1 | 3.4 | 3.4 min |
-| leakage, and leakage under the cascode fault | 6 | 2.8 | 1.5 min |
+| channel | 8 | 83 | 11.5 min |
+| dac (3 corners and 10 samples) | 13 | 43 | 4.6 min |
+| model | 3 | 24 | 8.2 min |
+| model under the mux fault | 3 | 23 | 7.7 min |
+| array (signoff/dac_array.toml) | 3 | 8.8 | 3.6 min |
+| comparator (30 samples) | 30 | 6.8 | 0.3 min |
+| power | 1 | 5.9 | 5.9 min |
+| flow | 1 | 2.8 | 2.8 min |
+| leakage, and leakage under the cascode fault | 6 | 2.5 | 1.3 min |
 
 Three things cost the time. Every whole-channel run simulates a conversion
 on range 0, whose 512 us of settling the 1 MHz clock of the logic cuts into
 steps of under 0.1 us, at about 40 ms a step with the extracted array. Every
 OUTR point of the dac bench from range 2 needs dynamic gmin stepping with KLU
-on the extracted array. The model bench spends 360 s to 383 s of its 9.4
-minutes on its two whole-channel conversions, 87 s to 121 s on the level
-sweeps, 66 s to 76 s on the ADC transient and 5 s to 15 s on the load and
-noise runs, and signoff reruns it at every corner under the mux fault after
-the rows are done, which makes most of the 20 minutes of the fault stage.
+on the extracted array. The model bench spends 318 s to 332 s of its 8 minutes
+on its two whole-channel conversions, 78 s to 103 s on the level sweeps,
+56 s to 69 s on the ADC transient and 4 s to 14 s on the load and noise
+runs, and signoff reruns it at every corner under the mux fault after the
+rows are done, which makes most of the 16 minutes of the fault stage.
 Two trials to shorten the channel runs failed (doc/failures.rst).
 
 The 1 MHz clock runs inside the d_cosim model. A copy of the 9 MOhm run at
@@ -337,7 +339,7 @@ ss_0C_1v62 with the clock as an analog pulse through a bridge, run outside CI
 on the first transistor chain with the trapezoidal method, gave the same
 conversions in 986 s against 617 s with the clock inside the model, so the
 clock stays inside the model. Gear integration and KLU, which the channel and
-power benches use, take each channel run to 7 to 10 minutes on the
+power benches use, take each channel run to 7 to 11.5 minutes on the
 extracted array.
 
 ## 7. Open items
