@@ -49,25 +49,37 @@ def cdac():
         "* top plate to VCM, opened first so that the charge is held",
         "Xtop TOP VCM SAMPLE sampleb VDD VSS fuksa_sense_switch",
         "",
-        "* reference side, the same switch into a hold cap of the array's size",
+        "* reference side, the same switch",
         "Xrefside REFSIDE VCM SAMPLE sampleb VDD VSS fuksa_sense_switch",
-        "XChold REFSIDE VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32",
         "",
         "* Every bottom plate switch has the same size. The MSB plate of 1 pF",
         "* settles through a few kOhm in under 10 ns, a hundredth of the half cycle.",
+        "* Units of 1 um x 1 um. TOP is on the top plates (capm, the first",
+        "* terminal), and the switched bottom plates are on metal3, which carries",
+        "* the parasitic to the substrate.",
     ]
     for bit in reversed(range(BITS)):
         out += ["", f"* bit {bit}, {2 ** bit} units"]
         out += bottom_plate(f"b{bit}", f"bp{bit}", bit)
-        out += [f"XC{bit}u{unit} bp{bit} TOP {UNIT}" for unit in range(2 ** bit)]
+        out += [f"XC{bit}u{unit} TOP bp{bit} {UNIT}" for unit in range(2 ** bit)]
     out += ["", "* terminating unit, to VSS while converting"]
     out += bottom_plate("bt", "bpt", None)
-    out += [f"XCtu0 bpt TOP {UNIT}"]
+    out += [f"XCtu0 TOP bpt {UNIT}"]
+    out += [
+        "",
+        "* reference-side hold",
+        "* The same 1,025 units as TOP, top plates on REFSIDE, so that the preamp",
+        "* turn-on charge and the switch injection see equal capacitance at every",
+        "* corner. A single large plate reads 10% to 34% below the small units,",
+        "* whose sides widen by sw_cap_mim_dw.",
+    ]
+    out += [f"XR{unit} REFSIDE VSS {UNIT}" for unit in range(2 ** BITS + 1)]
     out += [
         "",
         "* estimated wire loads, removed once the array is drawn",
+        "* TOP and REFSIDE run the same length through matched arrays",
         "Cw_top     TOP     VSS 60f",
-        "Cw_refside REFSIDE VSS 20f",
+        "Cw_refside REFSIDE VSS 60f",
         "Cw_adcin   ADCIN   VSS 40f",
         "Cw_track   TRACK   VSS 30f",
         "Cw_trackb  trackb  VSS 30f",
