@@ -8,8 +8,7 @@ import sys
 
 import klayout.lay as lay
 
-LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # drawing layers shown, as GDS layer and datatype
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20)}
@@ -17,6 +16,9 @@ HEIGHT = 1200
 
 
 def main(gds, png):
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("plot_layout: PDK_ROOT is not set")
+    properties = os.path.join(os.environ["PDK_ROOT"], LAYER_PROPERTIES)
     if not os.path.isfile(gds):
         sys.exit("plot_layout: no GDS at " + gds)
     view = lay.LayoutView()
@@ -24,7 +26,7 @@ def main(gds, png):
     view.set_config("text-visible", "false")
     view.set_config("grid-visible", "false")
     view.load_layout(gds, True)
-    view.load_layer_props(LAYER_PROPERTIES)
+    view.load_layer_props(properties)
     view.max_hier()
 
     shown = 0
@@ -37,7 +39,7 @@ def main(gds, png):
         view.set_layer_properties(layers, node)
         layers.next()
     if shown == 0:
-        sys.exit("plot_layout: none of the drawing layers is in " + LAYER_PROPERTIES)
+        sys.exit("plot_layout: none of the drawing layers is in " + properties)
 
     box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
     width = int(HEIGHT * box.width() / box.height())
