@@ -7,6 +7,7 @@ FUKSA array bench: level ratios of the drawn array from 0 to 1.0 V
 * the replica's unit cell come in here as schematics.
 .include build/netlist/fuksa_dac_cell.spice
 .include circuits/fuksa_bias.spice
+.include circuits/fuksa_dac_group_drive.spice
 .include circuits/fuksa_dac_drive.spice
 
 * KLU for the DC sweeps over 256 cells (DC only, KLU would break .noise)

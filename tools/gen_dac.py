@@ -1,8 +1,7 @@
 # ============================================================================
-# gen_dac.py              Writes the DAC array and gate drive netlists
+# gen_dac.py              Writes the DAC array netlist
 # ============================================================================
-"""Usage: python3 tools/gen_dac.py  (rewrites circuits/fuksa_dac_array.spice
-and circuits/fuksa_dac_drive.spice)"""
+"""Usage: python3 tools/gen_dac.py  (rewrites circuits/fuksa_dac_array.spice)"""
 
 from pathlib import Path
 
@@ -49,58 +48,9 @@ def array():
     return lines
 
 
-# ----------------------------------------------------------------------------
-# Gate drive
-# ----------------------------------------------------------------------------
-def inverter(name, output, data):
-    return [mos(f"{name}p", output, data, "VDD", "VDD", "pfet_01v8", 1.0, 0.15),
-            mos(f"{name}n", output, data, "VSS", "VSS", "nfet_01v8", 0.5, 0.15)]
-
-
-def nand(name, output, first, second):
-    middle = f"{name}_m"
-    return [mos(f"{name}pa", output, first, "VDD", "VDD", "pfet_01v8", 1.0, 0.15),
-            mos(f"{name}pb", output, second, "VDD", "VDD", "pfet_01v8", 1.0, 0.15),
-            mos(f"{name}na", output, first, middle, "VSS", "nfet_01v8", 1.0, 0.15),
-            mos(f"{name}nb", middle, second, "VSS", "VSS", "nfet_01v8", 1.0, 0.15)]
-
-
-def line_switch(name, line, on, off):
-    """Line at VB through an lvt transmission gate while on is high, else
-    pulled to VDD."""
-    # Off-state leakage of these devices lands on VB, whose 2 uA sink it must
-    # not swamp at ff_70C_1v98, so neither uses a short channel or lvt PMOS.
-    return [mos(f"{name}tn", line, on, "VB", "VSS", "nfet_01v8_lvt", 1.0, 0.5),
-            mos(f"{name}tp", line, off, "VB", "VDD", "pfet_01v8", 1.0, 0.5),
-            mos(f"{name}up", line, on, "VDD", "VDD", "pfet_01v8", 1.0, 0.35)]
-
-
-def drive():
-    lines = header("fuksa_dac_drive", "Steers each DAC group to VB or VDD")
-    lines.append(f".subckt fuksa_dac_drive {bus('EN')} SELREF VB {bus('GS')} "
-                 f"{bus('GR')} {bus('GD')} VDD VSS")
-    lines.append("")
-    lines.append("* shared select")
-    lines += inverter("sel", "selb", "SELREF")
-    for group in range(len(GROUP_CELLS)):
-        en = f"EN[{group}]"
-        lines.append("")
-        lines.append(f"* group {group}")
-        lines += inverter(f"en{group}", f"enb{group}", en)
-        lines += nand(f"ns{group}", f"sb{group}", en, "selb")
-        lines += inverter(f"is{group}", f"s{group}", f"sb{group}")
-        lines += nand(f"nr{group}", f"rb{group}", en, "SELREF")
-        lines += inverter(f"ir{group}", f"r{group}", f"rb{group}")
-        lines += line_switch(f"gs{group}", f"GS[{group}]", f"s{group}", f"sb{group}")
-        lines += line_switch(f"gr{group}", f"GR[{group}]", f"r{group}", f"rb{group}")
-        lines += line_switch(f"gd{group}", f"GD[{group}]", f"enb{group}", en)
-    lines.append(".ends fuksa_dac_drive")
-    return lines
-
-
 def main():
-    for name, text in (("fuksa_dac_array", array()), ("fuksa_dac_drive", drive())):
-        (ROOT / "circuits" / f"{name}.spice").write_text("\n".join(text) + "\n")
+    path = ROOT / "circuits" / "fuksa_dac_array.spice"
+    path.write_text("\n".join(array()) + "\n")
 
 
 if __name__ == "__main__":
