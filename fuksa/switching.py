@@ -1,0 +1,132 @@
+# ============================================================================
+# switching.py            DAC current recovery after a switching change
+# ============================================================================
+"""Output current 16 us after each range step and SELREF change of the
+switching bench against its settled value, and the rise of VB."""
+
+import os
+from dataclasses import dataclass
+
+from fuksa.records import RecordError, crossings, environment, load_columns, run_post, value_at
+
+MEASURE_DELAY = 16e-6
+SETTLED_SPAN = 20e-6
+SETTLED_MOVE_PCT = 0.005
+END_GUARD = 0.5e-6
+BASELINE_LEAD = 0.1e-6
+LEAST_CURRENT = 1e-9
+
+CURRENTS = {"outs": "i(vms)", "outr": "i(vmr)"}
+NODES = list(CURRENTS.values()) + ["vb", "en8_b", "sel_b"]
+
+
+@dataclass
+class Change:
+    time: float
+    kind: str
+    label: str
+
+
+@dataclass
+class Recovery:
+    change: Change
+    output: str
+    settled: float
+    moved_pct: float
+    error_pct: float
+    vb_kick: float
+
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+def load_record(path):
+    return load_columns(path, NODES, rows=2)
+
+
+def changes(columns, vdd):
+    """Every edge of the buffered EN[8] and SELREF, in time order."""
+    times = columns["time"]
+    level = vdd / 2
+    found = []
+    for rising, label in ((True, "range 0 to 8"), (False, "range 8 to 0")):
+        found += [Change(time, "range", label)
+                  for time in crossings(times, columns["en8_b"], level, rising)]
+    for rising, label in ((True, "SELREF to the reference"), (False, "SELREF to the sensor")):
+        found += [Change(time, "selref", label)
+                  for time in crossings(times, columns["sel_b"], level, rising)]
+    return sorted(found, key=lambda change: change.time)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def recovery(columns, change, end, vdd):
+    """The selected output's current 16 us after the change against its
+    value at end, which must have held still over the 20 us before it."""
+    times = columns["time"]
+    measure = change.time + MEASURE_DELAY
+    if end - SETTLED_SPAN < measure:
+        raise RecordError("%s at %.4g s: only %.3g us until the next change or the end"
+                          % (change.label, change.time, (end - change.time) * 1e6))
+
+    selected = value_at(times, columns["sel_b"], measure) > vdd / 2
+    output = "outr" if selected else "outs"
+    current = columns[CURRENTS[output]]
+    settled = value_at(times, current, end)
+    if settled < LEAST_CURRENT:
+        raise RecordError("%s at %.4g s: %s carries %.3g A when settled"
+                          % (change.label, change.time, output, settled))
+    earlier = value_at(times, current, end - SETTLED_SPAN)
+    moved_pct = abs(settled / earlier - 1) * 100
+    if moved_pct > SETTLED_MOVE_PCT:
+        raise RecordError("%s at %.4g s: %s still moves %.3g %% over the %.0f us before %.4g s"
+                          % (change.label, change.time, output, moved_pct,
+                             SETTLED_SPAN * 1e6, end))
+    error_pct = (value_at(times, current, measure) / settled - 1) * 100
+
+    baseline = value_at(times, columns["vb"], change.time - BASELINE_LEAD)
+    inside = [value for time, value in zip(times, columns["vb"]) if change.time <= time <= measure]
+    vb_kick = max(inside + [value_at(times, columns["vb"], measure)]) - baseline
+    return Recovery(change, output, settled, moved_pct, error_pct, vb_kick)
+
+
+def recoveries(columns, vdd):
+    """One Recovery for each change, settled at the next change or the end."""
+    found = changes(columns, vdd)
+    kinds = {change.kind for change in found}
+    for kind in ("range", "selref"):
+        if kind not in kinds:
+            raise RecordError("the record holds no %s change" % kind)
+    ends = [change.time - END_GUARD for change in found[1:]] + [columns["time"][-1]]
+    return [recovery(columns, change, end, vdd) for change, end in zip(found, ends)]
+
+
+def worst(results, kind=None):
+    chosen = [result for result in results if kind is None or result.change.kind == kind]
+    return (max(abs(result.error_pct) for result in chosen),
+            max(result.vb_kick for result in chosen))
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = environment("SIGNOFF_VDD")
+    results = recoveries(load_record(os.path.join(folder, "switching.txt")), vdd)
+
+    for result in results:
+        print("%s at %.1f us: %s settles at %.5f uA (moved %.2g %% in %.0f us), "
+              "error %.4f %% at 16 us, VB kick %.1f mV"
+              % (result.change.label, result.change.time * 1e6, result.output,
+                 result.settled * 1e6, result.moved_pct, SETTLED_SPAN * 1e6,
+                 result.error_pct, result.vb_kick * 1e3))
+    for kind in ("range", "selref"):
+        error, kick = worst(results, kind)
+        print("%s_error_pct = %.5g" % (kind, error))
+        print("%s_vb_kick_mv = %.4g" % (kind, kick * 1e3))
+    error, kick = worst(results)
+    print("vb_kick_mv = %.4g" % (kick * 1e3))
+    print("error_pct = %.5g" % error)
+
+
+if __name__ == "__main__":
+    run_post("switching", main)
