@@ -17,6 +17,18 @@ XMN2A   d2a    IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 a
 XMC2A   VB     IBIAS  d2a    VSS  sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 XMN2B   d2b    IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 XMC2B   VB     IBIAS  d2b    VSS  sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMN2C   d2c    IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMC2C   VB     IBIAS  d2c    VSS  sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMN2D   d2d    IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMC2D   VB     IBIAS  d2d    VSS  sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMN2E   d2e    IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMC2E   VB     IBIAS  d2e    VSS  sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMN2F   d2f    IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMC2F   VB     IBIAS  d2f    VSS  sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMN2G   d2g    IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMC2G   VB     IBIAS  d2g    VSS  sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMN2H   d2h    IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMC2H   VB     IBIAS  d2h    VSS  sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 * XMN3 feeds only the preamp tail, which takes a few percent more current
 * without harm, and has no cascode.
 XMN3    pref   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -35,11 +47,20 @@ Xrep7 VC VC VC VB VDD VDD VDD VSS fuksa_dac_cell
 Xrep8 VC VC VC VB VDD VDD VDD VSS fuksa_dac_cell
 Xrep9 VC VC VC VB VDD VDD VDD VSS fuksa_dac_cell
 
-* cascode gate, 2 uA
-* The lvt diode runs at 20 times the cascode current in 20 times its width,
+* cascode gate, four legs of 2 uA
+* Each lvt diode runs at 20 times the cascode current in 20 times its width,
 * so X sits one resistor drop (0.42 V to 0.47 V over the corners) below VDD.
-XRB VDD vs VSS sky130_fd_pr__res_high_po W=0.35 L=195
-XMPB    VB     VB     vs     VDD  sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+* Four legs take VB back from the charge of the gate lines with a time
+* constant of 1.3 us to 1.8 us over the corners. One leg took 6 us, and the
+* replica loop then followed the kick and left VC low at the 16 us floor.
+XRB0    VDD    vs0    VSS  sky130_fd_pr__res_high_po W=0.35 L=195
+XRB1    VDD    vs1    VSS  sky130_fd_pr__res_high_po W=0.35 L=195
+XRB2    VDD    vs2    VSS  sky130_fd_pr__res_high_po W=0.35 L=195
+XRB3    VDD    vs3    VSS  sky130_fd_pr__res_high_po W=0.35 L=195
+XMPB0   VB     VB     vs0    VDD  sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMPB1   VB     VB     vs1    VDD  sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMPB2   VB     VB     vs2    VDD  sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XMPB3   VB     VB     vs3    VDD  sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 * VB and VC decoupling to VDD, 21.6 pF and 3.6 pF
 XCB0   VDD VB sky130_fd_pr__cap_mim_m3_1 W=30 L=30

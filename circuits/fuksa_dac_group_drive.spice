@@ -34,11 +34,12 @@ Xirn   r     rb      VSS   VSS  sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.1
 * Line switches
 * ----------------------------------------------------------------------------
 * Each line goes to VB through a transmission gate while it is selected and is
-* pulled to VDD otherwise. VB moves with the corner, so the NMOS and PMOS
-* halves each carry one end of its range. The off switches of the drive's 27
-* lines leak into VB, whose 2 uA sink must not be swamped at ff_70C_1v98, so
-* no switch has a short channel and none is an lvt PMOS. A width of 1 um is
-* ample, because a line has the whole settling time to reach VB.
+* pulled to VDD otherwise. VB moves with the corner (0.49 V at ss_0C_1v62 to
+* 1.23 V at ff_70C_1v98), so the NMOS half carries the line at the low end and
+* the PMOS half at the high end. The off switches of the drive's 27 lines leak
+* into VB, whose 8 uA sink must not be swamped at ff_70C_1v98, so no switch
+* has a short channel and none is an lvt PMOS. A width of 1 um is ample,
+* because a line has the whole settling time to reach VB.
 
 * GS
 Xgstn  GS    s       VB    VSS  sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 $ lvt, carries the line where VB is low
