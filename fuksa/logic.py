@@ -36,11 +36,19 @@ def settle_cycles(range_index, settle):
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
+# Phases of a conversion in which the bench changes its inputs
+CHANGE_PHASES = {1: "settling", 2: "release", 3: "trials"}
+
+
 @dataclass
 class Step:
-    """One conversion: the pins, the inputs before START and force_range at done.
+    """One conversion: the pins, the inputs before START and any change of
+    them while the conversion runs.
 
-    reset names the phase in which rst_n cuts the conversion short, or is 0."""
+    reset names the phase in which rst_n cuts the conversion short, or is 0.
+    change names the phase in which force_range, range_in, settle and sel_ref
+    take their after values, or is 0. release drops force_range while
+    settling, so that the range rule acts on the code."""
     sensor: float
     force: int = 0
     range_in: int = 0
@@ -50,9 +58,32 @@ class Step:
     settle: int = 0
     extra: int = 0
     reset: int = 0
+    change: int = 0
+    force_after: int = None
+    range_after: int = None
+    settle_after: int = None
+    select_after: int = None
+
+    def __post_init__(self):
+        if self.release:
+            if self.change not in (0, 1) or self.force_after:
+                raise ValueError("release is a drop of force_range while settling")
+            self.change, self.force_after = 1, 0
+        if self.change not in (0,) + tuple(CHANGE_PHASES):
+            raise ValueError("no change phase %r" % self.change)
+        if self.change and self.reset:
+            raise ValueError("a conversion cut short by reset changes no input")
 
     def resistance(self):
         return self.reference if self.select else self.sensor
+
+    def after(self):
+        """force_range, range_in, settle and sel_ref from the change on."""
+        return tuple(before if later is None or not self.change else later
+                     for before, later in ((self.force, self.force_after),
+                                           (self.range_in, self.range_after),
+                                           (self.settle, self.settle_after),
+                                           (self.select, self.select_after)))
 
 
 @dataclass
@@ -69,7 +100,10 @@ class Case:
 
     def expected(self):
         """Readings that the range rule gives for the bench's sequence, one
-        for each step, the reading that a reset cuts short included."""
+        for each step, the reading that a reset cuts short included.
+
+        A conversion runs on the inputs present at START, and force_range
+        with range_in at done set the next range."""
         errors = self.level_errors()
         range_index, found = 0, []
         for step in self.steps:
@@ -78,11 +112,11 @@ class Case:
             code = ranging.reading(step.resistance(), range_index, errors, self.offset)
             found.append(ranging.Reading(range_index, code, code >= ranging.OVER_RANGE_CODE))
 
-            # force_range still high at done holds the forced range
+            force, range_in, _, _ = step.after()
             if step.reset:
                 range_index = 0
-            elif step.force and not step.release:
-                range_index = min(step.range_in, ranging.TOP_RANGE)
+            elif force:
+                range_index = min(range_in, ranging.TOP_RANGE)
             else:
                 range_index = ranging.next_range(code, range_index)
         return found
@@ -90,15 +124,20 @@ class Case:
     def conversions(self):
         return sum(1 for step in self.steps if not step.reset)
 
+    def cycles(self):
+        """Clock cycles from START to done of the conversions, at least."""
+        return sum(settle_cycles(reading.range, step.settle) + 15
+                   for step, reading in zip(self.steps, self.expected()) if not step.reset)
+
     def lines(self, number):
         factors = " ".join(repr(1 + error) for error in self.level_errors())
         text = ""
         for step, reading in zip(self.steps, self.expected()):
-            text += "%d %d %d %d %d %d %d %d %r %r %r %s %d %d %d %d\n" % (
-                number, step.force, step.range_in, step.release, step.settle, step.select,
-                step.extra, step.reset, step.sensor, step.reference, self.offset, factors,
-                reading.range, reading.code, int(reading.over),
-                settle_cycles(reading.range, step.settle))
+            text += "%d %d %d %d %d %d %d %d %d %d %d %d %r %r %r %s %d %d %d %d\n" % (
+                (number, step.force, step.range_in, step.settle, step.select, step.extra,
+                 step.reset, step.change) + step.after() + (
+                step.sensor, step.reference, self.offset, factors, reading.range,
+                reading.code, int(reading.over), settle_cycles(reading.range, step.settle)))
         return text
 
 
@@ -141,6 +180,71 @@ def every_code_on_every_range():
         range_index = following
     steps.append(Step(at_code(700, range_index)))
     return Case("every_code_on_every_range", steps)
+
+
+def changed(case, index, phase, **after):
+    """The case with the inputs of conversion index changed in phase."""
+    step = case.steps[index]
+    step.change = phase
+    for name, value in after.items():
+        setattr(step, name + "_after", value)
+    return case
+
+
+def changes_while_converting():
+    """Cases that change sel_ref, range_in, settle or force_range while a
+    conversion runs. The conversion must run on its inputs at START, and
+    only force_range and range_in at done reach the next conversion."""
+    cases = []
+    for phase, label in CHANGE_PHASES.items():
+        # sel_ref both ways, with the two pins far apart
+        rising = sequence("select_rises_in_%s" % label, [1e5] * 4, 0, reference=9e6)
+        for step in rising.steps[2:]:
+            step.select = 1
+        cases.append(changed(rising, 1, phase, select=1))
+        falling = sequence("select_falls_in_%s" % label, [9e6] * 4, 0, reference=1e5,
+                           select=1)
+        for step in falling.steps[2:]:
+            step.select = 0
+        cases.append(changed(falling, 1, phase, select=0))
+
+        # range_in while forced, which sets the next range at done
+        forced = sequence("range_in_moves_while_forced_in_%s" % label, [1e6] * 4, 3,
+                          release=0)
+        for step in forced.steps[1:]:
+            step.force, step.range_in = 0, 7
+        cases.append(changed(forced, 0, phase, range=7))
+
+        # range_in while free, which nothing reads
+        free = sequence("range_in_moves_while_free_in_%s" % label, [2e5] * 4, 8, forced=0)
+        for step in free.steps:
+            step.range_in = 8
+        cases.append(changed(free, 1, phase, range=1))
+
+        # settle both ways
+        longer = sequence("settle_rises_in_%s_on_5" % label, [at_code(700, 5)] * 3, 5)
+        longer.steps[2].settle = 3
+        cases.append(changed(longer, 1, phase, settle=3))
+        shorter = sequence("settle_falls_in_%s_on_8" % label, [1e4] * 3, 8, settle=3)
+        shorter.steps[2].settle = 0
+        cases.append(changed(shorter, 1, phase, settle=0))
+
+        # force_range rises on a free conversion and holds range_in from done
+        rises = sequence("force_rises_in_%s" % label, [1e5] * 4, 2, forced=0)
+        cases.append(changed(rises, 1, phase, force=1))
+
+        # force_range falls late, so the rule acts on the code
+        falls = sequence("force_falls_in_%s" % label, [1e5] * 4, 8, release=0)
+        cases.append(changed(falls, 0, phase, force=0))
+
+        # every input at once, with the level errors and offset of a pattern
+        levels, offset = PATTERNS[(5 * phase) % len(PATTERNS)]
+        every = sequence("every_input_moves_in_%s" % label, [3e4] * 5, 6, release=0,
+                         offset=offset, levels=levels)
+        for step in every.steps[1:]:
+            step.force, step.range_in, step.settle, step.select = 0, 1, 2, 1
+        cases.append(changed(every, 0, phase, force=0, range=1, settle=2, select=1))
+    return cases
 
 
 def bench_cases(patterns=PATTERNS, exhaustive=True):
@@ -208,6 +312,8 @@ def bench_cases(patterns=PATTERNS, exhaustive=True):
     cases.append(sequence("start_busy_x2_on_0", [9e6] * 2, 0, settle=1, extra=1))
     cases.append(sequence("start_busy_on_8", [1e4] * 3, 8, extra=1))
     cases.append(sequence("start_busy_100k_from_0", [1e5] * 3, 0, extra=1, offset=-OFFSET_12MV))
+    cases.append(sequence("start_in_last_trial_on_8", [1e4] * 3, 8, extra=3))
+    cases.append(sequence("start_in_last_trial_x2_from_0", [1e5] * 3, 0, settle=1, extra=3))
 
     # START at 1 kHz on the ranges where a conversion can outlast 1 ms
     for settle in (1, 2, 3):
@@ -250,6 +356,7 @@ def bench_cases(patterns=PATTERNS, exhaustive=True):
             step.select, step.reference = 1, second
         cases.append(selected)
 
+    cases += changes_while_converting()
     if exhaustive:
         cases.append(every_code_on_every_range())
     return cases
@@ -267,7 +374,7 @@ FIELD = re.compile(r"^([a-z_]+)=(-?\d+)$")
 CONVERSION_FIELDS = {"case", "index", "range", "code", "over", "en", "selref", "settle",
                      "track", "latches"}
 ABORT_FIELDS = {"case", "index", "phase"}
-RESULT_FIELDS = {"errors", "cases", "conversions", "resets"}
+RESULT_FIELDS = {"errors", "cases", "conversions", "resets", "edges"}
 
 
 @dataclass
@@ -341,6 +448,10 @@ def failures(output, cases):
     if len(output.conversions) != len(expected) or len(output.aborts) != wanted["resets"]:
         raise RecordError("the bench printed %d conversions and %d resets"
                           % (len(output.conversions), len(output.aborts)))
+    edges = 2 * sum(case.cycles() for case in cases)
+    if result["edges"] < edges:
+        raise RecordError("the bench compared %d clock edges, the conversions hold %d"
+                          % (result["edges"], edges))
 
     count = result["errors"]
     for conversion in output.conversions:

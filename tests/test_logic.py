@@ -38,7 +38,7 @@ def test_captured_output_gives_no_failure():
     assert [(item["range"], item["code"]) for item in output.conversions] == \
         [(0, 1), (5, 32), (8, 262), (6, 655), (0, 10)]
     assert output.aborts == [{"case": 2, "index": 2, "phase": 4}]
-    assert output.result == {"errors": 0, "cases": 2, "conversions": 5, "resets": 1}
+    assert output.result == {"errors": 0, "cases": 2, "conversions": 5, "resets": 1, "edges": 2455}
     assert logic.failures(output, cases()) == 0
 
 
@@ -73,6 +73,8 @@ def test_reading_that_differs_from_reference_fails(field, value):
     "fuksa_ctrl_tb.sv:200: $finish called at 10 (1ns)",
     "error without a case",
     "result errors=0 cases=2 conversions=5",
+    "result errors=0 cases=2 conversions=5 resets=1",
+    "result errors=0 cases=2 conversions=5 resets=1 edges=many",
 ])
 def test_garbled_line_fails(line):
     lines = output_lines()
@@ -97,11 +99,20 @@ def test_run_that_ends_early_fails():
 
 def test_result_that_disagrees_with_the_lines_fails():
     for old, new in (("errors=0", "errors=1"), ("conversions=5", "conversions=6"),
-                     ("resets=1", "resets=0"), ("cases=2", "cases=3")):
+                     ("resets=1", "resets=0"), ("cases=2", "cases=3"), ("edges=2455", "edges=2293")):
         lines = output_lines()
         lines[-1] = lines[-1].replace(old, new)
         with pytest.raises(RecordError):
             logic.failures(parsed(lines), cases())
+
+
+def test_edge_bound_is_twice_the_cycles_of_the_conversions():
+    # 512, 16, 16, 16 and 512 cycles of settling, 15 more for each conversion,
+    # and none for the conversion that reset cuts short
+    assert sum(case.cycles() for case in cases()) == 1147
+    lines = output_lines()
+    lines[-1] = lines[-1].replace("edges=2455", "edges=2294")
+    assert logic.failures(parsed(lines), cases()) == 0
 
 
 def test_conversion_outside_the_cases_fails():

@@ -110,6 +110,59 @@ def test_settle_cycles_known_answers():
     assert logic.settle_cycles(2, 1) == 256
 
 
+def test_release_is_a_drop_of_force_range_while_settling():
+    step = logic.Step(1e5, force=1, range_in=9, release=1, settle=2, select=1)
+    assert (step.change, step.after()) == (1, (0, 9, 2, 1))
+    assert logic.Step(1e5, force=1, range_in=3).after() == (1, 3, 0, 0)
+    with pytest.raises(ValueError):
+        logic.Step(1e5, force=1, release=1, change=3)
+    with pytest.raises(ValueError):
+        logic.Step(1e5, change=4)
+    with pytest.raises(ValueError):
+        logic.Step(1e5, change=2, reset=3)
+
+
+def test_bench_line_holds_the_inputs_before_and_after_the_change():
+    case = logic.changed(logic.sequence("moves", [1e6] * 2, 3, release=0), 0, 2, range=7,
+                         select=1)
+    words = case.lines(4).splitlines()[0].split()
+    assert len(words) == 28
+    assert words[:12] == ["4", "1", "3", "0", "0", "0", "0", "2", "1", "7", "0", "1"]
+    assert words[-4:] == ["3", "819", "0", "64"]
+
+
+def test_changes_wait_for_the_next_conversion():
+    # range_in at done sets the next range while force_range stays high
+    forced = logic.changed(logic.sequence("forced", [1e6] * 3, 3, release=0), 0, 3, range=7)
+    for step in forced.steps[1:]:
+        step.force = 0
+    assert [found.range for found in forced.expected()] == [3, 7, 0]
+
+    # force_range that rises in a free conversion holds range_in from done on
+    rises = logic.changed(logic.sequence("rises", [1e5] * 3, 2, forced=0), 1, 1, force=1)
+    assert [found.range for found in rises.expected()] == [0, 5, 2]
+
+    # force_range that falls in the trials leaves the next range to the rule
+    falls = logic.changed(logic.sequence("falls", [1e5] * 2, 8, release=0), 0, 3, force=0)
+    assert [found.range for found in falls.expected()] == [8, 0]
+
+    # sel_ref, settle and a free range_in move nothing of the running conversion
+    quiet = logic.changed(logic.sequence("quiet", [1e5] * 2, 4), 0, 1, settle=3, select=1,
+                          range=0)
+    assert quiet.expected() == logic.sequence("plain", [1e5] * 2, 4).expected()
+
+
+def test_cases_change_every_input_in_every_phase():
+    changes = logic.changes_while_converting()
+    moved = {(step.change, name) for case in changes for step in case.steps if step.change
+             for name, before, after in zip(("force", "range", "settle", "select"),
+                                            (step.force, step.range_in, step.settle, step.select),
+                                            step.after()) if before != after}
+    assert moved == {(phase, name) for phase in logic.CHANGE_PHASES
+                     for name in ("force", "range", "settle", "select")}
+    assert all(case in CASES for case in changes)
+
+
 def test_reset_returns_the_expected_range_to_zero():
     case = logic.sequence("reset", [1e5] * 4, 6)
     case.steps[1].reset = 1
@@ -135,9 +188,11 @@ def bench(tmp_path_factory):
 
 def test_bench_runs_every_case(bench):
     assert bench.errors == []
-    assert bench.result == {"errors": 0, "cases": len(CASES),
-                            "conversions": sum(case.conversions() for case in CASES),
-                            "resets": sum(len(case.steps) - case.conversions() for case in CASES)}
+    result = dict(bench.result)
+    assert result.pop("edges") >= 2 * sum(case.cycles() for case in CASES)
+    assert result == {"errors": 0, "cases": len(CASES),
+                      "conversions": sum(case.conversions() for case in CASES),
+                      "resets": sum(len(case.steps) - case.conversions() for case in CASES)}
     assert logic.failures(bench, CASES) == 0
 
 
@@ -165,7 +220,7 @@ def test_case_against_reference(bench, number, case):
 def test_bench_fails_on_garbled_and_missing_cases(tmp_path):
     folder = str(tmp_path)
     garbled = logic.parse_output(logic.simulate(
-        folder, "1 1 8 1 0 0 0 0 1e4 35e3 two 1 1 1 1 1 1 1 1 1 8 262 0 16\n"))
+        folder, "1 1 8 0 0 0 0 1 0 8 0 0 1e4 35e3 two 1 1 1 1 1 1 1 1 1 8 262 0 16\n"))
     assert len(garbled.errors) == 1
     assert garbled.conversions == []
     with pytest.raises(RecordError):
@@ -178,6 +233,28 @@ def test_bench_fails_on_garbled_and_missing_cases(tmp_path):
     assert found.result is None
     with pytest.raises(RecordError):
         logic.failures(found, CASES)
+
+
+SLIPS = os.path.join(ROOT, "tests", "cases", "slips")
+
+
+@pytest.mark.parametrize("slip", ["groups_on_in_trials", "selref_follows_pin", "extra_warmup"])
+def test_bench_catches_a_sequencing_slip(tmp_path, slip):
+    os.makedirs(str(tmp_path / "rtl"))
+    shutil.copy(CTRL, str(tmp_path / "rtl"))
+    with open(os.path.join(SLIPS, slip + ".patch")) as source:
+        applied = subprocess.run([tool("patch"), "-p1", "-d", str(tmp_path)], stdin=source,
+                                 capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    cases = logic.changes_while_converting()
+    text = logic.case_text(cases)
+    plain = logic.parse_output(logic.simulate(str(tmp_path / "plain"), text))
+    assert logic.failures(plain, cases) == 0
+    slipped = logic.parse_output(logic.simulate(str(tmp_path / "slipped"), text,
+                                                ctrl=str(tmp_path / "rtl" / "fuksa_ctrl.sv")))
+    assert logic.failures(slipped, cases) > 0
+    assert any("left the reference sequence" in error[2] for error in slipped.errors)
 
 
 def test_wrong_expectation_is_caught_by_the_bench(tmp_path):

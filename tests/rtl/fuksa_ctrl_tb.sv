@@ -17,7 +17,7 @@ module fuksa_ctrl_tb;
     // Device under test
     // ------------------------------------------------------------------------
     logic       clk         = 1'b0;
-    logic       rst_n       = 1'b0;
+    logic       rst_n       = 1'b1;
     logic       start       = 1'b0;
     logic       sel_ref     = 1'b0;
     logic       force_range = 1'b0;
@@ -51,10 +51,14 @@ module fuksa_ctrl_tb;
     real    offset;
     real    level [0:8];
     integer force_code;
-    integer release_force;
     integer select;
     integer extra;
     integer reset_phase;
+    integer change;
+    integer force_after;
+    integer range_after;
+    integer settle_after;
+    integer select_after;
     integer expect_range;
     integer expect_code;
     integer expect_over;
@@ -70,6 +74,10 @@ module fuksa_ctrl_tb;
         $display("error case=%0d index=%0d %s", case_number, number, what);
         errors = errors + 1;
     endtask
+
+    function automatic logic [8:0] groups_of(input integer range_index);
+        groups_of = 9'((1 << (range_index + 1)) - 1);
+    endfunction
 
     // ------------------------------------------------------------------------
     // Sensor and comparator
@@ -104,71 +112,177 @@ module fuksa_ctrl_tb;
         comp <= (vin * 1024.0 / VREF + offset > $itor(bits));
 
     // ------------------------------------------------------------------------
+    // Reference sequence
+    // ------------------------------------------------------------------------
+    // cycle counts rising clock edges from the one that takes START (cycle 0),
+    // which is the third rising edge after START rises. With N cycles of
+    // settling, SAMPLE falls and PREEN rises at cycle N, TRACK and the groups
+    // fall at N + 1, LATCH fills the second half of cycles N + 2 to N + 11,
+    // each following rising edge takes one trial, and done rises with PREEN
+    // falling at N + 12. Inputs are read only at cycle 0, except force_range
+    // and range_in, which set the next range at done.
+    logic [2:0]  start_seen;
+    logic        busy;
+    integer      cycle;
+    integer      span;
+    integer      trial_bit;
+    logic [8:0]  ref_en;
+    logic        ref_selref;
+    logic        ref_track;
+    logic        ref_sample;
+    logic [9:0]  ref_bits;
+    logic        ref_preen;
+    logic        ref_latch;
+    logic [9:0]  ref_code;
+    logic [3:0]  ref_range;
+    logic        ref_over;
+    logic        ref_done;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_seen = 3'b000;
+            busy       = 1'b0;
+            cycle      = 0;
+            span       = 0;
+            ref_en     = '0;
+            ref_selref = 1'b0;
+            ref_track  = 1'b0;
+            ref_sample = 1'b0;
+            ref_bits   = '0;
+            ref_preen  = 1'b0;
+            ref_latch  = 1'b0;
+            ref_code   = '0;
+            ref_range  = '0;
+            ref_over   = 1'b0;
+            ref_done   = 1'b0;
+        end else begin
+            ref_latch = 1'b0;
+            if (busy) begin
+                cycle = cycle + 1;
+                if (cycle == span) begin
+                    ref_sample = 1'b0;
+                    ref_preen  = 1'b1;
+                end
+                if (cycle == span + 1) begin
+                    ref_track = 1'b0;
+                    ref_en    = '0;
+                end
+                if (cycle >= span + 3 && cycle <= span + 12) begin
+                    trial_bit           = span + 12 - cycle;
+                    ref_bits[trial_bit] = comp;
+                    if (trial_bit > 0)
+                        ref_bits[trial_bit - 1] = 1'b1;
+                end
+                if (cycle == span + 12) begin
+                    busy      = 1'b0;
+                    ref_preen = 1'b0;
+                    ref_done  = 1'b1;
+                    ref_code  = ref_bits;
+                    ref_range = 4'(expect_range);
+                    ref_over  = (ref_bits >= 10'd1020);
+                end
+            end else if (start_seen[1] && !start_seen[2]) begin
+                busy       = 1'b1;
+                cycle      = 0;
+                span       = expect_settle;
+                ref_en     = groups_of(expect_range);
+                ref_selref = select[0];
+                ref_track  = 1'b1;
+                ref_sample = 1'b1;
+                ref_bits   = 10'b10_0000_0000;
+                ref_done   = 1'b0;
+            end
+            start_seen = {start_seen[1:0], start};
+        end
+    end
+
+    always @(negedge clk)
+        if (busy && cycle >= span + 2 && cycle <= span + 11)
+            ref_latch = 1'b1;
+
+    // ------------------------------------------------------------------------
+    // Comparison at every clock edge
+    // ------------------------------------------------------------------------
+    localparam int SIGNALS = 11;
+
+    logic [SIGNALS-1:0] mismatched = '0;
+    time                first_mismatch;
+    integer             edges = 0;
+
+    function automatic string signal_name(input integer index);
+        case (index)
+            0:       signal_name = "en";
+            1:       signal_name = "selref";
+            2:       signal_name = "track";
+            3:       signal_name = "sample";
+            4:       signal_name = "bits";
+            5:       signal_name = "preen";
+            6:       signal_name = "latch";
+            7:       signal_name = "code";
+            8:       signal_name = "range";
+            9:       signal_name = "over";
+            default: signal_name = "done";
+        endcase
+    endfunction
+
+    task automatic compare_signal(input integer index, input logic [9:0] found,
+                                  input logic [9:0] wanted);
+        if (found !== wanted) begin
+            if (mismatched == '0)
+                first_mismatch = $time;
+            mismatched[index] = 1'b1;
+        end
+    endtask
+
+    wire [39:0] expected = {ref_en, ref_selref, ref_track, ref_sample, ref_bits, ref_preen,
+                            ref_latch, ref_code, ref_range, ref_over, ref_done};
+
+    always @(clk) begin
+        #1;
+        edges = edges + 1;
+        if (outputs !== expected)
+            compare_signals;
+    end
+
+    task automatic compare_signals;
+        compare_signal(0, en, ref_en);
+        compare_signal(1, selref, ref_selref);
+        compare_signal(2, track, ref_track);
+        compare_signal(3, sample, ref_sample);
+        compare_signal(4, bits, ref_bits);
+        compare_signal(5, preen, ref_preen);
+        compare_signal(6, latch, ref_latch);
+        compare_signal(7, code, ref_code);
+        compare_signal(8, range, ref_range);
+        compare_signal(9, over, ref_over);
+        compare_signal(10, done, ref_done);
+    endtask
+
+    // One error for each conversion or reset whose outputs left the sequence
+    task automatic report_sequence;
+        string names;
+        if (mismatched != '0) begin
+            names = "";
+            for (int index = 0; index < SIGNALS; index++)
+                if (mismatched[index])
+                    names = {names, (names == "") ? "" : ",", signal_name(index)};
+            fail($sformatf("%s left the reference sequence at %0t", names, first_mismatch));
+            mismatched = '0;
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
     // Edge records
     // ------------------------------------------------------------------------
     time    start_time;
-    time    sample_rise_time;
-    time    sample_fall_time;
-    time    track_rise_time;
-    time    track_fall_time;
-    time    preen_rise_time;
-    time    preen_fall_time;
-    time    latch_rise_time;
-    time    first_latch_time;
-    time    last_latch_fall_time;
-    time    done_time;
     integer sample_rises;
-    integer preen_rises;
     integer latches;
-    integer half_cycle_latches;
     integer track_cycles;
     integer sample_cycles;
     integer busy_cycles = 0;
 
-    always @(posedge sample) begin
-        sample_rise_time = $time;
-        sample_rises     = sample_rises + 1;
-    end
-
-    always @(negedge sample) sample_fall_time = $time;
-    always @(posedge done)   done_time        = $time;
-
-    always @(posedge track) begin
-        track_rise_time = $time;
-        #1;
-        if (en === 9'd0)
-            fail("en not set with TRACK");
-    end
-
-    always @(negedge track) begin
-        track_fall_time = $time;
-        #1;
-        if (en !== 9'd0)
-            fail("en still set after TRACK fell");
-    end
-
-    always @(posedge preen) begin
-        preen_rise_time = $time;
-        preen_rises     = preen_rises + 1;
-    end
-
-    always @(negedge preen) preen_fall_time = $time;
-
-    // Clock falls on multiples of PERIOD and rises half a period later
-    always @(posedge latch) begin
-        latch_rise_time = $time;
-        latches         = latches + 1;
-        if (latches == 1)
-            first_latch_time = $time;
-        if (preen !== 1'b1 || done !== 1'b0)
-            fail("LATCH rose with PREEN low or done high");
-    end
-
-    always @(negedge latch) begin
-        last_latch_fall_time = $time;
-        if (latch_rise_time % PERIOD == 0 && $time - latch_rise_time == HALF)
-            half_cycle_latches = half_cycle_latches + 1;
-    end
+    always @(posedge sample) sample_rises = sample_rises + 1;
+    always @(posedge latch)  latches      = latches + 1;
 
     // Counted on the falling edge, away from the edge that moves them
     always @(negedge clk) begin
@@ -178,13 +292,18 @@ module fuksa_ctrl_tb;
             sample_cycles = sample_cycles + 1;
     end
 
+    task automatic finish_run;
+        report_sequence;
+        $display("result errors=%0d cases=%0d conversions=%0d resets=%0d edges=%0d",
+                 errors, case_number, total, resets, edges);
+        $finish(0);
+    endtask
+
     always @(posedge clk) begin
         busy_cycles = busy_cycles + 1;
         if (busy_cycles > WATCHDOG) begin
             fail("no done within the watchdog");
-            $display("result errors=%0d cases=%0d conversions=%0d resets=%0d",
-                     errors, case_number, total, resets);
-            $finish(0);
+            finish_run;
         end
     end
 
@@ -197,34 +316,50 @@ module fuksa_ctrl_tb;
         start = 1'b0;
     endtask
 
+    // The inputs change in the phase that change names: 1 settling,
+    // 2 release, 3 trials.
+    task automatic change_inputs;
+        case (change)
+            1: begin
+                @(posedge sample);
+                #(2 * PERIOD + QUIET);
+            end
+            2: begin
+                @(negedge sample);
+                #(QUIET);
+            end
+            default: begin
+                wait (latches == 3);
+                #(QUIET / 2);
+            end
+        endcase
+        force_range = force_after[0];
+        range_in    = 4'(range_after);
+        settle      = 2'(settle_after);
+        sel_ref     = select_after[0];
+    endtask
+
     task automatic convert;
         logic [9:0] code_done;
-        logic [9:0] bits_done;
         logic [3:0] range_done;
         logic       over_done;
-        time        start_lag;
 
         // START and force_range change away from the clock edges
         @(posedge clk);
         #(QUIET);
-        sample_rises       = 0;
-        preen_rises        = 0;
-        latches            = 0;
-        half_cycle_latches = 0;
-        track_cycles       = 0;
-        sample_cycles      = 0;
-        busy_cycles        = 0;
-        force_range        = force_code[0];
-        start_time         = $time;
+        sample_rises  = 0;
+        latches       = 0;
+        track_cycles  = 0;
+        sample_cycles = 0;
+        busy_cycles   = 0;
+        force_range   = force_code[0];
+        start_time    = $time;
 
         fork
             pulse_start;
             begin
-                if (force_code != 0 && release_force != 0) begin
-                    @(posedge sample);
-                    #(2 * PERIOD + QUIET);
-                    force_range = 1'b0;
-                end
+                if (change != 0)
+                    change_inputs;
             end
             begin
                 if (extra == 1) begin
@@ -247,41 +382,19 @@ module fuksa_ctrl_tb;
                     end
                 end
             end
+            begin
+                if (extra == 3) begin
+                    wait (latches == 8);
+                    #(QUIET / 2);
+                    pulse_start;
+                end
+            end
             @(posedge done);
         join
         #1;
-
-        // Result at done
-        if ((^outputs) === 1'bx)
-            fail("unknown output at done");
-        if (code !== bits)
-            fail($sformatf("code %0d differs from trial bits %0d", code, bits));
         code_done  = code;
-        bits_done  = bits;
         range_done = range;
         over_done  = over;
-
-        // Sequence
-        start_lag = sample_rise_time - start_time;
-        if (start_lag <= 2 * PERIOD || start_lag > 3 * PERIOD)
-            fail($sformatf("SAMPLE rose %0d ns after START", start_lag));
-        if (track_rise_time != sample_rise_time)
-            fail("TRACK and SAMPLE rose apart");
-        if (track_fall_time - sample_fall_time != PERIOD)
-            fail($sformatf("TRACK fell %0d ns after SAMPLE", track_fall_time - sample_fall_time));
-        if (preen_rise_time != sample_fall_time)
-            fail("PREEN did not rise with SAMPLE falling");
-        if (first_latch_time - preen_rise_time < 2 * PERIOD)
-            fail($sformatf("first LATCH %0d ns after PREEN", first_latch_time - preen_rise_time));
-        if (preen_fall_time != last_latch_fall_time || done_time != last_latch_fall_time)
-            fail("PREEN fell or done rose apart from the last LATCH");
-        if (preen_rises != 1)
-            fail($sformatf("PREEN rose %0d times", preen_rises));
-        if (half_cycle_latches != latches)
-            fail($sformatf("%0d of %0d LATCH pulses outside the second half cycle",
-                           latches - half_cycle_latches, latches));
-        if (selref_sampled !== select[0])
-            fail("selref differs from sel_ref");
 
         // Reading against the reference rule
         if (range_done !== 4'(expect_range) || code_done !== 10'(expect_code)
@@ -289,31 +402,19 @@ module fuksa_ctrl_tb;
             fail($sformatf("read range %0d code %0d over %0d, expected %0d %0d %0d",
                            range_done, code_done, over_done, expect_range, expect_code,
                            expect_over));
-        if (en_sampled !== 9'((1 << (expect_range + 1)) - 1))
-            fail($sformatf("en %0d on range %0d", en_sampled, expect_range));
-
-        // TRACK stays high for the settling time and the release cycle after SAMPLE
-        if (sample_cycles != expect_settle || track_cycles != expect_settle + 1)
-            fail($sformatf("SAMPLE high %0d and TRACK high %0d cycles for %0d of settling",
-                           sample_cycles, track_cycles, expect_settle));
-        if (latches != 10)
-            fail($sformatf("%0d LATCH pulses", latches));
 
         // Result must hold and no conversion may follow
         repeat (8) @(posedge clk);
-        #1;
-        if (done !== 1'b1 || code !== code_done || bits !== bits_done
-            || range !== range_done || over !== over_done)
-            fail("result changed while done was high");
+        #2;
         if (sample_rises != 1)
             fail($sformatf("%0d conversions for one START", sample_rises));
+        report_sequence;
 
         total = total + 1;
         $display("conversion case=%0d index=%0d range=%0d code=%0d over=%0d",
                  case_number, number, range_done, code_done, over_done,
                  " en=%0d selref=%0d settle=%0d track=%0d latches=%0d", en_sampled,
-                 selref_sampled, (sample_fall_time - sample_rise_time) / PERIOD,
-                 track_cycles, latches);
+                 selref_sampled, sample_cycles, track_cycles, latches);
     endtask
 
     // ------------------------------------------------------------------------
@@ -372,9 +473,10 @@ module fuksa_ctrl_tb;
         // Nothing may start again without START
         sample_rises = 0;
         repeat (4) @(posedge clk);
-        #1;
-        if (outputs !== '0 || sample_rises != 0)
-            fail("outputs moved after reset without START");
+        #2;
+        if (sample_rises != 0)
+            fail("a conversion started after reset without START");
+        report_sequence;
 
         resets = resets + 1;
         $display("abort case=%0d index=%0d phase=%0d", case_number, number, reset_phase);
@@ -384,16 +486,19 @@ module fuksa_ctrl_tb;
     // Cases
     // ------------------------------------------------------------------------
     // Each line of the case file is one conversion, with these fields:
-    //   case force range_in release settle sel_ref extra reset sensor
-    //   reference offset l0 l1 l2 l3 l4 l5 l6 l7 l8 range code over cycles
-    // A new case number resets the logic first. force = 1 raises force_range
-    // before START, and release = 1 then drops it while SAMPLE is high, so the
-    // range rule acts on the code. extra = 1 pulses START once while settling
-    // and once during the trials, and extra = 2 pulses it at 1 kHz from the
-    // first START until done has risen. reset names the phase in which rst_n cuts
-    // the conversion short, or is 0. offset is the comparator offset in LSB,
-    // and l0 to l8 scale the level currents. range, code and over are the
-    // reading that the reference rule expects, and cycles its settling time.
+    //   case force range_in settle sel_ref extra reset change force_after
+    //   range_after settle_after sel_ref_after sensor reference offset
+    //   l0 l1 l2 l3 l4 l5 l6 l7 l8 range code over cycles
+    // A new case number resets the logic first. force sets force_range
+    // before START. extra = 1 pulses START once while settling and once
+    // during the trials, and extra = 2 pulses it at 1 kHz from the first
+    // START until done has risen, and extra = 3 pulses it so that the logic
+    // sees its edge in the last trial. reset names the phase in which rst_n cuts
+    // the conversion short, or is 0. change names the phase in which
+    // force_range, range_in, settle and sel_ref take their after values, or
+    // is 0. offset is the comparator offset in LSB, and l0 to l8 scale the
+    // level currents. range, code and over are the reading that the
+    // reference rule expects, and cycles its settling time.
     string  path;
     integer file;
     integer fields;
@@ -408,11 +513,10 @@ module fuksa_ctrl_tb;
         comp        = 1'b0;
         busy_cycles = 0;
         repeat (2) @(posedge clk);
-        #1;
+        #2;
         if ((^outputs) === 1'bx)
             fail("unknown output in reset");
-        if ({en, track, sample, preen, latch, done} !== '0)
-            fail("control output high in reset");
+        report_sequence;
         @(negedge clk);
         rst_n = 1'b1;
     endtask
@@ -429,13 +533,14 @@ module fuksa_ctrl_tb;
         end
 
         while (!$feof(file)) begin
-            fields = $fscanf(file, "%d %d %d %d %d %d %d %d %f %f %f %f %f %f %f %f %f %f %f %f %d %d %d %d\n",
-                             line_case, force_code, range_code, release_force, settle_code,
-                             select_code, extra, reset_phase, sensor, reference, offset,
+            fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %d %d %f %f %f %f %f %f %f %f %f %f %f %f %d %d %d %d\n",
+                             line_case, force_code, range_code, settle_code, select_code,
+                             extra, reset_phase, change, force_after, range_after,
+                             settle_after, select_after, sensor, reference, offset,
                              level[0], level[1], level[2], level[3], level[4], level[5],
                              level[6], level[7], level[8], expect_range, expect_code,
                              expect_over, expect_settle);
-            if (fields != 24) begin
+            if (fields != 28) begin
                 number = 0;
                 case_number = case_number + 1;
                 fail($sformatf("case line has %0d fields", fields));
@@ -459,9 +564,7 @@ module fuksa_ctrl_tb;
                 convert;
         end
 
-        $display("result errors=%0d cases=%0d conversions=%0d resets=%0d",
-                 errors, case_number, total, resets);
-        $finish(0);
+        finish_run;
     end
 
 endmodule
