@@ -29,3 +29,12 @@ set_input_delay 100.0 -clock clk -clock_fall [get_ports comp]
 # Each output drives one kit buffer of the analog part.
 set_load 0.01 [all_outputs]
 set_output_delay [expr 0.2 * $period] -clock clk [all_outputs]
+
+# ----------------------------------------------------------------------------
+# Electrical limits
+# ----------------------------------------------------------------------------
+# The kit's Liberty sets slew and capacitance limits but no fanout limit, so
+# one is set here for the flow to repair to and for the fanout count to judge.
+# It is 16, the fanout that the stock tree builder gives the clock tree's
+# root, whose slew and load stay within the kit's limits.
+set_max_fanout 16 [current_design]

@@ -3,8 +3,8 @@
 # ============================================================================
 """Runs OpenROAD-flow-scripts on fuksa_ctrl in build/flow, times the routed
 design in OpenSTA at the slow and the fast library, one at a time, and
-prints route_violations, setup_slack_ns, hold_slack_ns, area_um2 and
-power_uw."""
+prints route_violations, antenna_violations, setup_slack_ns, hold_slack_ns,
+the max slew, capacitance and fanout violators, area_um2 and power_uw."""
 
 import json
 import math
@@ -83,34 +83,138 @@ def route_violations(report_path, log_path):
 
 
 # ----------------------------------------------------------------------------
+# Antenna check
+# ----------------------------------------------------------------------------
+ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
+ANTENNA_PINS = re.compile(r"\[INFO ANT-0001\] Found (\d+) pin violations\.")
+ANTENNA_LINES = [
+    ("net", re.compile(r"^Net: \S+$")),
+    ("pin", re.compile(r"^  Pin: +\S+ \(\S+\)$")),
+    ("layer", re.compile(r"^    Layer: \S+$")),
+    ("ratio", re.compile(r"^      (Partial|Cumulative) area ratio: +-?[\d.]+$")),
+    ("required", re.compile(r"^      Required ratio: +-?[\d.]+ \([A-Za-z ]+\) ?(\(VIOLATED\))?$")),
+]
+ANTENNA_FOLLOWS = {None: {"net"}, "net": {"pin"}, "pin": {"layer"}, "layer": {"ratio"},
+                   "ratio": {"required"}, "required": {"ratio", "layer", "pin", "net"}}
+
+
+def antenna_report(text):
+    """Violating nets and pins listed in the antenna checker's report. A
+    net is listed with every gate pin that it reaches, and a pin violates
+    when one of its required ratios is marked."""
+    nets, pins, violated, last = 0, 0, False, None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        kind = next((name for name, pattern in ANTENNA_LINES if pattern.match(line)), None)
+        if kind is None or kind not in ANTENNA_FOLLOWS[last]:
+            raise RecordError("antenna report line %d is out of place: %r" % (number, line))
+        if kind in ("net", "pin"):
+            pins += violated
+            violated = False
+            nets += kind == "net"
+        elif kind == "required" and line.endswith("(VIOLATED)"):
+            violated = True
+        last = kind
+    if last not in (None, "required"):
+        raise RecordError("the antenna report ends inside a net")
+    return nets, pins + violated
+
+
+def antenna_violations(report_path, log_path):
+    """Violating nets and pins of the routed design. The report and the
+    checker's last counts in the router log must agree."""
+    nets, pins = antenna_report(read_text(report_path, "antenna report"))
+    log = read_text(log_path, "router log")
+    counted = [pattern.findall(log) for pattern in (ANTENNA_NETS, ANTENNA_PINS)]
+    if not all(counted):
+        raise RecordError("the router log gives no antenna count")
+    if (int(counted[0][-1]), int(counted[1][-1])) != (nets, pins):
+        raise RecordError("the antenna checker counted %s nets and %s pins, its report lists %d and %d"
+                          % (counted[0][-1], counted[1][-1], nets, pins))
+    return nets, pins
+
+
+# ----------------------------------------------------------------------------
 # OpenSTA
 # ----------------------------------------------------------------------------
 SLACK = re.compile(r"^(setup|hold)_slack_ns (\S+)$")
+ELECTRICAL = ("slew", "capacitance", "fanout")
+COUNT = re.compile(r"^max_(slew|capacitance|fanout)_(limit|violations) (\S+)$")
+SECTION = re.compile(r"^max (slew|capacitance|fanout)$")
+VIOLATOR = re.compile(r"^\S+\s+-?[\d.]+\s+-?[\d.]+\s+-?[\d.]+ \(VIOLATED\)$")
+
+# A limit this large is OpenSTA's way of saying that none is set
+LIMIT_BOUND = 1e29
 
 
-def corner_slacks(text):
-    """Setup and hold slack in ns from one corner's OpenSTA log."""
-    found = {}
-    for line in text.splitlines():
+def number(word, what):
+    try:
+        value = float(word)
+    except ValueError:
+        raise RecordError("OpenSTA %s is %r" % (what, word)) from None
+    if not math.isfinite(value):
+        raise RecordError("OpenSTA %s is %s" % (what, word))
+    return value
+
+
+def listed_violators(lines):
+    """Rows of each max slew, capacitance and fanout table in the log."""
+    found = {kind: 0 for kind in ELECTRICAL}
+    section = None
+    for line in lines:
+        match = SECTION.match(line)
+        if match:
+            section = match.group(1)
+        elif section and VIOLATOR.match(line):
+            found[section] += 1
+        elif section and not line.strip() and found[section]:
+            section = None
+    return found
+
+
+def corner_timing(text):
+    """Setup and hold slack in ns, and the max slew, capacitance and fanout
+    violators, from one corner's OpenSTA log."""
+    found, counts, limits = {}, {}, {}
+    lines = text.splitlines()
+    for line in lines:
         if re.match(r"^(Error|Warning)\b", line):
             raise RecordError("OpenSTA: " + line)
         match = SLACK.match(line)
-        if not match:
+        if match:
+            kind, word = match.groups()
+            if kind in found:
+                raise RecordError("OpenSTA gives %s slack twice" % kind)
+            value = number(word, kind + " slack")
+            if abs(value) >= SLACK_BOUND_NS:
+                raise RecordError("OpenSTA %s slack is %s, so no path was timed" % (kind, word))
+            found[kind] = value
             continue
-        kind, word = match.groups()
-        if kind in found:
-            raise RecordError("OpenSTA gives %s slack twice" % kind)
-        try:
-            value = float(word)
-        except ValueError:
-            raise RecordError("OpenSTA %s slack is %r" % (kind, word)) from None
-        if not math.isfinite(value) or abs(value) >= SLACK_BOUND_NS:
-            raise RecordError("OpenSTA %s slack is %s, so no path was timed" % (kind, word))
-        found[kind] = value
+        match = COUNT.match(line)
+        if match:
+            kind, what, word = match.groups()
+            table = limits if what == "limit" else counts
+            if kind in table:
+                raise RecordError("OpenSTA gives the max %s %s twice" % (kind, what))
+            table[kind] = number(word, "max %s %s" % (kind, what))
     if set(found) != {"setup", "hold"}:
         raise RecordError("OpenSTA gives no %s slack" % " or ".join(
             kind for kind in ("setup", "hold") if kind not in found))
-    return found["setup"], found["hold"]
+    for kind in ELECTRICAL:
+        if kind not in counts or kind not in limits:
+            raise RecordError("OpenSTA gives no max %s count and limit" % kind)
+        if not 0 < limits[kind] < LIMIT_BOUND:
+            raise RecordError("OpenSTA has no max %s limit, so its count judges nothing" % kind)
+        if counts[kind] < 0 or counts[kind] != int(counts[kind]):
+            raise RecordError("OpenSTA counts %s max %s violators" % (counts[kind], kind))
+    listed = listed_violators(lines)
+    for kind in ELECTRICAL:
+        if listed[kind] != counts[kind]:
+            raise RecordError("OpenSTA counts %d max %s violators and lists %d"
+                              % (counts[kind], kind, listed[kind]))
+    return dict(found, **{kind: int(counts[kind]) for kind in ELECTRICAL})
+
 
 
 def worst_slacks(by_corner):
@@ -119,6 +223,14 @@ def worst_slacks(by_corner):
         raise RecordError("slack of corners %s, not %s" % (sorted(by_corner), list(CORNERS)))
     return (min(setup for setup, hold in by_corner.values()),
             min(hold for setup, hold in by_corner.values()))
+
+
+def electrical_violations(by_corner):
+    """Max slew, capacitance and fanout violators, each the larger count of
+    the two corners."""
+    if set(by_corner) != set(CORNERS):
+        raise RecordError("violators of corners %s, not %s" % (sorted(by_corner), list(CORNERS)))
+    return {kind: max(timing[kind] for timing in by_corner.values()) for kind in ELECTRICAL}
 
 
 def time_corner(corner, library, results, sta):
@@ -133,7 +245,7 @@ def time_corner(corner, library, results, sta):
     if run.returncode != 0:
         raise RecordError("OpenSTA exited with %d at the %s corner:\n%s"
                           % (run.returncode, corner, (run.stdout + run.stderr)[-2000:]))
-    return corner_slacks(run.stdout + run.stderr)
+    return corner_timing(run.stdout + run.stderr)
 
 
 # ----------------------------------------------------------------------------
@@ -241,19 +353,29 @@ def main():
 
     violations = route_violations(os.path.join(reports, "5_route_drc.rpt"),
                                   os.path.join(logs, "5_2_route.log"))
+    antenna_nets, antenna_pins = antenna_violations(os.path.join(reports, "drt_antennas.log"),
+                                                    os.path.join(logs, "5_2_route.log"))
     by_corner = {corner: time_corner(corner, library, results, sta)
                  for corner, library in libraries(flow_home).items()}
-    setup, hold = worst_slacks(by_corner)
+    setup, hold = worst_slacks({corner: (timing["setup"], timing["hold"])
+                                for corner, timing in by_corner.items()})
+    electrical = electrical_violations(by_corner)
     cells, die = areas_um2(read_text(os.path.join(logs, "6_report.json"), "final metrics"))
     report = read_text(os.path.join(reports, "6_finish.rpt"), "final report")
     power, power_fast = power_uw(report), power_uw(report, "fast")
 
     print("route_violations = %d" % violations)
+    print("antenna_violations = %d" % antenna_nets)
+    print("antenna_pin_violations = %d" % antenna_pins)
     print("setup_slack_ns = %.4f" % setup)
     print("hold_slack_ns = %.4f" % hold)
-    for corner, (corner_setup, corner_hold) in by_corner.items():
-        print("setup_slack_%s_ns = %.4f" % (corner, corner_setup))
-        print("hold_slack_%s_ns = %.4f" % (corner, corner_hold))
+    for kind in ELECTRICAL:
+        print("max_%s_violations = %d" % (kind, electrical[kind]))
+    for corner, timing in by_corner.items():
+        print("setup_slack_%s_ns = %.4f" % (corner, timing["setup"]))
+        print("hold_slack_%s_ns = %.4f" % (corner, timing["hold"]))
+        for kind in ELECTRICAL:
+            print("max_%s_violations_%s = %d" % (kind, corner, timing[kind]))
     print("area_um2 = %.1f" % cells)
     print("die_area_um2 = %.1f" % die)
     print("power_uw = %.3g" % power)

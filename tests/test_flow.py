@@ -85,20 +85,89 @@ def test_missing_router_files_fail(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Antenna check
+# ----------------------------------------------------------------------------
+def antenna_log(nets, pins):
+    return ("[INFO ANT-0002] Found 7 net violations.\n[INFO ANT-0001] Found 9 pin violations.\n"
+            "[INFO ANT-0002] Found %d net violations.\n[INFO ANT-0001] Found %d pin violations.\n"
+            % (nets, pins))
+
+
+def test_antenna_report_known_answer(tmp_path):
+    # Three nets, one of whose pins violates on two layers
+    text = case_text("antenna_3_nets.rpt")
+    assert text.count("(VIOLATED)") == 4
+    assert flow.antenna_report(text) == (3, 3)
+    report = written(tmp_path, "drt_antennas.log", text)
+    assert flow.antenna_violations(report, written(tmp_path, "route.log", antenna_log(3, 3))) == (3, 3)
+
+
+def test_clean_antenna_check_is_an_empty_report_and_zero_counts(tmp_path):
+    report = written(tmp_path, "drt_antennas.log", "")
+    assert flow.antenna_violations(report, written(tmp_path, "route.log", antenna_log(0, 0))) == (0, 0)
+
+
+@pytest.mark.parametrize("nets, pins", [(2, 3), (3, 2), (0, 0), (4, 3)])
+def test_antenna_counts_and_report_must_agree(tmp_path, nets, pins):
+    report = written(tmp_path, "drt_antennas.log", case_text("antenna_3_nets.rpt"))
+    with pytest.raises(RecordError):
+        flow.antenna_violations(report, written(tmp_path, "route.log", antenna_log(nets, pins)))
+
+
+def test_pin_that_violates_nowhere_is_not_counted():
+    text = case_text("antenna_3_nets.rpt").replace("(VIOLATED)", "")
+    assert flow.antenna_report(text) == (3, 0)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("Net: force_range", "Net force_range"),
+    lambda text: text.replace("Net: clk\n", ""),
+    lambda text: "Antenna report\n" + text,
+    lambda text: text.replace("Required ratio:    3.00", "Required ratio:    three", 1),
+    lambda text: text.replace("(VIOLATED)", "(VIOLATED", 1),
+    lambda text: text + "Net: extra\n",
+    lambda text: text[:text.rindex("      Required ratio")],
+])
+def test_garbled_antenna_report_fails(change):
+    with pytest.raises(RecordError):
+        flow.antenna_report(change(case_text("antenna_3_nets.rpt")))
+
+
+def test_missing_antenna_files_fail(tmp_path):
+    report = written(tmp_path, "drt_antennas.log", "")
+    with pytest.raises(RecordError, match="no antenna count"):
+        flow.antenna_violations(report, written(tmp_path, "route.log", "[INFO DRT-0199] Number of violations = 0.\n"))
+    with pytest.raises(RecordError, match="no antenna report"):
+        flow.antenna_violations(str(tmp_path / "absent.log"), written(tmp_path, "route.log", antenna_log(0, 0)))
+
+
+# ----------------------------------------------------------------------------
 # OpenSTA
 # ----------------------------------------------------------------------------
-def test_corner_slacks_known_answers():
-    assert flow.corner_slacks(case_text("timing_slow.log")) == (296.7918, 0.599)
-    assert flow.corner_slacks(case_text("timing_fast.log")) == (298.6613, 0.1427)
+def slacks(name):
+    timing = flow.corner_timing(case_text(name))
+    return timing["setup"], timing["hold"]
+
+
+def test_corner_timing_known_answers():
+    assert flow.corner_timing(case_text("timing_slow.log")) == {
+        "setup": 296.8162, "hold": 0.6576, "slew": 0, "capacitance": 0, "fanout": 0}
+    assert flow.corner_timing(case_text("timing_fast.log")) == {
+        "setup": 298.6676, "hold": 0.1626, "slew": 0, "capacitance": 0, "fanout": 0}
+
+
+def test_fanout_violator_is_counted():
+    # With a limit of 10 the clock tree's root, which drives 16, violates
+    timing = flow.corner_timing(case_text("timing_fanout_10.log"))
+    assert (timing["slew"], timing["capacitance"], timing["fanout"]) == (0, 0, 1)
 
 
 def test_worst_slack_takes_each_kind_from_its_own_corner():
-    slow = flow.corner_slacks(case_text("timing_slow.log"))
-    fast = flow.corner_slacks(case_text("timing_fast.log"))
-    assert flow.worst_slacks({"slow": slow, "fast": fast}) == (296.7918, 0.1427)
-    assert flow.worst_slacks({"fast": fast, "slow": slow}) == (296.7918, 0.1427)
+    slow, fast = slacks("timing_slow.log"), slacks("timing_fast.log")
+    assert flow.worst_slacks({"slow": slow, "fast": fast}) == (296.8162, 0.1626)
+    assert flow.worst_slacks({"fast": fast, "slow": slow}) == (296.8162, 0.1626)
     swapped = {"slow": (fast[0], slow[1]), "fast": (slow[0], fast[1])}
-    assert flow.worst_slacks(swapped) == (296.7918, 0.1427)
+    assert flow.worst_slacks(swapped) == (296.8162, 0.1626)
 
 
 def test_negative_slack_is_the_worst():
@@ -111,20 +180,48 @@ def test_worst_slack_needs_both_corners():
         flow.worst_slacks({"slow": (1.0, 1.0)})
 
 
+def test_electrical_violators_are_the_larger_count_of_either_corner():
+    low = {"slew": 0, "capacitance": 2, "fanout": 1}
+    high = {"slew": 3, "capacitance": 0, "fanout": 1}
+    for first, second in ((low, high), (high, low)):
+        assert flow.electrical_violations({"slow": first, "fast": second}) == \
+            {"slew": 3, "capacitance": 2, "fanout": 1}
+    with pytest.raises(RecordError):
+        flow.electrical_violations({"fast": low})
+
+
 @pytest.mark.parametrize("change", [
-    lambda text: text.replace("hold_slack_ns 0.5990\n", ""),
-    lambda text: text.replace("setup_slack_ns 296.7918\n", ""),
-    lambda text: text.replace("hold_slack_ns 0.5990", "hold_slack_ns nan"),
-    lambda text: text.replace("hold_slack_ns 0.5990", "hold_slack_ns 0.59.90"),
-    lambda text: text.replace("setup_slack_ns 296.7918", "setup_slack_ns 1e+30"),
-    lambda text: text + "setup_slack_ns 296.7918\n",
+    lambda text: text.replace("hold_slack_ns 0.6576\n", ""),
+    lambda text: text.replace("setup_slack_ns 296.8162\n", ""),
+    lambda text: text.replace("hold_slack_ns 0.6576", "hold_slack_ns nan"),
+    lambda text: text.replace("hold_slack_ns 0.6576", "hold_slack_ns 0.65.76"),
+    lambda text: text.replace("setup_slack_ns 296.8162", "setup_slack_ns 1e+30"),
+    lambda text: text + "setup_slack_ns 296.8162\n",
     lambda text: "Error: timing.tcl, 12 no paths\n" + text,
     lambda text: "Warning: 6_final.spef line 12, net n1 not found.\n" + text,
+    lambda text: text.replace("max_fanout_violations 0\n", ""),
+    lambda text: text.replace("max_slew_limit 1.5\n", ""),
+    lambda text: text.replace("max_fanout_limit 16", "max_fanout_limit 1e+30"),
+    lambda text: text.replace("max_capacitance_violations 0", "max_capacitance_violations 0.5"),
+    lambda text: text.replace("max_slew_violations 0", "max_slew_violations 1"),
+    lambda text: text + "max_fanout_violations 0\n",
     lambda text: "",
 ])
-def test_garbled_or_missing_slack_fails(change):
+def test_garbled_or_missing_timing_fails(change):
+    text = case_text("timing_slow.log")
+    assert change(text) != text
     with pytest.raises(RecordError):
-        flow.corner_slacks(change(case_text("timing_slow.log")))
+        flow.corner_timing(change(text))
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("max_fanout_violations 1", "max_fanout_violations 0"),
+    lambda text: text.replace("max_fanout_violations 1", "max_fanout_violations 2"),
+    lambda text: text.replace("-6 (VIOLATED)", "-6 (VIOLATED)\nclkbuf_1_clk/X   10   12   -2 (VIOLATED)"),
+])
+def test_violator_count_and_table_must_agree(change):
+    with pytest.raises(RecordError):
+        flow.corner_timing(change(case_text("timing_fanout_10.log")))
 
 
 # ----------------------------------------------------------------------------
