@@ -10,9 +10,11 @@ FUKSA model bench: ADC conversions of a stepped DC input
 .options method=gear
 .options klu
 
-* Eight conversions on range 8, one every 32 us. The input steps during the
-* bit trials of the conversion before, to codes spread over the range with
-* fractions of 1/8 LSB, so that a straight line fits through them.
+* Twelve conversions on range 8, one every 32 us. The input steps during
+* the bit trials of the conversion before. Four inputs sit near each of the
+* codes 262, 512 and 921, a quarter LSB apart in their fractions, so that
+* each group fixes the transfer to an eighth of an LSB wherever the gain
+* puts it, and the groups take turns so that no fraction follows the code.
 .param lsb    = {vref / 1024}
 .param period = 32u
 .param tstep  = 27u
@@ -25,14 +27,18 @@ Ibias  VDD    ibias  1u
 Ribias VDD    ibias  100meg
 
 * input through 10 kOhm, and the reference pin loaded as the unselected one
-Vin    in_s   0      PWL(0 {100.0625*lsb}
-+ {tstep}            {100.0625*lsb} {tstep+10n}            {262.1875*lsb}
-+ {tstep+period}     {262.1875*lsb} {tstep+period+10n}     {400.3125*lsb}
-+ {tstep+2*period}   {400.3125*lsb} {tstep+2*period+10n}   {512.4375*lsb}
-+ {tstep+3*period}   {512.4375*lsb} {tstep+3*period+10n}   {650.5625*lsb}
-+ {tstep+4*period}   {650.5625*lsb} {tstep+4*period+10n}   {800.6875*lsb}
-+ {tstep+5*period}   {800.6875*lsb} {tstep+5*period+10n}   {928.8125*lsb}
-+ {tstep+6*period}   {928.8125*lsb} {tstep+6*period+10n}   {990.9375*lsb})
+Vin    in_s   0      PWL(0 {261.125*lsb}
++ {tstep}              {261.125*lsb} {tstep+10n}              {512.375*lsb}
++ {tstep+1*period}     {512.375*lsb} {tstep+1*period+10n}     {921.625*lsb}
++ {tstep+2*period}     {921.625*lsb} {tstep+2*period+10n}     {262.375*lsb}
++ {tstep+3*period}     {262.375*lsb} {tstep+3*period+10n}     {513.625*lsb}
++ {tstep+4*period}     {513.625*lsb} {tstep+4*period+10n}     {922.875*lsb}
++ {tstep+5*period}     {922.875*lsb} {tstep+5*period+10n}     {263.625*lsb}
++ {tstep+6*period}     {263.625*lsb} {tstep+6*period+10n}     {514.875*lsb}
++ {tstep+7*period}     {514.875*lsb} {tstep+7*period+10n}     {919.125*lsb}
++ {tstep+8*period}     {919.125*lsb} {tstep+8*period+10n}     {264.875*lsb}
++ {tstep+9*period}     {264.875*lsb} {tstep+9*period+10n}     {511.125*lsb}
++ {tstep+10*period}    {511.125*lsb} {tstep+10*period+10n}    {920.375*lsb})
 Rin    in_s   sensor 10k
 Csen   sensor 0      3p
 Rref   refres 0      35k
@@ -91,7 +97,7 @@ option numdgt=10
 save v(done) v(over) v(range0) v(range1) v(range2) v(range3)
 + v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9)
 + v(track) v(sample) v(sensor)
-tran 0.2u 259u 0 0.1u
+tran 0.2u 387u 0 0.1u
 wrdata model_adc.txt done over range0 range1 range2 range3 bit0 bit1 bit2 bit3 bit4
 + bit5 bit6 bit7 bit8 bit9 track sample sensor
 .endc

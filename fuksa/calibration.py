@@ -12,6 +12,12 @@ LOW_VOLTAGE = 0.50
 HIGH_VOLTAGE = 0.90
 LOWEST_SENSOR = 10e3
 
+# A reference reading must lie within 10% and 16 codes of the code that its
+# nominal value gives. Level errors of 3%, the ADC's gain, a 12 mV offset and
+# the reference class fit inside, and a reference read 20% off does not.
+EXPECTED_SPREAD = 0.10
+EXPECTED_MARGIN = 16
+
 
 class CalibrationError(ValueError):
     """A reference reading that the host must refuse."""
@@ -38,13 +44,22 @@ def references(range_index):
     return low, HIGH_VOLTAGE / level(range_index)
 
 
-def check_reference(code, range_index, resistance):
+def expected_code(resistance, range_index, vref):
+    """The code that a reference of this nominal value reads without error."""
+    return resistance * level(range_index) * FULL_SCALE_CODES / vref
+
+
+def check_reference(code, range_index, resistance, vref):
     if code >= OVER_RANGE_CODE:
         raise CalibrationError("reference %.4g Ohm on range %d reads over range (code %d)"
                                % (resistance, range_index, code))
     if code > HOLD_HIGH:
         raise CalibrationError("reference %.4g Ohm on range %d reads code %d, above %d"
                                % (resistance, range_index, code, HOLD_HIGH))
+    expected = expected_code(resistance, range_index, vref)
+    if abs(code - expected) > EXPECTED_SPREAD * expected + EXPECTED_MARGIN:
+        raise CalibrationError("reference %.4g Ohm on range %d reads code %d, expected %.0f"
+                               % (resistance, range_index, code, expected))
 
 
 @dataclass(frozen=True)
@@ -61,8 +76,8 @@ class RangeCalibration:
 def calibrate(range_index, low_code, high_code, vref):
     """The line through the two reference readings, after checking both."""
     low, high = references(range_index)
-    check_reference(low_code, range_index, low)
-    check_reference(high_code, range_index, high)
+    check_reference(low_code, range_index, low, vref)
+    check_reference(high_code, range_index, high, vref)
     if high_code <= low_code:
         raise CalibrationError("range %d reads the references as codes %d and %d"
                                % (range_index, low_code, high_code))

@@ -17,11 +17,24 @@ from fuksa.channel import Channel
 from fuksa.records import RecordError, environment, load_columns
 
 COMPARATOR_OFFSET = 12e-3
-SWEEP_POINTS = 300
-LOWEST = 10e3
-HIGHEST = 9e6
-NOISE_SEED = 2
-ADC_CONVERSIONS = 8
+SWEEP_POINTS      = 300
+LOWEST            = 10e3
+HIGHEST           = 9e6
+NOISE_SEEDS       = {1: 2, -1: 3}
+ENOB_SEED         = 2
+EDGE_STEP         = 1e-7
+ADC_CONVERSIONS   = 12
+
+# The specification's calibrated error and its stretch, which set the
+# reference tolerance that the host needs
+CALIBRATED_LIMIT  = 2.0
+STRETCH_LIMIT     = 1.0
+
+# The model reads its references within 0.1%, drawn once and seeded
+REFERENCE_CLASS   = 1e-3
+REFERENCE_SEED    = 5
+TOLERANCE_SEARCH  = (0.0, 0.05, 20)
+
 LEVEL_PATTERNS = {
     "model": np.zeros(settling.RANGES),
     "high": np.full(settling.RANGES, 0.03),
@@ -42,15 +55,26 @@ COMPARATOR_NODE = "vm(xcn.p2,xcn.n2)"
 # ----------------------------------------------------------------------------
 # Host calibration and the calibrated error
 # ----------------------------------------------------------------------------
-def calibrate(channel, offset, rng=None):
+def nominal_references():
+    return np.array([calibration.references(k) for k in range(settling.RANGES)])
+
+
+def drawn_references(tolerance=REFERENCE_CLASS, seed=REFERENCE_SEED):
+    """Reference values of one draw within the tolerance class, one row a range."""
+    spread = np.random.default_rng(seed).uniform(-1.0, 1.0, (settling.RANGES, 2))
+    return nominal_references() * (1 + tolerance * spread)
+
+
+def calibrate(channel, offset, rng=None, references=None):
     """One calibration a range, from the reference readings with the sensor
-    pin unselected."""
-    found = []
-    for range_index in range(settling.RANGES):
-        low, high = calibration.references(range_index)
-        codes = channel.code([low, high], range_index, pin="refres", comparator_offset=offset, rng=rng)
-        found.append(calibration.calibrate(range_index, int(codes[0]), int(codes[1]), channel.adc.vref))
-    return found
+    pin unselected. references holds the true values, while the host
+    calibrates with the nominal ones."""
+    actual = nominal_references() if references is None else np.asarray(references)
+    ranges = np.repeat(np.arange(settling.RANGES), 2)
+    codes = channel.code(actual.ravel(), ranges, pin="refres", comparator_offset=offset,
+                         rng=rng).reshape(actual.shape)
+    return [calibration.calibrate(range_index, int(low), int(high), channel.adc.vref)
+            for range_index, (low, high) in enumerate(codes)]
 
 
 def code_table(channel, resistances, offset=0.0, level_error=0.0):
@@ -74,17 +98,126 @@ def settled_ranges(channel, resistances, offset, starts=(0, ranging.TOP_RANGE)):
     return np.array(sorted(pairs))
 
 
-def calibrated_error(channel, offset, rng):
-    """Worst error in percent after calibration over the sweep, and where."""
-    resistances = np.geomspace(LOWEST, HIGHEST, SWEEP_POINTS)
-    found = calibrate(channel, offset, rng)
-    pairs = settled_ranges(channel, resistances, offset)
-    chosen = resistances[pairs[:, 0]]
-    codes = channel.code(chosen, pairs[:, 1], "sensor", comparator_offset=offset, rng=rng)
-    read = np.array([found[k].resistance(code, channel.adc.vref) for code, k in zip(codes, pairs[:, 1])])
-    errors = 100 * np.abs(read / chosen - 1)
-    worst = int(np.argmax(errors))
-    return errors[worst], chosen[worst], int(pairs[worst, 1])
+def edge_points(channel, offset):
+    """Sensor resistances just below and just above every code edge of every
+    range, with both ends of the span, each on a range that its noiseless
+    code holds.
+
+    The error of a reading is largest at the ends of a code's span, and the
+    ADC's transitions can only lie where the input meets the sum of the
+    weights of some code, so these points hold the noiseless worst."""
+    converter = channel.adc
+    codes = np.arange(1, adc_model.CODES)
+    bits = (codes[:, None] >> np.arange(adc_model.BITS)) & 1
+    voltages = (bits @ converter.weights - converter.offset * converter.lsb - offset) / converter.gain
+    voltages = voltages[(voltages > 0) & (voltages < channel.vdd)]
+
+    output, load = channel.outputs["sensor"], channel.loads["sensor"]
+    resistances, ranges = [], []
+    for range_index in range(settling.RANGES):
+        current = output.current(range_index, voltages) - load.current(voltages)
+        edges = voltages[current > 0] / current[current > 0]
+        found = np.concatenate([edges * (1 - EDGE_STEP), edges * (1 + EDGE_STEP), [LOWEST, HIGHEST]])
+        found = found[(found >= LOWEST) & (found <= HIGHEST)]
+        resistances.append(found)
+        ranges.append(np.full(len(found), range_index))
+    resistances, ranges = np.concatenate(resistances), np.concatenate(ranges)
+
+    noiseless = channel.code(resistances, ranges, "sensor", comparator_offset=offset)
+    holding = settling.HOLDS[noiseless, ranges]
+    if not holding.any():
+        raise RecordError("no code edge holds its range")
+    return resistances[holding], ranges[holding]
+
+
+def sensor_readings(channel, offset, rng=None):
+    """Edge resistances, their ranges and the codes read there."""
+    resistances, ranges = edge_points(channel, offset)
+    codes = channel.code(resistances, ranges, "sensor", comparator_offset=offset, rng=rng)
+    return resistances, ranges, codes
+
+
+def signed_errors(channel, calibrations, readings):
+    """Error in percent of each calibrated reading, signed."""
+    resistances, ranges, codes = readings
+    slopes = np.array([found.slope for found in calibrations])
+    intercepts = np.array([found.intercept for found in calibrations])
+    read = slopes[ranges] * calibration.reading(codes, ranges, channel.adc.vref) + intercepts[ranges]
+    return 100 * (read / resistances - 1)
+
+
+def calibrated_points(channel, offset, rng=None, references=None):
+    """Resistances, ranges and signed calibrated errors at every edge point.
+    The references are read before the sensor, as the host does."""
+    found = calibrate(channel, offset, rng, references)
+    readings = sensor_readings(channel, offset, rng)
+    return readings[0], readings[1], signed_errors(channel, found, readings)
+
+
+def calibrated_error(channel, offset, rng=None, references=None):
+    """Worst error in percent after calibration, and where."""
+    resistances, ranges, errors = calibrated_points(channel, offset, rng, references)
+    worst = int(np.argmax(np.abs(errors)))
+    return abs(errors[worst]), resistances[worst], int(ranges[worst])
+
+
+def noise_generator(sign):
+    """The seeded generator of one offset sign."""
+    return np.random.default_rng(NOISE_SEEDS[sign])
+
+
+def calibrated_errors(channel, references=None, noise=True):
+    """Worst calibrated error at each offset sign, each sign with its own
+    generator, as {sign: (error, resistance, range)}."""
+    return {sign: calibrated_error(channel, sign * COMPARATOR_OFFSET,
+                                   noise_generator(sign) if noise else None, references)
+            for sign in (1, -1)}
+
+
+def worst_of(found):
+    """The largest error of {sign: (error, resistance, range)}."""
+    return max(error for error, _, _ in found.values())
+
+
+def tolerance_limit(channel, limit_pct, search=TOLERANCE_SEARCH):
+    """Largest reference tolerance at which the calibrated error stays within
+    limit_pct, with each range's two references at the worst of the four
+    sign pairs and the noise draws of the calibrated error.
+
+    The sensor readings do not depend on the references, so they are drawn
+    once, and each calibration starts a generator of the same seed, whose
+    reference draws then equal those of the calibrated error."""
+    nominal = nominal_references()
+    readings = {}
+    for sign in (1, -1):
+        rng = noise_generator(sign)
+        calibrate(channel, sign * COMPARATOR_OFFSET, rng)
+        readings[sign] = sensor_readings(channel, sign * COMPARATOR_OFFSET, rng)
+
+    def worst(tolerance):
+        found = 0.0
+        for sign, reading in readings.items():
+            for pair in ((1, 1), (1, -1), (-1, 1), (-1, -1)):
+                references = nominal * (1 + tolerance * np.array(pair))
+                try:
+                    calibrations = calibrate(channel, sign * COMPARATOR_OFFSET, noise_generator(sign),
+                                             references)
+                except calibration.CalibrationError:
+                    return np.inf
+                errors = np.abs(signed_errors(channel, calibrations, reading))
+                found = max(found, float(errors.max()))
+        return found
+
+    low, high, steps = search
+    if worst(low) > limit_pct:
+        return low
+    if worst(high) <= limit_pct:
+        raise RecordError("the calibrated error stays within %g %% up to a tolerance of %g %%"
+                          % (limit_pct, 100 * high))
+    for _ in range(steps):
+        middle = (low + high) / 2
+        low, high = (middle, high) if worst(middle) <= limit_pct else (low, middle)
+    return low
 
 
 # ----------------------------------------------------------------------------
@@ -129,6 +262,13 @@ def agreement_pct(model_code, transistor_code):
     if transistor_code <= 0:
         raise RecordError("the transistors read code %d" % transistor_code)
     return 100 * abs(model_code / transistor_code - 1)
+
+
+def pin_agreement_pct(model_volts, transistor_volts):
+    """Difference of the sampled pin voltages, which the codes quantize."""
+    if not transistor_volts > 0:
+        raise RecordError("the transistors sampled %.4g V on the pin" % transistor_volts)
+    return 100 * abs(model_volts / transistor_volts - 1)
 
 
 def agreement(channel, transistor_codes):
@@ -195,29 +335,39 @@ def report(channel, residual, transistor_codes, transistor_pins):
 
     # agreement with the forced whole-channel conversions
     model_codes, differences = agreement(channel, transistor_codes)
+    pin_differences = []
     for (resistance, range_index), model_code, code, pin, difference in zip(
             AGREEMENT, model_codes, transistor_codes, transistor_pins, differences):
         label = "10k" if resistance < 1e5 else "9m"
+        model_pin = float(channel.pin_voltage(resistance, range_index))
+        pin_differences.append(pin_agreement_pct(model_pin, pin))
         figures += [
             ("code_%s_model" % label, "%d", model_code),
             ("code_%s_transistor" % label, "%d", code),
-            ("pin_%s_model_mv" % label, "%.3f", channel.pin_voltage(resistance, range_index) * 1e3),
+            ("pin_%s_model_mv" % label, "%.3f", model_pin * 1e3),
             ("pin_%s_transistor_mv" % label, "%.3f", pin * 1e3),
             ("agreement_%s_pct" % label, "%.4f", difference),
+            ("pin_agreement_%s_pct" % label, "%.4f", pin_differences[-1]),
         ]
     figures.append(("agreement_pct", "%.4f", max(differences)))
+    figures.append(("pin_agreement_pct", "%.4f", max(pin_differences)))
 
     # calibrated error, comparator offset at plus and minus 3 sigma
-    rng = np.random.default_rng(NOISE_SEED)
-    errors = []
+    references = drawn_references()
+    found = calibrated_errors(channel, references)
     for sign, label in ((1, "pos"), (-1, "neg")):
-        error, where, range_index = calibrated_error(channel, sign * COMPARATOR_OFFSET, rng)
+        error, where, range_index = found[sign]
         print("worst calibrated error at %+.0f mV is at %.5g Ohm on range %d"
               % (sign * COMPARATOR_OFFSET * 1e3, where, range_index))
         figures.append(("cal_error_%s_pct" % label, "%.4f", error))
-        errors.append(error)
-    figures.append(("cal_error_pct", "%.4f", max(errors)))
-    figures.append(("enob", "%.3f", adc_model.enob(converter, rng=np.random.default_rng(NOISE_SEED))))
+    figures.append(("cal_error_pct", "%.4f", worst_of(found)))
+    figures.append(("cal_error_noiseless_pct", "%.4f", worst_of(calibrated_errors(channel, references, noise=False))))
+    figures.append(("cal_points", "%d", sum(len(edge_points(channel, sign * COMPARATOR_OFFSET)[0])
+                                            for sign in (1, -1))))
+    figures.append(("reference_class_pct", "%.3g", 100 * REFERENCE_CLASS))
+    figures.append(("reference_tolerance_pct", "%.3f", 100 * tolerance_limit(channel, CALIBRATED_LIMIT)))
+    figures.append(("reference_tolerance_stretch_pct", "%.3f", 100 * tolerance_limit(channel, STRETCH_LIMIT)))
+    figures.append(("enob", "%.3f", adc_model.enob(converter, rng=np.random.default_rng(ENOB_SEED))))
 
     worst_count, revisits = ranging_check(channel)
     figures += [("settle_worst", "%d", worst_count), ("ranges_revisited", "%d", revisits)]

@@ -1,11 +1,16 @@
 # ============================================================================
 # test_adc.py             ADC transfer, fit, mismatch and noise of the model
 # ============================================================================
+import os
+import re
+
 import numpy as np
 import pytest
 
 from fuksa import adc
 from fuksa.records import RecordError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 # ----------------------------------------------------------------------------
@@ -51,14 +56,48 @@ def test_noise_is_drawn_only_with_a_generator():
 # ----------------------------------------------------------------------------
 # Fit through transient conversions
 # ----------------------------------------------------------------------------
+def deck_inputs():
+    """The inputs of the model bench's ADC transient in LSB, in their order."""
+    with open(os.path.join(ROOT, "benches", "model_adc.sp")) as deck:
+        text = deck.read()
+    source = text[text.index("Vin "):text.index("Rin ")]
+    values = [float(value) for value in re.findall(r"\{([0-9.]+)\*lsb\}", source)]
+    return np.array(values[:1] + values[2::2])
+
+
+def test_deck_inputs_spread_their_fractions():
+    inputs = deck_inputs()
+    assert len(inputs) == 12
+    fractions = inputs % 1
+    assert sorted(fractions) == pytest.approx(sorted([0.125, 0.375, 0.625, 0.875] * 3))
+    for centre in (262, 512, 921):
+        group = fractions[np.abs(inputs - centre) < 4]
+        assert sorted(group) == pytest.approx([0.125, 0.375, 0.625, 0.875])
+    # neighbours in time never share a group, and no fraction rises with the code
+    assert np.all(np.abs(np.diff(inputs)) > 100)
+    assert abs(np.corrcoef(inputs, fractions)[0, 1]) < 0.3
+
+
 def test_fit_recovers_gain_and_offset():
-    targets = np.array([100.0625, 262.1875, 400.3125, 512.4375, 650.5625, 800.6875, 928.8125, 990.9375])
-    volts = targets / 1024
+    volts = deck_inputs() / 1024
     codes = adc.Adc(1.0, gain=0.99, offset=-2.3).convert(volts)
     gain, offset, residual = adc.fit_transfer(volts, codes, 1.0)
     assert gain == pytest.approx(0.99, abs=2e-4)
-    assert offset == pytest.approx(-2.3, abs=0.25)
+    assert offset == pytest.approx(-2.3, abs=0.2)
     assert residual < 0.6
+
+
+def test_fit_places_the_code_edges_within_a_fifth_of_an_lsb():
+    # The old inputs, whose fractions rose with the code, missed by up to 0.43 LSB
+    volts = deck_inputs() / 1024
+    worst = 0.0
+    for gain in np.linspace(0.99, 1.01, 21):
+        for offset in np.linspace(-4, 4, 33):
+            codes = adc.Adc(1.0, gain=gain, offset=offset).convert(volts)
+            fitted_gain, fitted_offset, _ = adc.fit_transfer(volts, codes, 1.0)
+            for code in (262, 921):
+                worst = max(worst, abs((code - fitted_offset) / fitted_gain - (code - offset) / gain))
+    assert worst < 0.2
 
 
 def test_fit_refuses_clipped_or_too_few_conversions():
@@ -112,10 +151,21 @@ def test_mismatched_weights():
 # ENOB and noise records
 # ----------------------------------------------------------------------------
 def test_enob_of_quantization_and_of_noise():
-    assert adc.enob(adc.Adc(1.0)) == pytest.approx(9.98, abs=0.05)
+    # an ideal quantizer gives 10 bits for a full-scale sine, which the 0.1 dB
+    # below full scale of the test sine must not lower by 0.017 bit
+    assert adc.enob(adc.Adc(1.0)) == pytest.approx(10.0, abs=0.01)
     noisy = adc.Adc(1.0, sampling_noise=1 / 1024)
     # one LSB of noise against 0.29 LSB of quantization takes about 1.9 bit
     assert adc.enob(noisy, rng=np.random.default_rng(3)) == pytest.approx(8.1, abs=0.15)
+
+
+@pytest.mark.parametrize("sigma_lsb", [0.25, 0.5])
+def test_enob_of_comparator_noise_alone(sigma_lsb):
+    # Noise of sigma beside quantization of 1/12 LSB^2 costs log2(1 + 12 sigma^2) / 2 bits
+    noisy = adc.Adc(1.0, comparator_noise=sigma_lsb / 1024)
+    expected = 10 - 0.5 * np.log2(1 + 12 * sigma_lsb ** 2)
+    assert adc.enob(noisy, rng=np.random.default_rng(2)) == pytest.approx(expected, abs=0.08)
+    assert adc.enob(noisy) == pytest.approx(10.0, abs=0.01)
 
 
 def test_noise_records(tmp_path):

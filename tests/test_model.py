@@ -34,14 +34,71 @@ def flat_channel(reference_scale=None):
 # Calibrated error
 # ----------------------------------------------------------------------------
 def test_an_ideal_channel_calibrates_to_quantization():
-    error, _, _ = model.calibrated_error(flat_channel(), 0.0, None)
-    assert error < 0.25
+    # Range 8 reads its references as codes 262 and 921, and the worst sensor
+    # lies just below the edge of code 263, where code 262 is still read.
+    fitted = calibration.calibrate(8, 262, 921, 1.0)
+    edge = 263 / 1024 / (UNIT * 256)
+    expected = 100 * (1 - fitted.resistance(262, 1.0) / edge)
+    error, where, range_index = model.calibrated_error(flat_channel(), 0.0)
+    assert error == pytest.approx(expected, abs=1e-4)
+    assert expected == pytest.approx(0.3255, abs=1e-4)
+    assert where == pytest.approx(edge, rel=1e-6)
+    assert range_index == 8
+
+
+def test_dense_sweep_finds_no_worse_point_than_the_edges():
+    # A 300-point sweep steps 2.3 %, wider than a code, and misses the edge
+    channel = flat_channel()
+    for offset in (-12e-3, 12e-3):
+        error, _, _ = model.calibrated_error(channel, offset)
+        found = model.calibrate(channel, offset)
+        for points in (300, 20000):
+            resistances = np.geomspace(model.LOWEST, model.HIGHEST, points)
+            pairs = model.settled_ranges(channel, resistances, offset)
+            chosen, ranges = resistances[pairs[:, 0]], pairs[:, 1]
+            codes = channel.code(chosen, ranges, "sensor", comparator_offset=offset)
+            swept = np.max(np.abs(model.signed_errors(channel, found, (chosen, ranges, codes))))
+            assert swept <= error + 1e-9
+            if points == 300:
+                assert swept < error - 0.03
+            else:
+                assert swept > error - 0.02
+
+
+def test_edge_points_sit_on_both_sides_of_every_held_code_edge():
+    resistances, ranges = model.edge_points(flat_channel(), 0.0)
+    on_8 = np.sort(resistances[ranges == 8])
+    codes = flat_channel().code(on_8, 8)
+    assert on_8[0] == model.LOWEST and codes[0] == 262
+    assert set(range(262, 1001)) <= set(codes.tolist())
+    assert set(ranges.tolist()) == set(range(9))
+    assert np.all((resistances >= model.LOWEST) & (resistances <= model.HIGHEST))
 
 
 def test_offset_is_calibrated_out():
     low, _, _ = model.calibrated_error(flat_channel(), -12e-3, None)
     high, _, _ = model.calibrated_error(flat_channel(), 12e-3, None)
-    assert low < 0.3 and high < 0.3
+    assert low < 0.34 and high < 0.34
+
+
+def test_calibrated_error_is_the_larger_sign_in_either_order(monkeypatch, capsys):
+    for positive, negative in ((0.61, 0.47), (0.47, 0.61)):
+        monkeypatch.setattr(model, "calibrated_error", lambda channel, offset, rng=None, references=None:
+                            (positive if offset > 0 else negative, 1e4, 8))
+        found = model.calibrated_errors(flat_channel())
+        assert found[1][0] == positive and found[-1][0] == negative
+        assert model.worst_of(found) == 0.61
+
+
+def test_each_sign_draws_from_its_own_generator():
+    channel = flat_channel()
+    channel.adc.sampling_noise = 0.5e-3
+    both = model.calibrated_errors(channel)
+    alone = model.calibrated_error(channel, -model.COMPARATOR_OFFSET, model.noise_generator(-1))
+    assert both[-1] == alone
+    assert model.noise_generator(1).random() != model.noise_generator(-1).random()
+    noiseless = model.calibrated_errors(channel, noise=False)
+    assert model.worst_of(noiseless) < model.worst_of(both)
 
 
 def test_worst_is_found_on_the_range_whose_reference_output_is_off():
@@ -52,6 +109,42 @@ def test_worst_is_found_on_the_range_whose_reference_output_is_off():
         error, where, range_index = model.calibrated_error(flat_channel(scale), 0.0, None)
         assert range_index == faulty
         assert error == pytest.approx(100 * (1 - 1 / 1.02), abs=0.25)
+
+
+def test_reference_draws_stay_within_their_class():
+    nominal = model.nominal_references()
+    drawn = model.drawn_references()
+    spread = drawn / nominal - 1
+    assert np.all(np.abs(spread) <= model.REFERENCE_CLASS)
+    assert np.max(spread) > 0.5 * model.REFERENCE_CLASS and np.min(spread) < -0.5 * model.REFERENCE_CLASS
+    assert np.array_equal(drawn, model.drawn_references())
+    assert np.array_equal(model.drawn_references(0.0), nominal)
+
+
+def test_references_off_move_the_calibrated_error():
+    # The lowest sensor is range 8's lower reference, so a reference 1 % high
+    # reads every sensor near it about 1 % low
+    channel = flat_channel()
+    references = model.nominal_references()
+    references[8, 0] *= 1.01
+    error, where, range_index = model.calibrated_error(channel, 0.0, references=references)
+    assert range_index == 8 and where < 11e3
+    assert error == pytest.approx(1.0, abs=0.4)
+
+
+def test_tolerance_limit_is_where_the_worst_pair_meets_the_limit():
+    channel = flat_channel()
+    nominal = model.nominal_references()
+    limit = model.tolerance_limit(channel, 2.0)
+    stretch = model.tolerance_limit(channel, 1.0)
+    assert 0.003 < stretch < limit < 0.015
+
+    def worst(tolerance):
+        return max(model.calibrated_error(channel, sign * model.COMPARATOR_OFFSET, None,
+                                          nominal * (1 + tolerance * np.array(pair)))[0]
+                   for sign in (1, -1) for pair in ((1, 1), (1, -1), (-1, 1), (-1, -1)))
+    assert worst(limit) <= 2.0 < worst(limit + 2e-4)
+    assert worst(stretch) <= 1.0 < worst(stretch + 2e-4)
 
 
 def test_calibration_refuses_a_high_reference():
@@ -74,6 +167,26 @@ def test_agreement_known_answer_and_worst_in_both_orders():
     assert differences[1] == pytest.approx(100 * 4 / 925)
     with pytest.raises(RecordError):
         model.agreement_pct(262, 0)
+
+
+def test_pin_agreement_known_answer():
+    assert model.pin_agreement_pct(0.2561, 0.2560) == pytest.approx(0.0390625, abs=1e-6)
+    assert model.pin_agreement_pct(0.2560, 0.2561) == pytest.approx(0.0390472, abs=1e-6)
+    with pytest.raises(RecordError):
+        model.pin_agreement_pct(0.2561, 0.0)
+
+
+def test_agreement_takes_ideal_weights_without_noise():
+    channel = flat_channel()
+    weights = adc.ideal_weights(1.0)
+    weights[9] *= 0.98
+    weights[8] *= 1.02
+    channel.adc.weights = weights
+    channel.adc.sampling_noise = channel.adc.comparator_noise = 2e-3
+    mismatched = int(channel.code(1e4, 8))
+    codes, differences = model.agreement(channel, [262, 921])
+    assert codes == [262, 921] and max(differences) == 0.0
+    assert mismatched != 262
 
 
 def test_ranging_check_of_an_ideal_channel():
@@ -131,7 +244,8 @@ def write_records(folder):
     (folder / "model_noise_comparator.txt").write_text(" onoise_total onoise_total\n 9.6e-03 9.6e-03\n")
     (folder / "model_gain_comparator.txt").write_text(
         " frequency vm(xcn.p2,xcn.n2)\n 1e3 120\n 2e3 120\n")
-    targets = [100.0625, 262.1875, 400.3125, 512.4375, 650.5625, 800.6875, 928.8125, 990.9375]
+    targets = [261.125, 512.375, 921.625, 262.375, 513.625, 922.875, 263.625, 514.875, 919.125,
+               264.875, 511.125, 920.375]
     transfer = adc.Adc(1.0, gain=1.01)
     conversion_record(folder / "model_adc.txt",
                       [(8, int(transfer.convert(code / 1024)), code / 1024) for code in targets])
@@ -153,8 +267,15 @@ def test_build_and_report_from_records(tmp_path, capsys):
     assert int(printed["code_9m_model"]) in (929, 930)
     assert float(printed["agreement_pct"]) < 0.2
     assert float(printed["ktc_noise_uv"]) == pytest.approx(54.0)
-    for name in ("cal_error_pct", "cal_error_pos_pct", "cal_error_neg_pct", "enob",
-                 "settle_worst", "ranges_revisited"):
+    assert float(printed["pin_agreement_10k_pct"]) == pytest.approx(
+        100 * abs(channel.pin_voltage(1e4, 8) / 0.2561 - 1), abs=1e-4)
+    assert float(printed["pin_agreement_pct"]) == max(float(printed["pin_agreement_10k_pct"]),
+                                                      float(printed["pin_agreement_9m_pct"]))
+    assert float(printed["reference_class_pct"]) == 0.1
+    assert float(printed["cal_error_pct"]) == max(float(printed["cal_error_pos_pct"]),
+                                                  float(printed["cal_error_neg_pct"]))
+    assert 0 < float(printed["reference_tolerance_stretch_pct"]) < float(printed["reference_tolerance_pct"])
+    for name in ("enob", "settle_worst", "ranges_revisited", "cal_points"):
         assert name in printed
 
 

@@ -111,25 +111,22 @@ def uncalibrated_errors(channel, resistances):
     return chosen, 100 * (read / chosen - 1)
 
 
-def calibrated_errors(channel, resistances):
-    """Resistance and signed error in percent after calibration, with the
-    comparator offset at plus and then minus 3 sigma, one pair of arrays
-    for each.
+def calibrated_errors(channel):
+    """Resistance and signed error in percent after calibration at every code
+    edge that the model bench searches, with the comparator offset at plus
+    and then minus 3 sigma, one pair of arrays for each.
 
-    The noise draws follow the model bench's own order, so that the worst
-    magnitude equals its cal_error_pct over the same sweep."""
+    The references and noise draws are the model bench's own, so that the
+    worst magnitude equals its cal_error_pct."""
     from fuksa import model
 
-    rng = np.random.default_rng(model.NOISE_SEED)
+    references = model.drawn_references()
     found = []
     for sign in (1, -1):
-        offset = sign * model.COMPARATOR_OFFSET
-        table = model.calibrate(channel, offset, rng)
-        pairs = model.settled_ranges(channel, resistances, offset)
-        chosen, ranges = resistances[pairs[:, 0]], pairs[:, 1]
-        codes = channel.code(chosen, ranges, "sensor", comparator_offset=offset, rng=rng)
-        read = np.array([table[k].resistance(code, channel.adc.vref) for code, k in zip(codes, ranges)])
-        found.append((chosen, 100 * (read / chosen - 1)))
+        resistances, _, errors = model.calibrated_points(channel, sign * model.COMPARATOR_OFFSET,
+                                                         model.noise_generator(sign), references)
+        order = np.argsort(resistances)
+        found.append((resistances[order], errors[order]))
     return found
 
 
@@ -194,7 +191,7 @@ def error_data(runs):
         folder = bench_folder(runs, "model", corner)
         channel = rebuild_channel(folder)
         before = uncalibrated_errors(channel, resistances)
-        after = calibrated_errors(channel, resistances)
+        after = calibrated_errors(channel)
 
         worst = max(float(np.max(np.abs(errors))) for _, errors in after)
         recorded = recorded_figure(folder, "cal_error_pct")
