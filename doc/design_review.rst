@@ -7,11 +7,12 @@ FUKSA Design Review Findings
 
 The plan was reviewed before design work by reviewers who had no part in it
 (R1 to R10), and read again after the first transistor chain converted and
-after its range rule and layout section were rewritten (R11 to R16). The
-table below lists each finding with its failing case, its severity, the
-fix that the design carries and the run or test that covers it. A run named
-as a bench is a row of ``signoff run signoff/fuksa.toml`` unless the table
-says that it was run by hand.
+after its range rule and layout section were rewritten (R11 to R16). A third
+reading of the landed channel, with its benches run outside CI, gave R17 to
+R25. The table below lists each finding with its failing case, its severity,
+the fix that the design carries and the run or test that covers it. A run
+named as a bench is a row of ``signoff run signoff/fuksa.toml`` unless the
+table says that it was run outside CI, with its command.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,9 @@ says that it was run by hand.
        M2S and M2R, so no switch carries the DAC current. The mux holds only
        sense switches of lvt devices.
      - dac bench at ss_0C_1v62, each output swept to 1.0 V on every range
-       (row dac_ratio). A 35 kOhm channel run at ss_0C_1v62, run by hand
-       outside CI with ``signoff sim``, settled at range 8 with code 898
+       (row dac_ratio). A 35 kOhm channel run at ss_0C_1v62, run outside CI
+       with ``signoff sim signoff/fuksa.toml channel --corner ss_0C_1v62
+       --at rsensor=35e3``, settled at range 8 with code 898
        (0.88 V on the pin) and read within 2.13 %.
    * - R2
      - Code 262 at range 8 selected range 9, code 0 at range 0 jumped by 9,
@@ -102,11 +104,13 @@ says that it was run by hand.
      - CI time did not close against 30 minutes with an analog 1 MHz clock.
      - serious
      - The clock runs inside the d_cosim model, so no analog node sees its
-       edges.
-     - The timed 9 MOhm channel run at ss_0C_1v62 and the timed CI run, both
-       in the README. A copy of that run with the clock as an analog pulse
-       through a bridge was run by hand outside CI. It gave the same
-       conversions in 986 s against 617 s with the clock inside the model.
+       edges. R19 later showed that the clock had cost nothing in the first
+       place, and that the bench's START pulse train took the steps.
+     - The timed CI run in the README. A copy of the 9 MOhm channel deck with
+       the clock as an analog pulse through a bridge, run outside CI with
+       ``signoff sim signoff/fuksa.toml channel --corner ss_0C_1v62 --at
+       rsensor=9e6`` on the first transistor chain, gave the same conversions
+       in 986 s against 617 s with the clock inside the model.
    * - R9
      - With the 2x multiplier a range 0 conversion outlasts a 1 kHz START.
      - moderate
@@ -176,8 +180,9 @@ says that it was run by hand.
      - moderate
      - The channel bench runs each resistance until a conversion reads a code
        that holds its range, at most six conversions, and fails otherwise.
-     - The channel bench at its named resistances. Runs by hand outside CI
-       with ``signoff sim`` at tt_27C_1v80 on the schematic took four
+     - The channel bench at its named resistances. Runs outside CI with
+       ``signoff sim signoff/fuksa.toml channel --corner tt_27C_1v80 --at
+       rsensor=R`` at tt_27C_1v80 on the schematic took four
        conversions at 1.07 MOhm (ranges 8, 0, 2, 3) and at 68.6 kOhm
        (ranges 0, 5, 6, 7), and three at 1 MOhm, where range 0 read 99.
    * - R16

@@ -233,3 +233,74 @@ neither is adopted.
   against 3.0 min at tt_27C_1v80).
 
 The overrun stands, written down in the README with what costs the time.
+
+1.23 Reference-side hold smaller than the top plate
+---------------------------------------------------
+
+The cdac's reference side held one 32 um x 32 um MIM against the top
+plate's 1,025 units of 1 um x 1 um. The kit widens each side of a MIM by
+sw_cap_mim_dw, so the small units give more capacitance per area, and the
+hold was 10 % to 34 % smaller than the top plate over the corners. The
+preamps' turn-on charge and the switch injection then moved the two inputs
+unequally, and the model's ADC transient found an offset of -2.81 LSB,
+-2.96 LSB and -1.65 LSB at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98. The
+reference side is now 1,025 of the same units behind the same switch, and
+both read nodes are on the units' top plates. The same transient gives
+-0.62 LSB, +0.04 LSB and -0.81 LSB.
+
+1.24 DAC current not settled at the 16-cycle floor
+--------------------------------------------------
+
+A switching bench (bias, drive and extracted array) found the output
+current 0.064 % to 0.083 % above its settled value 16 us after a SELREF
+change on range 8, against the project's limit of 0.05 %. The gate lines put
+about 1.4 pC on VB, which rose 52 mV to 71 mV, and the single 2 uA leg of
+the VB generator brought it back with a time constant of about 6 us. The
+replica cells share VB, so the replica loop pulled VC down during the kick
+and left it about 0.13 mV low when VB returned, to recover with the loop's
+own time constant of about 15 us. The VB generator is now four copies of
+the leg, which keep VB where it was and cut its time constant to 1.3 us to
+1.8 us. The worst error is now 0.029 %. Two other ways were tried and
+dropped: one wider diode moved VB by 38 mV to 62 mV at ff_70C_1v98, which
+shifts the cascode headroom and leakage that the budgets rest on. The extra
+6 uA raise the channel's power from 66.9 uW to 77.8 uW at tt_27C_1v80.
+
+1.25 Ringing in the current probes of the switching bench
+---------------------------------------------------------
+
+The first switching deck showed 60 nA to 160 nA on the unselected output
+and errors of tenths of a percent that changed with the step cap, while VB
+and VC agreed to five digits. The trapezoidal rule left a ringing error on
+the capacitor currents after each edge. The deck uses Gear integration,
+after which the current read by each zero-volt source equals V/R on its
+pin, and the post script refuses a record whose settled window still moves.
+
+1.26 Sequencing slips passed the logic bench
+--------------------------------------------
+
+The logic bench compared the control outputs only at chosen edges, and no
+case changed an input while a conversion ran. Copies of the RTL with the
+groups switched on again during the trials, with SELREF following its pin
+through the conversion, or with one more warm-up cycle before the first
+LATCH each gave no failure. The bench now holds a reference sequence of
+every output and compares it after every clock edge, and its cases change
+sel_ref, range_in, settle and force_range in each phase of a conversion.
+The RTL needed no change.
+
+1.27 Clock tree root over a fanout limit of 10
+----------------------------------------------
+
+The kit's Liberty sets no fanout limit, so the flow bench's fanout count
+needs one from the SDC. With 10, the clock tree root that the stock tree
+builder places (16 clkbuf_16 loads) was the one violator at both corners,
+while its slew and capacitance stayed within the kit's limits. The limit is
+16, with the reason in the SDC.
+
+1.28 Calibrated error searched coarser than a code
+--------------------------------------------------
+
+The model searched the calibrated error at 300 resistances 2.3 % apart,
+wider than one code on the upper ranges, and a sweep of 30,000 points found
+up to 0.13 % more (ff_70C_1v98, +12 mV). The search now takes both sides of
+every code edge of every range at which the code holds, and each offset
+sign draws its noise from its own generator.
