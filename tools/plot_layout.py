@@ -8,6 +8,8 @@ import sys
 
 import klayout.lay as lay
 
+from png_text import add_text
+
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # drawing layers shown, as GDS layer and datatype
@@ -44,6 +46,9 @@ def main(gds, png):
     box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
     width = int(HEIGHT * box.width() / box.height())
     view.save_image_with_options(png, width, HEIGHT, 0, 1, 0, box, False)
+    add_text(png, "Description",
+             "The DAC array as drawn by layout/fuksa_dac_array.tcl (make layout), "
+             "pictured from its GDS by tools/plot_layout.py (make layout-png)")
 
 
 if __name__ == "__main__":
