@@ -3,10 +3,14 @@
 // ============================================================================
 `timescale 100ns / 100ns
 
-// The 1 MHz clock is made here, so that no analog node carries its edges.
-// The Icarus shim reports an error whenever ngspice backs up by more than one
-// time unit after a rejected step, so the unit is 100 ns and the benches cap
-// the analog step at 100 ns. Every event of the logic falls on a clock edge.
+// The 1 MHz clock is made here. d_cosim shortens an analog step only when an
+// output changes, so the clock costs no steps while a range settles.
+// ngspice runs the logic up to every converged step before it judges that
+// step's error, and the Icarus shim reports a time reversal when a rejected
+// step then lands more than one time unit (100 ns) behind the logic. Every
+// output changes on a clock edge, and fuksa_ctrl.spice puts an analog
+// breakpoint less than 100 ns before each such edge.
+
 // The code bus is left out because ngspice's Icarus shim hangs on an output
 // vector wider than 32 bits. The trial bits hold the code while done is high.
 module fuksa_ctrl_cosim (
