@@ -28,10 +28,18 @@ Csensor sensor  0       3p
 Rref    refres  0       35k
 Cref    refres  0       3p
 
-* Logic inputs with real edges through a source resistance
-Vstart  start_s 0       PULSE(0 {vdd} 2u 5n 5n 2u 8u)
-Rstart  start_s start   1k
-Cstart  start   0       50f
+* Host START, the first from a pulse and each later one 1.4 us after DONE
+* rises, through an RC and two kit gates. A free-running START train would
+* cut the step at every edge while a range settles.
+Vfirst  first_s 0       PWL(0 0 2u 0 2.005u {vdd} 4u {vdd} 4.005u 0)
+Rfirst  first_s first   1k
+Cfirst  first   0       50f
+Rhost   done    host    100k
+Chost   host    0       20p
+Xhostor first host 0 0 VDD VDD start_n sky130_fd_sc_hd__nor2_1
+Xhostinv start_n 0 0 VDD VDD start sky130_fd_sc_hd__inv_1
+
+* Other logic inputs
 Vrst    rst_n   0       PWL(0 0 0.5u 0 0.51u {vdd})
 Vforce  force   0       PWL(0 {vdd} 6u {vdd} 6.01u 0)
 Vrin3   rin3    0       {start_high * vdd}
@@ -52,13 +60,27 @@ Xlogic rst_n start low force low low low rin3 low low comp
 
 * The run pauses at every DONE edge and stops after the first conversion that
 * holds its range, or after six. The stop time only bounds six conversions on
-* range 0. The result is read 0.5 us after DONE rises, when the bits are settled.
+* range 0. The result is read 0.5 us after DONE rises, when the bits are settled
+* and before the host raises START again.
 .control
 set wr_singlescale
 set wr_vecnames
+
+* step cap and tolerance
+* The logic's step guards in fuksa_ctrl.spice keep every output change clear
+* of a time reversal, so the step may reach 0.3 us while a range settles. The
+* convergence runs (make convergence) set the two variables below.
+set step_cap = 0.3u
+if $?convergence_step_cap
+  set step_cap = $convergence_step_cap
+end
+if $?convergence_reltol
+  option reltol = $convergence_reltol
+end
+
 let count = 0
 stop when v(done) > 0.9
-tran 0.2u 3.3m 0 0.1u
+tran 0.2u 3.3m 0 $step_cap
 while count < 6
   let last = length(time) - 1
   if time[last] > 3.29m
@@ -95,6 +117,9 @@ while count < 6
   stop when v(done) > 0.9
   resume
 end
+let steps = length(time)
+echo steps = $&steps
+rusage time
 wrdata channel.txt done over range0 range1 range2 range3 bit0 bit1 bit2 bit3 bit4 bit5 bit6
 + bit7 bit8 bit9 track sample sensor v(xchannel.vb)
 .endc

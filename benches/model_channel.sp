@@ -29,10 +29,17 @@ Csensor sensor  0       3p
 Rref    refres  0       35k
 Cref    refres  0       3p
 
-* Logic inputs with real edges through a source resistance
-Vstart  start_s 0       PULSE(0 {vdd} 2u 5n 5n 2u 32u)
-Rstart  start_s start   1k
-Cstart  start   0       50f
+* Host START, the first from a pulse and the second 1.4 us after DONE rises,
+* through an RC and two kit gates, as in the channel bench
+Vfirst  first_s 0       PWL(0 0 2u 0 2.005u {vdd} 4u {vdd} 4.005u 0)
+Rfirst  first_s first   1k
+Cfirst  first   0       50f
+Rhost   done    host    100k
+Chost   host    0       20p
+Xhostor first host 0 0 VDD VDD start_n sky130_fd_sc_hd__nor2_1
+Xhostinv start_n 0 0 VDD VDD start sky130_fd_sc_hd__inv_1
+
+* Other logic inputs
 Vrst    rst_n   0       PWL(0 0 0.5u 0 0.51u {vdd})
 Vforce  force   0       {vdd}
 Vrin3   rin3    0       PWL(0 {vdd} {tchange} {vdd} {tchange+10n} 0)
@@ -51,11 +58,26 @@ Xlogic rst_n start low force low low low rin3 low low comp
 + v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9)
 + v(track) v(sample) v(sensor)
 
-* The second conversion ends near 561 us, and the next START comes at 578 us.
+* The run stops 0.5 us after the second DONE rises, before the host starts a
+* third conversion. The stop time only bounds the two conversions.
+* The step cap is the channel bench's, which the logic's step guards allow.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2u 570u 0 0.1u
+stop when v(done) > 0.9
+tran 0.2u 600u 0 0.3u
+delete all
+stop when v(done) < 0.9
+resume
+delete all
+stop when v(done) > 0.9
+resume
+let later = time[length(time) - 1] + 0.5u
+delete all
+stop when time > $&later
+resume
+let steps = length(time)
+echo steps = $&steps
 wrdata model_channel.txt done over range0 range1 range2 range3 bit0 bit1 bit2 bit3 bit4
 + bit5 bit6 bit7 bit8 bit9 track sample sensor
 .endc

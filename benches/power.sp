@@ -25,7 +25,8 @@ Csensor sensor  0       3p
 Rref    refres  0       35k
 Cref    refres  0       3p
 
-* START at 1 kHz with real edges through a source resistance
+* START at 1 kHz with real edges through a source resistance, the rate at
+* which the power row is stated
 Vstart  start_s 0       PULSE(0 {vdd} 5u 5n 5n 2u 1m)
 Rstart  start_s start   1k
 Cstart  start   0       50f
@@ -44,10 +45,15 @@ Xlogic rst_n start low high low low low high low low comp
 
 .save i(vdd) i(vvref)
 
+* The step cap is 1 us, because between conversions nothing moves and the
+* logic's step guards keep every output change apart from the large steps.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5u 1.01m 0 0.1u
+tran 0.5u 1.01m 0 1u
+let steps = length(time)
+echo steps = $&steps
+rusage time
 wrdata power.txt i(vdd) i(vvref)
 .endc
 
