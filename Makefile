@@ -15,7 +15,7 @@ RUNS      ?= $(BUILD)/signoff
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists layout layout-png plots rtl python-packages test test-ci signoff crossings mismatch clean
+.PHONY: all netlists layout layout-png plots rtl python-packages test test-ci signoff crossings mismatch convergence clean
 
 all: netlists layout rtl python-packages
 
@@ -111,6 +111,18 @@ mismatch: all
 	    --out $(RUNS)/mismatch_dac -j $(JOBS)
 	signoff sim signoff/fuksa.toml comparator --corner $(EXTREMES) --samples 30 \
 	    --out $(RUNS)/mismatch_comparator -j $(JOBS)
+
+# The 10 kOhm and 9 MOhm channel runs with CI's settings and again with
+# reltol=1e-4 and half the step cap. Any code that moves fails the target.
+CORNERS := tt_27C_1v80,ss_0C_1v62,ff_70C_1v98
+
+convergence: all
+	signoff sim signoff/fuksa.toml channel --corner $(CORNERS) --at rsensor=1e4,9e6 \
+	    --out $(RUNS)/convergence_ci -j $(JOBS)
+	signoff sim corners/convergence.toml channel --corner $(CORNERS) --at rsensor=1e4,9e6 \
+	    --out $(RUNS)/convergence_tight -j $(JOBS)
+	$(PYTHON) -m fuksa.convergence $(RUNS)/convergence_ci $(RUNS)/convergence_tight \
+	    $(RUNS)/convergence.md
 
 clean:
 	rm -rf $(BUILD)
