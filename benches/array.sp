@@ -16,7 +16,7 @@ FUKSA array bench: level ratios of the drawn array from 0 to 1.0 V
 Vdd   vdd 0 {vdd}
 Vss   vss 0 0
 Ibias vdd ibias 1u
-Rbias ibias 0 100meg
+Rbias vdd ibias 100meg
 
 * controls, through a 1 kOhm source resistance
 Ven0 en0_s 0 0
@@ -90,5 +90,6 @@ foreach output 0 1
     end
   end
 end
+rusage time
 .endc
 .end

@@ -85,5 +85,6 @@ foreach output 0 1
     end
   end
 end
+rusage time
 .endc
 .end

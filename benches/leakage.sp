@@ -61,5 +61,6 @@ dc vouts 0 1.0 0.05
 wrdata leakage_outs.txt i(vouts)
 dc voutr 0 1.0 0.05
 wrdata leakage_outr.txt i(voutr)
+rusage time
 .endc
 .end
