@@ -36,8 +36,8 @@ Ren8 en8_s en8 1k
 Rsel sel_s sel 1k
 
 * pins held by the sweep sources, the unselected one at 0 V
-Vouts outs 0 0
-Voutr outr 0 0
+Vouts outs 0 0 ac 0
+Voutr outr 0 0 ac 0
 
 * device under test
 Xbias ibias vc vb vcm vnb vdd vss fuksa_bias
@@ -91,5 +91,29 @@ foreach output 0 1
     end
   end
 end
+
+* Admittance into each output on range 0 at 0.9 V and 1 kHz, the range whose
+* window is longest against its time constant. A cell switched to the
+* output adds its switch's channel, about 1.4 fF, so range 5 (the last whose
+* window is under 10 time constants) sees 0.04 pF more than range 0.
+foreach k 1 2 3 4 5 6 7 8
+  alter ven$k dc = 0
+end
+alter voutr dc = 0.9
+alter voutr acmag = 1
+ac lin 1 1k 1k
+let re = real(-i(voutr))
+let im = imag(-i(voutr))
+wrdata model_admittance_outr.txt re im
+
+alter voutr dc = 0
+alter voutr acmag = 0
+alter vsel dc = 0
+alter vouts dc = 0.9
+alter vouts acmag = 1
+ac lin 1 1k 1k
+let re = real(-i(vouts))
+let im = imag(-i(vouts))
+wrdata model_admittance_outs.txt re im
 .endc
 .end

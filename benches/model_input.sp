@@ -17,7 +17,7 @@ Ribias vdd    ibias  100meg
 Vsen   sensor_s 0      0 ac 1
 Rsen   sensor_s sensor 10k
 Csen   sensor   0      3p
-Vref   refres_s 0      0
+Vref   refres_s 0      0 ac 0
 Rref   refres_s refres 35k
 Cref   refres   0      3p
 
@@ -34,9 +34,12 @@ Rsmp   sample_s sample 1k
 Rpre   preen_s  preen  1k
 Rhigh  high_s   high   1k
 
-* ADC front end as in the analog top, with its wire loads
+* ADC front end as in the analog top, with its wire loads. The 0 V sources
+* carry the current into the front end for its admittance.
+Vpsen  sensor   sensor_in  0
+Vpref  refres   refres_in  0
 Xbias ibias vc vb vcm vnb vdd 0 fuksa_bias
-Xmux sensor refres adcin sel track vdd 0 fuksa_mux
+Xmux sensor_in refres_in adcin sel track vdd 0 fuksa_mux
 Xcdac adcin top refside vref vcm track sample
 + low low low low low low low low low high vdd 0 fuksa_cdac
 Xcomp refside top vnb preen low comp vdd 0 fuksa_comparator
@@ -70,6 +73,15 @@ set vhigh = "$&high"
 dc vsen 0 1.0 0.1
 wrdata model_load_sensor.txt v(sensor) i(vsen) i(vref)
 
+* Admittance into the front end at 0.9 V, near the top of a range where
+* the pin settles slowest. At 1 kHz the VCM decoupling holds the top plate,
+* as it does over the settling time constant of about 70 us.
+alter vsen dc = 0.9
+ac lin 1 1k 1k
+let re = real(i(vpsen) / v(sensor))
+let im = imag(i(vpsen) / v(sensor))
+wrdata model_admittance_sensor.txt re im
+
 * The sampled noise is the noise of the held charge in the tracking state.
 * ngspice has no periodic noise analysis, so this is an estimate.
 alter vsen dc = 0.5
@@ -89,5 +101,13 @@ alter vsen dc = 0
 alter vsel dc = $vhigh
 dc vref 0 1.0 0.1
 wrdata model_load_refres.txt v(refres) i(vref) i(vsen)
+
+alter vsen acmag = 0
+alter vref dc = 0.9
+alter vref acmag = 1
+ac lin 1 1k 1k
+let re = real(i(vpref) / v(refres))
+let im = imag(i(vpref) / v(refres))
+wrdata model_admittance_refres.txt re im
 .endc
 .end

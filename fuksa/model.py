@@ -3,7 +3,10 @@
 # ============================================================================
 """Simulates the blocks at the corner that signoff gives, builds the channel
 model from those runs and prints its figures, among them the calibrated
-error, the ENOB and the agreement with two whole-channel conversions."""
+error, the ENOB and the agreement with two whole-channel conversions.
+
+Every conversion of the model samples its pin at the end of the range's
+settling window, starting from 0 V as a pin that the DAC has left off."""
 
 import os
 import sys
@@ -46,9 +49,11 @@ CHANGE_POINTS = 40
 AGREEMENT = ((1e4, 8), (9e6, 0))
 
 DAC_RECORDS = (["model_off_outs.txt", "model_off_outr.txt"]
-               + ["model_%s_%d.txt" % (output, k) for output in ("outs", "outr") for k in range(9)])
+               + ["model_%s_%d.txt" % (output, k) for output in ("outs", "outr") for k in range(9)]
+               + ["model_admittance_outs.txt", "model_admittance_outr.txt"])
 INPUT_RECORDS = ["model_load_sensor.txt", "model_load_refres.txt", "model_noise_sampling.txt",
-                 "model_noise_comparator.txt", "model_gain_comparator.txt"]
+                 "model_noise_comparator.txt", "model_gain_comparator.txt",
+                 "model_admittance_sensor.txt", "model_admittance_refres.txt"]
 COMPARATOR_NODE = "vm(xcn.p2,xcn.n2)"
 
 
@@ -104,8 +109,8 @@ def edge_points(channel, offset):
     code holds.
 
     The error of a reading is largest at the ends of a code's span, and the
-    ADC's transitions can only lie where the input meets the sum of the
-    weights of some code, so these points hold the noiseless worst."""
+    ADC's transitions can only lie where the sampled input meets the sum of
+    the weights of some code, so these points hold the noiseless worst."""
     converter = channel.adc
     codes = np.arange(1, adc_model.CODES)
     bits = (codes[:, None] >> np.arange(adc_model.BITS)) & 1
@@ -116,7 +121,7 @@ def edge_points(channel, offset):
     resistances, ranges = [], []
     for range_index in range(settling.RANGES):
         current = output.current(range_index, voltages) - load.current(voltages)
-        edges = voltages[current > 0] / current[current > 0]
+        edges = channel.resistance_at(voltages[current > 0], range_index)
         found = np.concatenate([edges * (1 - EDGE_STEP), edges * (1 + EDGE_STEP), [LOWEST, HIGHEST]])
         found = found[(found >= LOWEST) & (found <= HIGHEST)]
         resistances.append(found)
@@ -339,7 +344,7 @@ def report(channel, residual, transistor_codes, transistor_pins):
     for (resistance, range_index), model_code, code, pin, difference in zip(
             AGREEMENT, model_codes, transistor_codes, transistor_pins, differences):
         label = "10k" if resistance < 1e5 else "9m"
-        model_pin = float(channel.pin_voltage(resistance, range_index))
+        model_pin = float(channel.sampled_voltage(resistance, range_index))
         pin_differences.append(pin_agreement_pct(model_pin, pin))
         figures += [
             ("code_%s_model" % label, "%d", model_code),
@@ -351,6 +356,17 @@ def report(channel, residual, transistor_codes, transistor_pins):
         ]
     figures.append(("agreement_pct", "%.4f", max(differences)))
     figures.append(("pin_agreement_pct", "%.4f", max(pin_differences)))
+
+    # settling of the pin at 9 MOhm on range 0
+    resistance, range_index = AGREEMENT[1]
+    settled = float(channel.pin_voltage(resistance, range_index))
+    figures += [
+        ("pin_capacitance_pf", "%.4f", channel.pin_capacitance("sensor") * 1e12),
+        ("refres_capacitance_pf", "%.4f", channel.pin_capacitance("refres") * 1e12),
+        ("tau_9m_us", "%.3f", float(channel.time_constant(resistance, range_index)) * 1e6),
+        ("pin_9m_remaining_pct", "%.4f",
+         100 * (1 - float(channel.sampled_voltage(resistance, range_index)) / settled)),
+    ]
 
     # calibrated error, comparator offset at plus and minus 3 sigma
     references = drawn_references()

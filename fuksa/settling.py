@@ -2,7 +2,8 @@
 # settling.py             Range settling of the model through the logic's rule
 # ============================================================================
 """Runs the range rule of the logic (fuksa.ranging) on tables of codes, one
-row a case and one column a range, for many cases at once."""
+row a case and one column a range, for many cases at once, and gives the
+settling window that the logic allows each range."""
 
 from dataclasses import dataclass
 
@@ -14,11 +15,32 @@ RANGES = ranging.TOP_RANGE + 1
 CODES = ranging.TOP_CODE + 1
 MAX_CONVERSIONS = 10
 
+CLOCK_PERIOD   = 1e-6
+FLOOR_CYCLES   = 16
+RANGE_0_CYCLES = 512
+
 NEXT_RANGE = np.array([[ranging.next_range(code, k) for k in range(RANGES)] for code in range(CODES)])
 HOLDS = NEXT_RANGE == np.arange(RANGES)
 HOLDS[ranging.OVER_RANGE_CODE:] = False
 
 
+def window(range_index, multiplier=1):
+    """Time from the DAC turning on to SAMPLE falling, in seconds.
+
+    The logic counts max(16, 512 / 2^k) clock cycles on range k, times the
+    multiplier that its settle input selects (1, 2, 4 or 8)."""
+    range_index = np.asarray(range_index)
+    if np.any((range_index < 0) | (range_index >= RANGES)):
+        raise ValueError("range outside 0 to 8")
+    if multiplier not in (1, 2, 4, 8):
+        raise ValueError("settling multiplier %r is not 1, 2, 4 or 8" % (multiplier,))
+    cycles = np.maximum(FLOOR_CYCLES, RANGE_0_CYCLES / 2.0 ** range_index)
+    return cycles * multiplier * CLOCK_PERIOD
+
+
+# ----------------------------------------------------------------------------
+# Range rule on code tables
+# ----------------------------------------------------------------------------
 @dataclass
 class Settling:
     conversions: np.ndarray  # to the first that holds its range, MAX_CONVERSIONS + 1 if none

@@ -1,6 +1,7 @@
 # ============================================================================
 # test_model.py           Model bench from records, without ngspice
 # ============================================================================
+import math
 import os
 import subprocess
 import sys
@@ -18,15 +19,18 @@ UNIT = 100e-9
 VDD = 1.8
 
 
-def flat_output(unit=UNIT, scale=None):
+def flat_output(unit=UNIT, scale=None, capacitance=0.0):
     scale = np.ones(9) if scale is None else scale
     cells = 2 ** np.arange(9)
-    return levels.Output(VOLTAGES, np.outer(cells * scale, np.full(11, unit)), np.zeros(11))
+    return levels.Output(VOLTAGES, np.outer(cells * scale, np.full(11, unit)), np.zeros(11), capacitance)
 
 
-def flat_channel(reference_scale=None):
-    load = levels.InputLoad(VOLTAGES, np.zeros(11), np.zeros(11))
-    return Channel({"sensor": flat_output(), "refres": flat_output(scale=reference_scale)},
+def flat_channel(reference_scale=None, capacitance=0.0):
+    """Ideal levels, with the given capacitance on each pin beside the 3.1 pF
+    of sensor and wire."""
+    load = levels.InputLoad(VOLTAGES, np.zeros(11), np.zeros(11), 0.0)
+    return Channel({"sensor": flat_output(capacitance=capacitance),
+                    "refres": flat_output(scale=reference_scale, capacitance=capacitance)},
                    {"sensor": load, "refres": load}, adc.Adc(1.0), VDD)
 
 
@@ -46,9 +50,12 @@ def test_an_ideal_channel_calibrates_to_quantization():
     assert range_index == 8
 
 
-def test_dense_sweep_finds_no_worse_point_than_the_edges():
-    # A 300-point sweep steps 2.3 %, wider than a code, and misses the edge
-    channel = flat_channel()
+@pytest.mark.parametrize("capacitance", [0.0, 9e-12])
+def test_dense_sweep_finds_no_worse_point_than_the_edges(capacitance):
+    # A 300-point sweep steps 2.3 %, wider than a code, and misses the edge.
+    # With 12.1 pF on the pin a range's top samples 0.9 % low, so edges
+    # placed on the settled voltage would miss the ones that the codes have.
+    channel = flat_channel(capacitance=capacitance)
     for offset in (-12e-3, 12e-3):
         error, _, _ = model.calibrated_error(channel, offset)
         found = model.calibrate(channel, offset)
@@ -59,10 +66,14 @@ def test_dense_sweep_finds_no_worse_point_than_the_edges():
             codes = channel.code(chosen, ranges, "sensor", comparator_offset=offset)
             swept = np.max(np.abs(model.signed_errors(channel, found, (chosen, ranges, codes))))
             assert swept <= error + 1e-9
-            if points == 300:
+            if points == 300 and capacitance == 0:
                 assert swept < error - 0.03
-            else:
+            elif capacitance == 0:
                 assert swept > error - 0.02
+            else:
+                # within one sweep step (0.034 %) of the edge's error
+                step = 100 * (resistances[1] / resistances[0] - 1)
+                assert error - step < swept
 
 
 def test_edge_points_sit_on_both_sides_of_every_held_code_edge():
@@ -226,6 +237,10 @@ def write_kit(folder):
     return str(header)
 
 
+# DAC outputs and front end on each pin, 7.5 pF on SENSOR and 7.7 pF on REFRES
+ADMITTANCES = {"outs": 1.4e-12, "outr": 1.5e-12, "sensor": 3.0e-12, "refres": 3.1e-12}
+
+
 def write_records(folder):
     """Every record of the bench for a channel with 1 % of ADC gain error."""
     cells = 2 ** np.arange(9)
@@ -240,6 +255,9 @@ def write_records(folder):
         lines = [" v-sweep  " + columns] + [" %.3f  %.3f  %.4e  %.4e" % (volts, volts, -2e-12, 1e-12)
                                             for volts in VOLTAGES]
         (folder / ("model_load_%s.txt" % pin)).write_text("\n".join(lines) + "\n")
+    for name, capacitance in ADMITTANCES.items():
+        (folder / ("model_admittance_%s.txt" % name)).write_text(
+            " frequency  re  im\n 1e3  3e-11  %.10e\n" % (2 * math.pi * 1e3 * capacitance))
     (folder / "model_noise_sampling.txt").write_text(" onoise_total onoise_total\n 5.4e-05 5.4e-05\n")
     (folder / "model_noise_comparator.txt").write_text(" onoise_total onoise_total\n 9.6e-03 9.6e-03\n")
     (folder / "model_gain_comparator.txt").write_text(
@@ -268,7 +286,15 @@ def test_build_and_report_from_records(tmp_path, capsys):
     assert float(printed["agreement_pct"]) < 0.2
     assert float(printed["ktc_noise_uv"]) == pytest.approx(54.0)
     assert float(printed["pin_agreement_10k_pct"]) == pytest.approx(
-        100 * abs(channel.pin_voltage(1e4, 8) / 0.2561 - 1), abs=1e-4)
+        100 * abs(channel.sampled_voltage(1e4, 8) / 0.2561 - 1), abs=1e-4)
+
+    # 9 MOhm and 7.5 pF leave exp(-512 / 67.5) of the step at SAMPLE
+    assert float(printed["pin_capacitance_pf"]) == pytest.approx(7.5, abs=1e-4)
+    assert float(printed["refres_capacitance_pf"]) == pytest.approx(7.7, abs=1e-4)
+    assert float(printed["tau_9m_us"]) == pytest.approx(67.5, abs=1e-3)
+    assert float(printed["pin_9m_remaining_pct"]) == pytest.approx(0.0508, abs=1e-4)
+    settled = float(channel.pin_voltage(9e6, 0))
+    assert float(printed["pin_9m_model_mv"]) == pytest.approx(1e3 * settled * (1 - 5.0792e-4), abs=1e-3)
     assert float(printed["pin_agreement_pct"]) == max(float(printed["pin_agreement_10k_pct"]),
                                                       float(printed["pin_agreement_9m_pct"]))
     assert float(printed["reference_class_pct"]) == 0.1
@@ -300,6 +326,16 @@ def test_missing_or_garbled_records_fail(tmp_path):
     (tmp_path / "model_outr_6.txt").write_text(" v-sweep  i(voutr)\n 0.0  1e-7\n 0.1  nan\n")
     with pytest.raises(RecordError):
         build()
+
+    for name in ADMITTANCES:
+        write_records(tmp_path)
+        (tmp_path / ("model_admittance_%s.txt" % name)).unlink()
+        with pytest.raises(RecordError, match="admittance"):
+            build()
+        write_records(tmp_path)
+        (tmp_path / ("model_admittance_%s.txt" % name)).write_text(" frequency  re  im\n 1e3  3e-11  1.9e-8 4\n")
+        with pytest.raises(RecordError, match="admittance"):
+            build()
 
 
 def test_forced_conversions_must_be_the_two_ranges(tmp_path):

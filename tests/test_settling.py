@@ -2,8 +2,9 @@
 # test_settling.py        Vectorised range settling against the logic's rule
 # ============================================================================
 import numpy as np
+import pytest
 
-from fuksa import ranging, settling
+from fuksa import logic, ranging, settling
 
 
 def table(resistances, level_error=0.0, offset=0.0):
@@ -65,3 +66,27 @@ def test_change_of_resistance_counts_from_the_change():
     # any start, which leave 10k on range 8 and 9M on range 0
     assert counts.tolist() == [1, 2, 3, 1]
     assert not revisited.any()
+
+
+# ----------------------------------------------------------------------------
+# Settling window
+# ----------------------------------------------------------------------------
+def test_window_known_answers():
+    assert settling.window(0) == pytest.approx(512e-6, rel=1e-12)
+    assert settling.window(4) == pytest.approx(32e-6, rel=1e-12)
+    assert settling.window([5, 8]) == pytest.approx([16e-6, 16e-6], rel=1e-12)
+    assert settling.window(0, 8) == pytest.approx(4096e-6, rel=1e-12)
+    assert settling.window(8, 2) == pytest.approx(32e-6, rel=1e-12)
+
+
+def test_window_is_the_logic_count():
+    for range_index in range(9):
+        for settle in range(4):
+            assert settling.window(range_index, 2 ** settle) == pytest.approx(
+                logic.settle_cycles(range_index, settle) * 1e-6, rel=1e-12)
+
+
+def test_window_refuses_what_the_logic_cannot_count():
+    for range_index, multiplier in ((9, 1), (-1, 1), (0, 3), (0, 16)):
+        with pytest.raises(ValueError):
+            settling.window(range_index, multiplier)
