@@ -135,13 +135,21 @@ Temperature              0 C to 70 C
 Corners                  tt_27C_1v80, ss_0C_1v62 (high R and C),
                          ff_70C_1v98 (low R and C)
 VREF                     1.0 V through 20 Ohm
-IBIAS                    1 uA from a current source with 100 MOhm in parallel
+IBIAS                    1 uA within 1 %, from a current source with
+                         100 MOhm in parallel
 Sensor                   10 kOhm to 9 MOhm with 3 pF on the pin
 Reference pin            35 kOhm with 3 pF while the sensor is read
 Clock                    1 MHz
-START                    Through 1 kOhm with 50 fF and 5 ns edges, 1 kHz in
-                         the power bench
+START                    One pulse per conversion, given by the host after
+                         DONE rises, 1 kHz in the power bench
 =======================  ==================================================
+
+Every DAC level is a copy of IBIAS, so the unit current follows IBIAS one
+for one, and an IBIAS error of 1 % adds 1 % to every reading before
+calibration. The host calibration removes it with the level errors, as long
+as IBIAS holds its value between the calibration and the reading. The
+benches' 100 MOhm across the 1 uA source raises the current that reaches
+the pin by about 1 %, which is part of every figure of section 4.
 
 4. Characteristics
 ==================
@@ -463,7 +471,28 @@ N + 12      PREEN falls. code, range and over are set and DONE rises
 ==========  ==================================================================
 
 DONE therefore rises N + 14 to N + 15 cycles after START. A START edge that
-arrives while a conversion runs is ignored.
+arrives while a conversion runs is ignored. The diagram shows one conversion,
+one character a half cycle, with the settling window shortened.
+
+::
+
+    cycle      -2  -1   0   1  ..  N  N+1 N+2 N+3 N+4 ..  N+11 N+12
+    CLK      _-_-_-_-_-_-_-_-_- .. _-_-_-_-_-_-_-_-_-_- .. _-_-_-_-_-_
+    START    _----------_______ .. ___________________ .. ___________
+    DONE     -------____________ .. ___________________ .. _______----
+    EN[k:0]  _______------------ .. -----______________ .. ___________
+    SELREF   _______------------ .. ------------------- .. -----------  (sel_ref = 1)
+    TRACK    _______------------ .. -----______________ .. ___________
+    SAMPLE   _______------------ .. -__________________ .. ___________
+    PREEN    ___________________ .. -------------------- .. -------____
+    LATCH    ___________________ .. ______-_-_-_-_-_-_- .. -_-_-______
+    BIT[9:0] xxxxxxx 1000000000  ..  1000000000 | trial 9 .. trial 0 | code
+
+SELREF takes sel_ref at the start of a conversion and holds it until the
+next one, so a change of sel_ref, range_in, force_range or settle during a
+conversion takes effect at the next conversion. The host gives START as one
+pulse per conversion, high for at least one clock period, and reads code,
+range and over while DONE is high.
 
 5.2 Settling time
 -----------------

@@ -304,3 +304,20 @@ wider than one code on the upper ranges, and a sweep of 30,000 points found
 up to 0.13 % more (ff_70C_1v98, +12 mV). The search now takes both sides of
 every code edge of every range at which the code holds, and each offset
 sign draws its noise from its own generator.
+
+1.29 Model sampled a pin that had not settled
+---------------------------------------------
+
+The model took the DC solution of each pin as its sampled voltage. On range
+0 the transistor pin at 9 MOhm still lay 0.046 % (tt_27C_1v80) to 0.095 %
+(ss_0C_1v62) short of it when SAMPLE fell, with a time constant of 68 us to
+75 us (7.5 pF to 8.4 pF on the pin, most of it the tracking cdac), so the
+project's pin agreement row passed at ss_0C_1v62 with 0.0959 % against
+0.1 %. The model bench now measures the capacitance of the DAC outputs and
+of the tracking front end with one AC point each, and the model samples
+V_dc - (V_dc - V_start) x exp(-T / tau) at the end of the settling window.
+The pin agreement at ss_0C_1v62 is 0.0148 %. The first version treated a
+pin clamped at VDD like any other pin, with the DAC's zero conductance above
+the sweep, and sampled 9 MOhm on range 8 at 0.79 V, a code that would hold
+range 8. A pin whose settled voltage is VDD is now held at VDD, and the
+conductance is taken inside the sweep only.
