@@ -53,10 +53,11 @@ def channel_power(times, vdd_current, vref_current, vdd, vref, start):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     times, vdd_current, vref_current = load_currents(os.path.join(folder, "power.txt"))
+    start = 5e-6
     watts = channel_power(times, vdd_current, vref_current,
-                          environment("SIGNOFF_VDD"), environment("SIGNOFF_VREF"),
-                          start=5e-6)
+                          environment("SIGNOFF_VDD"), environment("SIGNOFF_VREF"), start)
     print("power_uw = %.3f" % (watts * 1e6))
+    print("vref_current_na = %.4g" % (1e9 * average(times, vref_current, start, start + FRAMES * FRAME)))
 
 
 if __name__ == "__main__":

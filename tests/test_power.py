@@ -42,3 +42,15 @@ def test_short_missing_and_garbled_records_fail(tmp_path):
         power.load_currents(str(garbled))
     with pytest.raises(RecordError):
         power.average([0.0, 1e-3], [1.0, 1.0], 0.0, 2e-3)
+
+
+def test_main_prints_the_vref_current(tmp_path, monkeypatch, capsys):
+    record = tmp_path / "power.txt"
+    record.write_text("time i(vdd) i(vvref)\n0 -3e-05 -2e-09\n1.1e-3 -3e-05 -2e-09\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    power.main()
+    printed = capsys.readouterr().out
+    assert "power_uw = 54.002" in printed
+    assert "vref_current_na = 2\n" in printed
