@@ -17,6 +17,8 @@ Ibias   VDD     ibias   1u
 Ribias  VDD     ibias   100meg
 
 * both pins held at mid-scale, the selected one driven with the AC probe
+* The probe runs at 1 kHz, near the pin's settling time constant, where the
+* VCM decoupling behind the cdac's top plate is an AC ground.
 Vsensor sensor  0       dc 0.5 ac 1
 Vrefres refres  0       dc 0.5 ac 0
 
@@ -47,7 +49,7 @@ set vhigh = "$&high"
 wrdata pins_bias.txt v(ibias)
 
 * SENSOR while tracking
-ac lin 1 100k 100k
+ac lin 1 1k 1k
 let re = real(i(vsensor))
 let im = imag(i(vsensor))
 wrdata pins_sensor_track.txt re im
@@ -56,7 +58,7 @@ wrdata pins_sensor_track.txt re im
 alter vsel dc = $vhigh
 alter vsensor acmag = 0
 alter vrefres acmag = 1
-ac lin 1 100k 100k
+ac lin 1 1k 1k
 let re = real(i(vrefres))
 let im = imag(i(vrefres))
 wrdata pins_refres_track.txt re im
@@ -67,7 +69,7 @@ alter ven dc = 0
 alter vtrack dc = 0
 alter vrefres acmag = 0
 alter vsensor acmag = 1
-ac lin 1 100k 100k
+ac lin 1 1k 1k
 let re = real(i(vsensor))
 let im = imag(i(vsensor))
 wrdata pins_sensor_idle.txt re im

@@ -192,3 +192,91 @@ table says that it was run outside CI, with its command.
      - The cell uses two devices of 1.25 um x 20 um (50 um^2).
      - Row dac_ratio_mismatch, dac bench with 10 samples.
 
+   * - R17
+     - Copies of the RTL with the groups switched on again during the
+       trials, with SELREF following its pin through the conversion, or with
+       one more warm-up cycle before the first LATCH each passed the logic
+       bench, which compared outputs only at chosen edges.
+     - serious
+     - The bench compares every output with a reference sequence after
+       every clock edge, and its cases change sel_ref, range_in, settle and
+       force_range in each phase of a conversion. The RTL needed no change.
+     - Row logic_bench. The three slips are kept as patches in
+       tests/cases/slips/, and tests/test_rtl.py applies each to a copy and
+       requires the bench to fail. Nineteen more slips, tried on copies
+       outside CI, are listed in the README with what the bench counts.
+   * - R18
+     - ``xtrtol=7`` moved the 10 kOhm reading at ff_70C_1v98 by six codes,
+       so the codes might depend on the solver.
+     - serious
+     - The channel benches keep the tolerance that ngspice sets with XSPICE
+       devices present. With ``xtrtol=7`` a 108 ps step across the StrongARM's
+       regeneration resolved bit 4 against a -476 mV preamp output, an
+       integration error and not a loss of charge.
+     - ``make convergence``, run outside CI: the 10 kOhm and 9 MOhm runs at
+       every corner with reltol=1e-4 and half the step cap give the codes of
+       CI's settings (README, section 6.2).
+   * - R19
+     - The CI run took 192 CPU minutes, most of it in steps that the bench's
+       8 us START train and the 0.1 us step cap forced on the channel runs.
+     - serious
+     - START comes once per conversion from DONE through an RC and two kit
+       gates. Breakpoints ahead of every logic output change let the step
+       cap rise to 0.3 us without a time reversal, and each channel run
+       prints its step count. The dac bench's gmin stepping is traced to KLU
+       with the extracted GR-to-M1 capacitance and is not removed, and the
+       agreement conversions stay in the model bench, whose figures the
+       locked rows name.
+     - The timed CI run (README, section 6.1) and ``make convergence``.
+   * - R20
+     - The reference-side hold of the cdac was one large MIM, 10 % to 34 %
+       smaller than the top plate, and TOP sat on the bottom plates.
+     - serious
+     - REFSIDE is 1,025 of TOP's units behind the same switch, and both read
+       nodes are on the units' top plates. The model's ADC transient offset
+       fell from -2.81, -2.96 and -1.65 LSB to -0.62, +0.04 and -0.81 LSB.
+     - The channel and model benches at every corner. The offsets before and
+       after come from the model bench with the same fit (README, section 2.4).
+   * - R21
+     - A SELREF change on range 8 lifts VB about 64 mV, and no bench judged
+       the current after it. The README's saturation argument was wrong.
+     - moderate
+     - A switching bench of bias, drive and extracted array. It found the
+       current 0.064 % to 0.083 % off at 16 us, and the VB generator now has
+       four legs.
+     - Row switch_settling (0.05 % at most, the project's own) at every
+       corner.
+   * - R22
+     - model_agreement compares codes and cannot resolve below one code, and
+       the ADC fit's inputs rose with the code.
+     - moderate
+     - The pin voltages are judged as well, and the ADC transient takes
+       twelve conversions in three groups a quarter LSB apart. The model
+       samples the pin at the end of its settling window.
+     - Rows model_agreement and model_pin_agreement (0.1 % at most, the
+       project's own) at every corner.
+   * - R23
+     - 300 resistances 2.3 % apart missed the worst calibrated error, and
+       both offset signs shared one generator.
+     - moderate
+     - Both sides of every code edge of every range, one generator for each
+       sign, and the noiseless worst printed beside it.
+     - Row calibrated_error, and the tests of tests/test_model.py with known
+       answers.
+   * - R24
+     - The calibration took its references as exact and accepted a
+       reference reading 20 % off.
+     - moderate
+     - The model draws the references within a 0.1 % class and prints the
+       largest class that meets 2 % and 1 %. The host refuses a reading more
+       than 10 % and 16 codes from its expected code.
+     - Model bench figures reference_tolerance_pct and
+       reference_tolerance_stretch_pct, and tests/test_calibration.py.
+   * - R25
+     - The flow bench counted neither antenna violations nor the max slew,
+       capacitance and fanout violators.
+     - moderate
+     - The flow bench reads the antenna report and the three OpenSTA counts
+       at both corners, and fails on a missing or unparsed report.
+     - Rows flow_antenna, flow_max_slew, flow_max_capacitance and
+       flow_max_fanout (0 at most, the project's own).
