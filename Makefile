@@ -62,8 +62,9 @@ layout-png: $(BUILD)/layout/fuksa_dac_array.gds tools/plot_layout.py
 PLOT_RUNS ?= $(RUNS)/fuksa
 
 plots: python-packages
+	@test -n "$(PLOT_NAME)" || { echo "PLOT_NAME must name the run, as the datasheet does"; exit 1; }
 	$(PYTHON) -m pip install -q -r requirements-plots.txt
-	$(PYTHON) tools/plot_datasheet.py $(PLOT_RUNS)
+	$(PYTHON) tools/plot_datasheet.py $(PLOT_RUNS) --name "$(PLOT_NAME)"
 
 # ----------------------------------------------------------------------------
 # Logic

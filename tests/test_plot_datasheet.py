@@ -39,9 +39,9 @@ def write_run(run, corners=plots.CORNERS):
             write_sweeps(os.path.join(run, "spec", "dac", corner), output, ideal_levels())
 
 
-def run_script(*arguments):
-    return subprocess.run([sys.executable, SCRIPT] + list(arguments), capture_output=True,
-                          text=True, cwd=ROOT)
+def run_script(*arguments, name=("--name", "test run")):
+    return subprocess.run([sys.executable, SCRIPT] + list(arguments) + list(name),
+                          capture_output=True, text=True, cwd=ROOT)
 
 
 # ----------------------------------------------------------------------------
@@ -170,3 +170,12 @@ def test_recorded_figure(tmp_path):
     os.remove(log)
     with pytest.raises(RecordError):
         plots.recorded_figure(str(tmp_path), "cal_error_pct")
+
+
+def test_script_needs_the_run_name(tmp_path):
+    write_run(str(tmp_path / "run"))
+    result = run_script(str(tmp_path / "run"), "--only", "dac", "--out", str(tmp_path), name=())
+    assert result.returncode != 0
+    assert "--name" in result.stderr
+    assert not (tmp_path / plots.DAC_PNG).exists()
+
