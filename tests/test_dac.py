@@ -2,16 +2,14 @@
 # test_dac.py             DAC level ratio arithmetic
 # ============================================================================
 import os
-import subprocess
-import sys
 
 import pytest
 
 from fuksa import dac
 from fuksa.readout import RecordError
+from post_step import figures, run_module
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VOLTAGES = [0.0, 0.5, 1.0]
 UNIT = 100e-9
 
@@ -29,18 +27,7 @@ def write_sweeps(folder, output, errors):
 
 
 def run_main(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=ROOT)
-    return subprocess.run([sys.executable, "-m", "fuksa.dac"], capture_output=True,
-                          text=True, env=environment, cwd=ROOT)
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found.setdefault(name, []).append(float(value))
-    return found
+    return run_module("fuksa.dac", SIGNOFF_DIR=folder)
 
 
 def test_ratio_error_known_answer():

@@ -2,16 +2,14 @@
 # test_leakage.py         DAC output leakage arithmetic
 # ============================================================================
 import os
-import subprocess
-import sys
 
 import pytest
 
 from fuksa import leakage
 from fuksa.readout import RecordError
+from post_step import run_module
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def write_sweep(folder, output, currents):
@@ -20,9 +18,7 @@ def write_sweep(folder, output, currents):
 
 
 def run_main(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=ROOT)
-    return subprocess.run([sys.executable, "-m", "fuksa.leakage"], capture_output=True,
-                          text=True, env=environment, cwd=ROOT)
+    return run_module("fuksa.leakage", SIGNOFF_DIR=folder)
 
 
 def test_worst_current_known_answer_and_sign():

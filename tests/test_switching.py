@@ -2,15 +2,13 @@
 # test_switching.py       DAC current recovery after switching
 # ============================================================================
 import os
-import subprocess
-import sys
 
 import pytest
 
 from fuksa import switching
 from fuksa.records import RecordError
+from post_step import figures, run_module
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.8
 STEP = 0.1e-6
 END = 305e-6
@@ -79,21 +77,7 @@ STANDARD = [(5e-6, "range", 0.02, 0.040), (105e-6, "up", 0.06, 0.064), (205e-6, 
 
 
 def run_main(folder, vdd="1.8"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=ROOT)
-    environment.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, "-m", "fuksa.switching"], capture_output=True,
-                          text=True, env=environment, cwd=ROOT)
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found.setdefault(name, []).append(float(value))
-    return found
+    return run_module("fuksa.switching", SIGNOFF_DIR=folder, SIGNOFF_VDD=vdd)
 
 
 # ----------------------------------------------------------------------------
