@@ -208,9 +208,16 @@ tests/test_flow.py holds it to a captured report.
 ngspice cuts the truncation tolerance to 1 once XSPICE devices are present.
 Restoring the usual 7 with ``.options xtrtol=7`` made the channel runs about
 40 % faster, but at ff_70C_1v98 the 10 kOhm reading moved from 0.33 % to
-2.34 % and the 9 MOhm reading from 1.13 % to 0.04 %, because latch decisions
-near the threshold changed. The channel and power benches keep the
-tolerance that ngspice chooses. KLU, which gives the same power, now solves
+2.34 % and the 9 MOhm reading from 1.13 % to 0.04 %. A later pair of
+forced range-8 runs at ff_70C_1v98 found the mechanism. The sensor, ADCIN,
+TOP and REFSIDE agreed to about 0.1 mV through the fourth trial with both
+settings, and with xtrtol=7 the latch took one 108 ps step across its
+regeneration, where the tolerance that ngspice chooses takes 6 ps to 10 ps.
+Both latch nodes fell together within that step and swapped order, so the
+latch resolved bit 4 against a -476 mV preamp output. No charge was lost
+from TOP and no bench source moved. The channel and power benches keep the
+tolerance that ngspice chooses, and ``make convergence`` shows that a
+tighter reltol and half the step cap give the same codes. KLU, which gives the same power, now solves
 the power bench as well as the channel bench.
 
 1.22 Two more trials to shorten the channel runs
@@ -321,3 +328,31 @@ pin clamped at VDD like any other pin, with the DAC's zero conductance above
 the sweep, and sampled 9 MOhm on range 8 at 0.79 V, a code that would hold
 range 8. A pin whose settled voltage is VDD is now held at VDD, and the
 conductance is taken inside the sweep only.
+
+1.30 Time reversal at a 0.3 us step cap
+---------------------------------------
+
+With START given once per conversion, a step cap of 0.3 us in place of
+0.1 us stopped the 10 kOhm run at tt_27C_1v80 with a time reversal in the
+Icarus shim as SAMPLE fell. ngspice runs the logic forward to every
+converged step before it judges the step's error, so a step rejected across
+an output change of the logic backs up more than the shim's 100 ns time unit.
+circuits/fuksa_ctrl.spice now drives delayed copies of TRACK, SAMPLE and
+START into bridges that drive nothing, which puts an analog breakpoint less
+than 100 ns ahead of every output change. No run since has reported a
+reversal at the 0.3 us cap.
+
+1.31 Gmin stepping in the dac bench
+-----------------------------------
+
+Every OUTR point of the dac bench from range 2 up needs dynamic gmin
+stepping, which keeps a dac run at 2 to 3.3 minutes against the goal of
+1.5. No node is without an operating point. The stepping comes from KLU with
+the extracted capacitance from the unselected GR lines to the M1 mid nodes,
+and a copy of the array without those 236 capacitors needs none. Shunts on
+the drive's NAND nodes and on the GR lines, rshunt, gmin, itl2 and pivrel
+did not remove it, and Sparse 1.3 needs no stepping but is slower. Putting
+the array bench's 100 MOhm across the IBIAS source, as the other benches
+have it, brought the same stepping to the array bench at ff_70C_1v98. The
+stepping stays, and its cost is given in the README.
+
