@@ -236,7 +236,7 @@ table says that it was run outside CI, with its command.
        nodes are on the units' top plates. The model's ADC transient offset
        fell from -2.81, -2.96 and -1.65 LSB to -0.62, +0.04 and -0.81 LSB.
      - The channel and model benches at every corner. The offsets before and
-       after come from the model bench with the same fit (README, section 2.4).
+       after come from the model bench with the same fit (README, section 2.3).
    * - R21
      - A SELREF change on range 8 lifts VB about 64 mV, and no bench judged
        the current after it. The README's saturation argument was wrong.
