@@ -52,14 +52,16 @@ Block               Contents
 fuksa_dac_cell      M1 as two pfet_01v8 of 1.25 um x 20 um in series, lvt
                     cascodes M2S, M2R and M3 to OUTS, OUTR and VSS
 fuksa_dac_array     256 cells in groups of 1, 1, 2, 4, 8, 16, 32, 64 and 128
-fuksa_dac_drive     Puts one of GS, GR and GD of each group at VB and the
-                    other two at VDD
+fuksa_dac_drive     Nine group drives, each putting one of GS, GR and GD of
+                    its group at VB and the other two at VDD
 fuksa_bias          Cascoded NMOS mirror of IBIAS, a replica of ten cells that
-                    sets VC, the cascode gate VB, VCM and the preamp bias VNB
+                    sets VC, the cascode gate VB from four legs, VCM and the
+                    preamp bias VNB
 fuksa_mux           lvt transmission gates from SENSOR and REFRES to ADCIN
-fuksa_cdac          1024 + 1 cap_mim_m3_1 units of 1 um x 1 um with bottom-plate
-                    switches, a top-plate switch and a matched reference-side
-                    hold
+fuksa_cdac          1024 + 1 cap_mim_m3_1 units of 1 um x 1 um with TOP on
+                    their top plates, bottom-plate switches, a top-plate
+                    switch and a reference-side hold of 1,025 of the same
+                    units behind the same switch
 fuksa_comparator    Two res_high_po-loaded preamps, a StrongARM latch and a
                     set-reset output latch
 fuksa_ctrl          Sequencer, SAR register and memoryless range control
@@ -121,6 +123,37 @@ code[9:0], range[3:0],        out        Result, valid while done is high
 over, done
 ============================  =========  ==========================================
 
+2.3 Pin characteristics
+-----------------------
+
+The table gives the loads and levels of the pins at the three corners. The
+capacitances come from one AC point at 1 kHz of the pin bench on the
+extracted array (benches/pins.sp, CI run), where the VCM decoupling
+behind the cdac's top plate is an AC ground.
+
+=====================  ==========================================================
+Pin                    Characteristic
+=====================  ==========================================================
+SENSOR, REFRES         Read range 0 V to VREF. Every level holds its ratio over
+                       0 V to 1.0 V at the pin (row dac_ratio)
+SENSOR capacitance     4.70 pF (tt), 5.49 pF (ss), 4.16 pF (ff) while tracking
+                       on range 8, DAC output, mux, cdac and wire. 1.51 pF to
+                       1.52 pF while idle. At most 6 pF (row pin_capacitance)
+REFRES capacitance     4.65 pF (tt), 5.44 pF (ss), 4.10 pF (ff) while tracking
+VREF                   1.0 V. It sets the full scale, so the reading before
+                       calibration follows it one for one. It draws 2.29 nA on
+                       average at 1 kS/s (CI run, power bench), the charge
+                       that the cdac takes at its trials. The benches drive
+                       it through 20 Ohm
+IBIAS                  1 uA sourced into the pin, which sits at 0.676 V (tt),
+                       0.708 V (ss) and 0.638 V (ff). The unit current follows
+                       it one for one (section 3)
+Logic inputs           0 V and VDD. Each drives the A pin of a
+                       sky130_fd_sc_hd__buf_2 (1.73 fF in the kit's
+                       tt_025C_1v80 Liberty)
+COMP                   Output of a sky130_fd_sc_hd__buf_2, 0 V and VDD
+=====================  ==========================================================
+
 3. Operating conditions
 =======================
 
@@ -157,7 +190,7 @@ the pin by about 1 %, which is part of every figure of section 4.
 4.1 Runs
 --------
 
-Each figure below names the run that made it. Every figure of this section comes from the run listed here.
+Each figure below names the run that made it. The table lists the runs.
 
 .. list-table::
    :header-rows: 1
@@ -167,12 +200,16 @@ Each figure below names the run that made it. Every figure of this section comes
      - Command
      - Contents
    * - CI run
-     - ``.ci/run`` on a clean clone of commit 885e1c5 (2026-12-23), which
-       runs ``signoff run``
-       on signoff/fuksa.toml and signoff/dac_array.toml
+     - ``.ci/run`` on a clean clone of commit @CICOMMIT@ (2026-12-23), which
+       runs ``signoff run`` on signoff/fuksa.toml and
+       signoff/dac_array.toml
      - Every transistor row, the model bench at each corner, the logic
        testbench, the Icarus reset test and the stock OpenROAD flow, the drawn
        array's DRC, LVS and extraction, and the four planted faults
+   * - Convergence run
+     - ``make convergence`` on commit 6d8e5c3, outside CI
+     - The 10 kOhm and 9 MOhm channel runs at each corner with CI's
+       settings and with reltol=1e-4 and half the step cap
 
 The source column says what was simulated. "Extracted array" means that the
 DAC array is simulated from its Magic extraction (capacitance only) while the
@@ -181,12 +218,126 @@ bias, drive, mux, cdac, comparator and kit buffers are schematics.
 Python channel model, whose parameters come from block simulations at the
 same corner.
 
-4.2 Specification
+4.2 Electrical characteristics
+------------------------------
+
+The table gives the channel's characteristics over the operating conditions
+of section 3, as the least, typical (tt_27C_1v80) and greatest figure over the
+three corners of the CI run. Figures marked E are estimates from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 10 10 10 15
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Source
+   * - Resolution
+     -
+     -
+     - 10 bit
+     -
+     - design
+   * - Full scale
+     - VREF = 1.0 V
+     -
+     - 1.0 V
+     -
+     - design
+   * - Sensor resistance
+     - calibrated, 2 % max error
+     - 10 kOhm
+     -
+     - 9 MOhm
+     - specification
+   * - Unit current I(0)
+     - IBIAS 1 uA, 100 MOhm across
+     - 100.56 nA
+     - 100.99 nA
+     - 101.38 nA
+     - extracted array
+   * - Level ratio error, every level
+     - pin 0 V to 1.0 V
+     -
+     - 0.0005 %
+     - 0.0064 %
+     - extracted array
+   * - Level ratio error, 10 mismatch samples
+     - tt_27C_1v80
+     -
+     -
+     - 0.92 %
+     - extracted array
+   * - Output leakage, every cell off
+     - pin 0 V to 1.0 V
+     -
+     - 0.0005 nA
+     - 0.0065 nA
+     - extracted array
+   * - DAC current error 16 us after a switch
+     - range 0 to 8, SELREF change
+     -
+     - 0.022 %
+     - 0.029 %
+     - extracted array
+   * - Comparator offset, one sigma
+     - 30 samples, tt_27C_1v80
+     -
+     - 1.28 mV
+     -
+     - schematic
+   * - Reading error before calibration
+     - 10 kOhm and 9 MOhm
+     - 0.33 %
+     - 0.91 %
+     - 1.24 %
+     - extracted array
+   * - Reading error after calibration
+     - 10 kOhm to 9 MOhm, offset 12 mV
+     - 0.334 %
+     - 0.359 %
+     - 0.359 %
+     - model
+   * - ENOB
+     - including noise estimates
+     - 9.85 bit
+     - 9.90 bit
+     - 9.93 bit
+     - model, E
+   * - ADC offset
+     - twelve-conversion fit
+     - -0.75 LSB
+     - -0.37 LSB
+     - +0.03 LSB
+     - model
+   * - Input noise, kT/C and comparator
+     - rms, at the comparator input
+     - 79 uV
+     - 96 uV
+     - 122 uV
+     - model, E
+   * - Conversion time
+     - range k, multiplier m
+     -
+     - (max(16, 2^(9-k)) x m + 15) us
+     -
+     - design
+   * - Average power
+     - 1 kS/s, 10 kOhm, range 8
+     -
+     - 77.8 uW
+     -
+     - extracted array
+
+4.3 Specification
 -----------------
 
 The table gives each row of the specification and of the project with its
 limit and its worst figure over the corners. Rows marked stretch are printed
-and gate nothing.
+and gate nothing, and rows marked project are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -206,13 +357,13 @@ and gate nothing.
      - CI run, dac bench
    * - dac_ratio_mismatch, the same with transistor mismatch
      - 3 % max
-     - 1.16 %
+     - 0.92 %
      - tt_27C_1v80, worst of 10 samples
      - extracted array
      - CI run, dac bench
    * - array_ratio, the drawn array alone
      - 3 % max
-     - 0.0068 %
+     - 0.0064 %
      - ff_70C_1v98
      - extracted array
      - CI run, array bench
@@ -230,13 +381,13 @@ and gate nothing.
      - CI run, comparator bench
    * - read_error_typical, 10 k, 100 k, 1 M and 9 MOhm before calibration
      - 5 % max
-     - 0.69 % at 9 MOhm
+     - 0.91 % at 9 MOhm
      - tt_27C_1v80
      - extracted array
      - CI run, channel bench
    * - read_error, 10 k and 9 MOhm before calibration
      - 5 % max
-     - 1.13 % at 9 MOhm
+     - 1.24 % at 9 MOhm
      - ff_70C_1v98
      - extracted array
      - CI run, channel bench
@@ -248,32 +399,38 @@ and gate nothing.
      - CI run, channel bench
    * - power, 1 kS/s with 10 kOhm
      - 120 uW max
-     - 66.9 uW
+     - 77.8 uW
      - tt_27C_1v80
      - extracted array
      - CI run, power bench
    * - calibrated_error, 10 kOhm to 9 MOhm, comparator offset at 3 sigma
      - 2 % max
-     - 0.309 % at 10.95 kOhm
-     - ss_0C_1v62
+     - 0.359 % at 10.15 kOhm
+     - tt_27C_1v80
      - model
      - CI run, model bench
    * - calibrated_error_stretch (stretch)
      - 1 % max
-     - 0.309 %
-     - ss_0C_1v62
+     - 0.359 %
+     - tt_27C_1v80
      - model
      - CI run, model bench
    * - adc_enob (stretch)
      - 9.3 bit min
-     - 9.84 bit
+     - 9.85 bit
      - ff_70C_1v98
      - model
      - CI run, model bench
    * - model_agreement, uncalibrated 10 kOhm and 9 MOhm
      - 0.5 % max
-     - 0.38 % at 10 kOhm (one code)
-     - tt_27C_1v80
+     - 0 % (same codes)
+     - every corner
+     - model against the channel on the extracted array
+     - CI run, model bench
+   * - model_pin_agreement (project), sampled pin voltage
+     - 0.1 % max
+     - 0.0147 % at 9 MOhm
+     - ss_0C_1v62
      - model against the channel on the extracted array
      - CI run, model bench
    * - model_settling (project), conversions until the range holds, every
@@ -297,7 +454,7 @@ and gate nothing.
      - CI run, logic bench
    * - logic_bench_size, conversions compared
      - 200 min
-     - 10531
+     - 10642
      - no analog corner
      - RTL in Icarus
      - CI run, logic bench
@@ -313,24 +470,49 @@ and gate nothing.
      -
      - routed logic
      - CI run, flow bench
+   * - flow_antenna (project), antenna violations
+     - 0 max
+     - 0
+     -
+     - routed logic
+     - CI run, flow bench
+   * - flow_max_slew, flow_max_capacitance, flow_max_fanout (project)
+     - 0 max
+     - 0, 0, 0
+     - both libraries
+     - routed logic
+     - CI run, flow bench
    * - flow_setup_slack, 5 % derate
      - 0 ns min
-     - 296.79 ns
+     - 296.82 ns
      - ss_n40C_1v60 library
      - routed logic
      - CI run, flow bench
    * - flow_hold_slack, 5 % derate
      - 0 ns min
-     - 0.1427 ns
+     - 0.1626 ns
      - ff_n40C_1v95 library
      - routed logic
      - CI run, flow bench
    * - sensor_drift (project), sensor voltage over the 4 us before SAMPLE
      - 0.05 % max
-     - 0.0093 % at 10 kOhm
-     - ss_0C_1v62
+     - 0.0031 % at 10 kOhm
+     - tt_27C_1v80
      - extracted array
      - CI run, channel bench
+   * - switch_settling (project), DAC current 16 us after a range step or
+       a SELREF change
+     - 0.05 % max
+     - 0.029 %
+     - ff_70C_1v98
+     - extracted array
+     - CI run, switching bench
+   * - pin_capacitance (project), SENSOR while tracking
+     - 6 pF max
+     - @PINCAP@
+     - ss_0C_1v62
+     - extracted array
+     - CI run, pins bench
    * - array_gs_lines (project), GS line set
      - 1.5 pF max
      - 0.784 pF
@@ -357,7 +539,7 @@ and gate nothing.
      - CI run, lines bench
    * - DRC and LVS of the array
      - 0 errors, match
-     - 0 errors, 1280 devices and 32 ports match
+     - 0 errors, match
      -
      - layout
      - CI run
@@ -366,24 +548,25 @@ The channel bench prints one conversion a line until the range holds. The
 table gives the conversions of the CI run as range:code and the
 uncalibrated error of the last one, on the extracted array.
 
-===========  ========  =====================  =======
-Corner       Sensor    Conversions            Error
-===========  ========  =====================  =======
-tt_27C_1v80  10 kOhm   0:0, 5:30, 8:262       0.055 %
-tt_27C_1v80  100 kOhm  0:7, 5:328, 6:659      0.56 %
-tt_27C_1v80  1 MOhm    8:1023, 0:100, 3:824   0.59 %
-tt_27C_1v80  9 MOhm    8:1023, 0:928          0.69 %
-ss_0C_1v62   10 kOhm   0:0, 5:29, 8:260       0.82 %
-ss_0C_1v62   9 MOhm    8:1023, 0:923          0.15 %
-ff_70C_1v98  10 kOhm   0:0, 5:31, 8:263       0.33 %
-ff_70C_1v98  9 MOhm    8:1023, 0:932          1.13 %
-===========  ========  =====================  =======
+===========  ========  ===========================  =======
+Corner       Sensor    Conversions                  Error
+===========  ========  ===========================  =======
+tt_27C_1v80  10 kOhm   0:0, 5:32, 8:264             0.71 %
+tt_27C_1v80  100 kOhm  0:9, 5:330, 6:661            0.86 %
+tt_27C_1v80  1 MOhm    8:1023, 0:103, 2:413, 3:826  0.83 %
+tt_27C_1v80  9 MOhm    8:1023, 0:930                0.91 %
+ss_0C_1v62   10 kOhm   0:0, 5:32, 8:263             0.33 %
+ss_0C_1v62   9 MOhm    8:1023, 0:927                0.59 %
+ff_70C_1v98  10 kOhm   0:0, 5:32, 8:265             1.09 %
+ff_70C_1v98  9 MOhm    8:1023, 0:933                1.24 %
+===========  ========  ===========================  =======
 
 The unit current of range 0 is 100.99 nA at tt_27C_1v80, 100.56 nA at
 ss_0C_1v62 and 101.38 nA at ff_70C_1v98 (CI run, dac bench, extracted
-array). About 1 % of it is the bench's 100 MOhm across the IBIAS source.
+array). The bench's 100 MOhm across the IBIAS source adds 1.12 %, 0.91 % and
+1.34 % of it.
 
-4.3 Level ratio error
+4.4 Level ratio error
 ---------------------
 
 The plot gives the ratio error of each level, I(k) / (2^k x I(0)) - 1, against
@@ -398,48 +581,70 @@ carries the leakage of its 255 off cells. At ff_70C_1v98 that leakage is
 
 The plot is made by ``make plots`` (tools/plot_datasheet.py).
 
-4.4 Channel model
+4.5 Channel model
 -----------------
 
 The model bench simulates the blocks at its corner and builds the channel
 model from those runs: the level currents and the leakage against the pin
 voltage on the extracted array, the tracking load and the off-switch
-leakage of the unselected pin loaded as in use, the ADC's gain and offset
-from a transient of eight conversions of the cdac and comparator, the MIM
-mismatch of the kit for the ADC's nonlinearity, and the noise estimates of
-section 7. It checks the model against two conversions of the whole channel
-on forced ranges. The table gives its figures in the CI run.
+leakage of the unselected pin loaded as in use, the capacitance of the DAC
+outputs and of the tracking front end from one AC point each, the ADC's gain
+and offset from a transient of twelve conversions of the cdac and
+comparator, the MIM mismatch of the kit for the ADC's nonlinearity, and the
+noise estimates of section 7. Each pin settles from 0 V through the sensor,
+its capacitance and the DAC's output conductance, and is sampled at the end
+of its settling window. The bench checks the model against two conversions
+of the whole channel on forced ranges, on their codes and on their sampled
+pin voltages. The table gives its figures in the CI run.
 
 ==============================  ============  ============  ============
 Figure                          tt_27C_1v80   ss_0C_1v62    ff_70C_1v98
 ==============================  ============  ============  ============
 Unit current at 0.5 V           100.99 nA     100.56 nA     101.38 nA
 Off-switch leakage, unselected  0.00025 nA    0.000012 nA   0.0082 nA
-ADC gain                        1.000107      0.999718      0.999619
-ADC offset                      -2.81 LSB     -2.96 LSB     -1.65 LSB
-ADC fit residual                0.46 LSB      0.57 LSB      0.59 LSB
+ADC gain                        1.000061      0.999657      1.000001
+ADC offset                      -0.37 LSB     +0.03 LSB     -0.75 LSB
+ADC fit residual                0.54 LSB      0.48 LSB      0.38 LSB
 MIM DNL, INL                    0.12, 0.09    0.11, 0.09    0.13, 0.10
                                 LSB           LSB           LSB
-10 kOhm on range 8, model and   261, 262      260, 260      264, 263
+SENSOR pin with 3.1 pF of       7.54 pF       8.36 pF       6.85 pF
+sensor and wire
+9 MOhm time constant, range 0   67.8 us       75.2 us       61.6 us
+9 MOhm step left at SAMPLE      0.053 %       0.11 %        0.025 %
+10 kOhm on range 8, model and   264, 264      263, 263      265, 265
 channel codes
-9 MOhm on range 0, model and    927, 927      923, 922      931, 931
+9 MOhm on range 0, model and    929, 929      925, 925      932, 932
 channel codes
-model_agreement                 0.38 %        0.11 %        0.38 %
-calibrated_error, +12 mV        0.267 %       0.309 %       0.251 %
-calibrated_error, -12 mV        0.244 %       0.255 %       0.241 %
-ENOB                            9.90 bit      9.93 bit      9.84 bit
+Sampled pin, 10 kOhm, model     258.550,      257.448,      259.550,
+and channel                     258.575 mV    257.464 mV    259.575 mV
+Sampled pin, 9 MOhm, model      908.330,      903.965,      911.751,
+and channel                     908.388 mV    904.099 mV    911.775 mV
+model_agreement                 0 %           0 %           0 %
+model_pin_agreement             0.0095 %      0.0147 %      0.0096 %
+calibrated_error, +12 mV        0.306 %       0.310 %       0.341 %
+calibrated_error, -12 mV        0.359 %       0.334 %       0.297 %
+calibrated_error, no noise      0.359 %       0.336 %       0.340 %
+Reference class for 2 %, 1 %    0.94 %,       0.95 %,       0.98 %,
+                                0.42 %        0.38 %        0.44 %
+ENOB                            9.90 bit      9.93 bit      9.85 bit
 ==============================  ============  ============  ============
 
-The model and the channel differ by one code at most, which is 0.38 % at the
-10 kOhm code of 262. The worst calibrated error lies on range 8 between
-10 kOhm and 12.6 kOhm at every corner, where the code is lowest. The
-calibration removes the ADC offset of 1.7 LSB to 3 LSB along with the level
-errors.
+The model's pin voltages lie 0.003 % to 0.015 % below the channel's. The
+channel's pin does not start from 0 V, because the cdac's bottom plates
+bring the previous conversion's charge onto it when TRACK rises (85 mV to
+108 mV), and the model takes the whole step. The calibrated error is
+searched on both sides of every code edge of every range at which the code
+holds, about 20,300 points a corner, with one noise generator for each
+offset sign. The worst points lie at or below the lower reference of their
+range, where the code is lowest and the calibration extrapolates: 10.15 kOhm
+on range 8 (tt_27C_1v80), 282 kOhm on range 4 (ss_0C_1v62) and 33 kOhm on
+range 7 (ff_70C_1v98).
 
 The plot gives the reading error of the model before calibration (no added
-comparator offset) and after it (offset at plus and minus 12 mV) over 300
-resistances from 10 kOhm to 9 MOhm, on the range at which the rule settles
-from either end, at the three corners of the CI run.
+comparator offset) over 300 resistances from 10 kOhm to 9 MOhm, on the range
+at which the rule settles from either end, and after it (offset at plus and
+minus 12 mV) at every code edge that the model bench searches, at the three
+corners of the CI run.
 
 .. image:: fuksa_read_error.png
    :width: 800px
@@ -447,6 +652,30 @@ from either end, at the three corners of the CI run.
 The plot is made by ``make plots`` (tools/plot_datasheet.py), which rebuilds
 the model from the model bench's records and checks it against the
 calibrated error that the bench printed.
+
+4.6 Switching transients
+------------------------
+
+A change of range or of SELREF switches up to nine gate lines at once, whose
+charge lifts VB. The switching bench (bias, drive and extracted array, the
+controls through kit buffers, 10 kOhm and 3 pF on OUTS and 35 kOhm and 3 pF
+on OUTR) steps range 0 to range 8 and then switches SELREF to the reference
+and back. It compares each output current 16 us after the change, the
+settling floor of the upper ranges, with its value at the end of the 100 us
+that the bench gives each state. The table gives the CI run.
+
+===========  =================  ===========  ======================  ===========
+Corner       Range 0 to 8       VB kick      SELREF, worst error     VB kick
+===========  =================  ===========  ======================  ===========
+tt_27C_1v80  0.0060 %           51.4 mV      0.022 %                 65.0 mV
+ss_0C_1v62   0.0054 %           54.8 mV      0.026 %                 69.2 mV
+ff_70C_1v98  0.0063 %           45.1 mV      0.029 %                 56.8 mV
+===========  =================  ===========  ======================  ===========
+
+The current is high at 16 us, because the replica loop pulls VC down while
+VB is high and VC recovers with the loop's time constant of about 15 us.
+The four legs of the VB generator return VB with a time constant of 1.3 us
+to 1.8 us.
 
 5. Operation
 ============
@@ -513,6 +742,30 @@ Multiplier  Range 0   Range 1   Range 2   1 kS/s holds from
 8           4111 us   2063 us   1039 us   range 3
 ==========  ========  ========  ========  ==================
 
+The pin settles from near 0 V when a conversion starts. On ranges 0 to 5 the
+window and the largest resistance that the range holds (code 1000,
+9.77 MOhm / 2^k) scale together, so a pin reaches half an LSB of code 1000
+when R x C is at most N / ln(2000), 6.9 pF per unit of the multiplier. The
+pin itself holds up to 5.49 pF while tracking (ss_0C_1v62, section 2.3), and
+the table gives the largest sensor capacitance that each multiplier leaves.
+Ranges 6 to 8 allow more, because their 16-cycle floor is longer than their
+resistances need.
+
+==========  ============  ==================
+Multiplier  Pin and       Sensor capacitance
+            sensor
+==========  ============  ==================
+1           6.9 pF        1.4 pF
+2           13.8 pF       8.3 pF
+4           27.6 pF       22.1 pF
+8           55.2 pF       49.7 pF
+==========  ============  ==================
+
+The benches' 3 pF with a multiplier of 1 leaves about 2 LSB of the step at
+code 1000 on range 0 at ss_0C_1v62, and 0.11 % of it at 9 MOhm (section
+4.5). The model carries that settling, so the calibrated error of section
+4.3 includes it.
+
 5.3 Range selection
 -------------------
 
@@ -536,10 +789,12 @@ and the 940 covers two levels that are each 3 % off in opposite directions.
 A step up therefore lands at or below code 1000 for a steady resistance, so
 an over-range code means that the input has changed and the channel restarts
 at range 0, the only range that reads every resistance up to 9.9 MOhm. A
-range holds when its code is 450 to 1000, or 1000 or less at range 8. From
-the opposite end, 10 kOhm settles in three conversions and 9 MOhm in two. A
-resistance near a band edge can take four from range 8, for example 1 MOhm
-(ranges 8, 0, 2 and 3). Because the rule keeps no history, a change of
+range holds when its code is 450 to 1000, and also below 450 at range 8 and
+1001 to 1019 at range 0, where the rule has no range to move to. From the
+opposite end, 10 kOhm settles in three conversions and 9 MOhm in two. A
+resistance near a band edge can take four from range 8: 1 MOhm read
+8:1023, 0:103, 2:413 and 3:826 in the CI run, because (103 + 16) x 4 is 476
+and (103 + 16) x 8 is over 940, and (413 + 16) x 2 is 858. Because the rule keeps no history, a change of
 resistance or of sel_ref settles within five conversions from any range.
 
 6. Host calibration
@@ -569,9 +824,13 @@ Range  I(k)         R_low          R_high
 8      25.6 uA      10 kOhm        35.156 kOhm
 =====  ===========  =============  ==============
 
-The host rejects a reference reading that is over range (code 1020 or more)
-or above code 1000, and a range whose upper reference does not read a higher
-code than its lower one. From the readings r_low and r_high of the two
+The host rejects a reference reading that is over range (code 1020 or more),
+above code 1000, or more than 10 % and 16 codes away from the code that the
+reference's nominal value gives, so that a reference that reads 20 % off is
+refused with an error. The window holds level errors of 3 %, the ADC's gain,
+a 12 mV comparator offset and the reference tolerance. The host also rejects
+a range whose upper reference does not read a higher code than its lower
+one. From the readings r_low and r_high of the two
 references, each r = code x VREF / 1024 / I(k), the host takes
 
     gain = (R_high - R_low) / (r_high - r_low)
@@ -584,6 +843,21 @@ errors, the absolute current and the ADC offset, comparator offset included.
 The leakage of the off sense switch into the unselected pin enters the
 reference and the sensor readings alike, and the unselected pin must
 therefore stay loaded as in use.
+
+The references' own tolerance passes into the readings, most at the lowest
+codes of a range, which the calibration extrapolates below its 0.5 V
+reference. The model bench draws every reference within a 0.1 % class for
+the calibrated error of section 4.3, and finds the largest tolerance at which
+the worst pairing of the two references of each range still meets the
+limit. The table gives it from the CI run, and the class that the host
+needs.
+
+==========================  ===========  ===========  ===========  ===========
+Calibrated error            tt_27C_1v80  ss_0C_1v62   ff_70C_1v98  Class
+==========================  ===========  ===========  ===========  ===========
+2 % (specification)         0.94 %       0.95 %       0.98 %       0.5 %
+1 % (stretch)               0.42 %       0.38 %       0.44 %       0.25 %
+==========================  ===========  ===========  ===========  ===========
 
 7. Noise
 ========
@@ -598,15 +872,15 @@ conversion and decision.
 ==========================  ============  ===========================  ==================
 Source                      Plan          Estimate                     Run
 ==========================  ============  ===========================  ==================
-kT/C of the sampling        39 uV rms     54.0 uV (tt), 45.7 uV (ss),  CI run, model bench
-network                                   64.2 uV (ff) rms
-Comparator input            150 uV rms    82.0 uV (tt), 68.7 uV (ss),  CI run, model bench
+kT/C of the sampling        39 uV rms     50.1 uV (tt), 40.6 uV (ss),  CI run, model bench
+network                                   62.2 uV (ff) rms
+Comparator input            150 uV rms    82.0 uV (tt), 68.4 uV (ss),  CI run, model bench
                             max           105.3 uV (ff) rms
 ==========================  ============  ===========================  ==================
 
 The sampled noise is that of the charge held when SAMPLE falls, the
 reference-side hold against the top plate and its bottom plates. It lies
-above the plan's 39 uV at every corner. The two sources add to 123 uV rms at
+above the plan's 39 uV at every corner. The two sources add to 122 uV rms at
 ff_70C_1v98, an eighth of an LSB, and the ENOB of section 4.2, which includes
 them, is met at every corner.
 
@@ -629,15 +903,18 @@ Bias generator, IBIAS and the VB branch       10 uW
 Preamps, while PREEN is high                  0.6 uW
 Latch, cdac switching and VREF                1 uW
 Kit buffers and leakage                       3 uW
-Total (limit 120 uW)                          61 uW       66.9 uW (CI run)
+Total (limit 120 uW)                          61 uW       77.8 uW (CI run)
 ============================================  ==========  =====================
 
 The DAC cells alone take 256 x 100.99 nA at 1.8 V, 46.5 uW, from the unit
-current of the dac bench (CI run, extracted array). The logic is simulated in
-d_cosim and draws no power in ngspice. The OpenROAD flow estimates it at
-11.7 uW at 1 MHz with the ss_n40C_1v60 library and 17.3 uW with the
-ff_n40C_1v95 library, at OpenSTA's default switching activity (CI run, flow bench).
-With the higher of the two, the channel takes about 84 uW.
+current of the dac bench (CI run, extracted array). The VB generator has four
+legs of 2 uA where the budget took one, so that VB recovers within the
+16-cycle floor (section 4.6), which adds about 10.8 uW to the bias
+generator. VREF draws 2.29 nA on average. The logic is simulated in d_cosim
+and draws no power in ngspice. The OpenROAD flow estimates it at 11.5 uW at
+1 MHz with the ss_n40C_1v60 library and 17 uW with the ff_n40C_1v95 library,
+at OpenSTA's default switching activity (CI run, flow bench). With the higher
+of the two, the channel takes about 95 uW.
 
 9. Logic implementation
 =======================
@@ -651,17 +928,22 @@ no library above 1.95 V. The table gives the figures of the CI run's flow bench.
 ======================  ==========================================
 Figure                  Value
 ======================  ==========================================
-Cell area               5046.1 um^2
+Cell area               5057.4 um^2
 Die area                10675 um^2
 Routing violations      0
-Setup slack             296.79 ns (ss_n40C_1v60), 298.66 ns (ff_n40C_1v95)
-Hold slack              0.599 ns (ss_n40C_1v60), 0.1427 ns (ff_n40C_1v95)
-Power, estimate         11.7 uW (ss_n40C_1v60), 17.3 uW (ff_n40C_1v95)
+Antenna violations      0
+Max slew, capacitance   0, 0 and 0 pins at both libraries (fanout limit 16,
+and fanout violators    set in the SDC because the kit's Liberty has none)
+Setup slack             296.82 ns (ss_n40C_1v60), 298.67 ns (ff_n40C_1v95)
+Hold slack              0.6576 ns (ss_n40C_1v60), 0.1626 ns (ff_n40C_1v95)
+Power, estimate         11.5 uW (ss_n40C_1v60), 17 uW (ff_n40C_1v95)
 ======================  ==========================================
 
-The logic testbench compares 10531 conversions, six of them cut by a reset,
-with the reference range rule and finds no failure. The Icarus reset test
-finds no unknown output in 18393 checks over 18 resets.
+The logic testbench compares every output with a reference sequence after
+every clock edge through 10642 conversions, six of them cut by a reset, and
+changes sel_ref, range_in, settle and force_range in each phase of a
+conversion. It finds no failure. The Icarus reset test finds no unknown
+output in 18393 checks over 18 resets.
 
 10. Layout
 ==========
@@ -674,6 +956,10 @@ channels running up the cell.
 
 .. image:: fuksa_dac_array.png
    :width: 300px
+
+The picture is drawn by tools/plot_layout.py from the GDS that
+layout/fuksa_dac_array.tcl writes (``make layout-png``), and its PNG
+description says so.
 
 The groups are placed in common-centroid order. The centroid of each group
 of two or more cells lies at the centre of the array. The table gives
@@ -690,7 +976,7 @@ Rows                         Groups
 ===========================  ==================================================
 
 Each row carries the metal3 GS, GR and GD lines of the groups in it only,
-which keeps each line set near 1 pF (section 4.2). VDD, VC, OUTS, OUTR and
+which keeps each line set near 1 pF (section 4.3). VDD, VC, OUTS, OUTR and
 VSS run as metal2 buses in each column. VC runs between two VDD strips and the output
 buses sit over VDD local interconnect, which keeps the coupling from VC to the
 outputs at 3.33 fF. The substrate ring is VSS, and each cell has two well
@@ -704,17 +990,18 @@ stability or start-up row applies. Every bias is a copy of the IBIAS input
 current, which must be supplied from outside. fuksa_bias contains:
 
 - An NMOS diode of IBIAS with lvt cascodes, whose copies sink 1 uA from VC
-  and 2 uA from VB.
+  and 8 uA from VB.
 - A replica of ten unit cells whose cascode drain is tied to VC. It is a
   diode-connected low-voltage cascode that sets VC, with 3.6 pF of MIM and
   the M1 gates of the array on VC.
-- An lvt PMOS diode under a res_high_po resistor that sets VB, with 21.6 pF
-  of MIM and no buffer.
+- Four equal legs, each an lvt PMOS diode under a res_high_po resistor,
+  that set VB, with 21.6 pF of MIM and no buffer.
 - A PMOS mirror that sets the preamp tail bias VNB through an NMOS diode.
 - A res_high_po divider that sets VCM at VDD/2, with MIM decoupling.
 
 The comparator holds two open-loop resistor-loaded preamps, a StrongARM
 latch that is reset whenever LATCH is low, and a set-reset output latch. The
-recovery of VC and VB after the groups switch is covered by the channel
-bench, which prints the kick of VB and holds the drift of the sensor voltage
-before SAMPLE (row sensor_drift).
+recovery of VC and VB after the groups switch is covered by the switching
+bench (row switch_settling, section 4.6) and by the channel bench, which
+prints the kick of VB and holds the drift of the sensor voltage before
+SAMPLE (row sensor_drift).

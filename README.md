@@ -33,138 +33,217 @@ START --> [fuksa_ctrl, d_cosim] --BIT[9:0], TRACK, SAMPLE--> [fuksa_cdac, 1024 M
 
 The table gives each row of the specification and of the project with its
 limit and its worst figure. The figures come from one CI run on a clean
-clone of commit 885e1c5 on 2026-12-23 (`.ci/run`, which runs `signoff run` on
+clone of commit @CICOMMIT@ on 2026-12-23 (`.ci/run`, which runs `signoff run` on
 signoff/fuksa.toml and signoff/dac_array.toml), called the CI run below. In
 the source column, "extracted array" means that the DAC array is simulated
 from its Magic extraction (capacitance only) while the bias, drive, mux,
 cdac, comparator and kit buffers are schematics. "Model" means the Python
 channel model, built at each corner from block simulations of that corner.
-Every row is met, and signoff/pending is empty.
+Rows marked "project" are the project's own. Every row is met, and
+signoff/pending is empty.
 
 | Row | Limit | Figure | Worst corner | Source | Run |
 |---|---|---|---|---|---|
 | dac_ratio, level ratio error before calibration | 3 % max | 0.0064 % | ff_70C_1v98 | extracted array | CI run, dac bench |
-| dac_ratio_mismatch, the same under mismatch | 3 % max | 1.16 % | tt_27C_1v80, worst of 10 samples | extracted array | CI run, dac bench |
-| array_ratio, the drawn array alone | 3 % max | 0.0068 % | ff_70C_1v98 | extracted array | CI run, array bench of dac_array |
+| dac_ratio_mismatch, the same under mismatch | 3 % max | 0.92 % | tt_27C_1v80, worst of 10 samples | extracted array | CI run, dac bench |
+| array_ratio, the drawn array alone | 3 % max | 0.0064 % | ff_70C_1v98 | extracted array | CI run, array bench of dac_array |
 | dac_leakage, all cells off | 2 nA max | 0.0065 nA | ff_70C_1v98 | extracted array | CI run, leakage bench |
 | comparator_offset, one sigma | 4 mV max | 1.28 mV | tt_27C_1v80, 30 samples | schematic | CI run, comparator bench |
-| read_error_typical, 10 k, 100 k, 1 M and 9 MOhm | 5 % max | 0.69 % (at 9 MOhm) | tt_27C_1v80 | extracted array | CI run, channel bench |
-| read_error, 10 k and 9 MOhm | 5 % max | 1.13 % (at 9 MOhm) | ff_70C_1v98 | extracted array | CI run, channel bench |
+| read_error_typical, 10 k, 100 k, 1 M and 9 MOhm | 5 % max | 0.91 % (at 9 MOhm) | tt_27C_1v80 | extracted array | CI run, channel bench |
+| read_error, 10 k and 9 MOhm | 5 % max | 1.24 % (at 9 MOhm) | ff_70C_1v98 | extracted array | CI run, channel bench |
 | range_settling, from the opposite-end range | 3 max | 3 conversions (at 10 kOhm) | every corner | extracted array | CI run, channel bench |
-| power, 1 kS/s with 10 kOhm | 120 uW max | 66.9 uW | tt_27C_1v80 | extracted array | CI run, power bench |
-| sensor_drift (project), 4 us before SAMPLE | 0.05 % max | 0.0093 % (at 10 kOhm) | ss_0C_1v62 | extracted array | CI run, channel bench |
+| power, 1 kS/s with 10 kOhm | 120 uW max | 77.8 uW | tt_27C_1v80 | extracted array | CI run, power bench |
+| sensor_drift (project), 4 us before SAMPLE | 0.05 % max | 0.0031 % (at 10 kOhm) | tt_27C_1v80 | extracted array | CI run, channel bench |
+| switch_settling (project), DAC current 16 us after a range step or a SELREF change | 0.05 % max | 0.029 % (SELREF change) | ff_70C_1v98 | extracted array | CI run, switching bench |
+| pin_capacitance (project), SENSOR while tracking | 6 pF max | @PINCAP@ | ss_0C_1v62 | extracted array | CI run, pins bench |
 | array_gs_lines (project), GS line set | 1.5 pF max | 0.784 pF | any | extracted array | CI run, lines bench of dac_array |
 | array_gr_lines (project), GR line set | 1.5 pF max | 0.977 pF | any | extracted array | CI run, lines bench of dac_array |
 | array_gd_lines (project), GD line set | 1.5 pF max | 0.990 pF | any | extracted array | CI run, lines bench of dac_array |
 | array_vc_outputs (project), VC to OUTS and OUTR | 10 fF max | 3.33 fF | any | extracted array | CI run, lines bench of dac_array |
-| DRC and LVS of the array | 0 errors, match | 0 errors, 1280 devices and 32 ports match | | layout | CI run, dac_array |
-| calibrated_error, 10 kOhm to 9 MOhm, comparator offset at plus and minus 12 mV | 2 % max | 0.309 % (at 10.95 kOhm, range 8) | ss_0C_1v62 | model | CI run, model bench |
-| calibrated_error_stretch (stretch) | 1 % max | 0.309 % | ss_0C_1v62 | model | CI run, model bench |
-| adc_enob (stretch) | 9.3 bit min | 9.84 bit | ff_70C_1v98 | model | CI run, model bench |
-| model_agreement, uncalibrated 10 kOhm and 9 MOhm | 0.5 % max | 0.38 % (one code at 10 kOhm) | tt_27C_1v80 | model against the channel on the extracted array | CI run, model bench |
+| DRC and LVS of the array | 0 errors, match | 0 errors, match | | layout | CI run, dac_array |
+| calibrated_error, 10 kOhm to 9 MOhm, comparator offset at plus and minus 12 mV | 2 % max | 0.359 % (at 10.15 kOhm, range 8) | tt_27C_1v80 | model | CI run, model bench |
+| calibrated_error_stretch (stretch) | 1 % max | 0.359 % | tt_27C_1v80 | model | CI run, model bench |
+| adc_enob (stretch) | 9.3 bit min | 9.85 bit | ff_70C_1v98 | model | CI run, model bench |
+| model_agreement, uncalibrated 10 kOhm and 9 MOhm | 0.5 % max | 0 % (same codes) | every corner | model against the channel on the extracted array | CI run, model bench |
+| model_pin_agreement (project), sampled pin voltage | 0.1 % max | 0.0147 % (at 9 MOhm) | ss_0C_1v62 | model against the channel on the extracted array | CI run, model bench |
 | model_settling (project), every resistance, start, level pattern, offset and change | 5 max | 5 conversions | every corner | model | CI run, model bench |
 | model_range_revisits (project) | 0 max | 0 | every corner | model | CI run, model bench |
 | logic_bench, failed checks | 0 max | 0 | no analog corner | RTL in Icarus | CI run, logic bench |
-| logic_bench_size, conversions compared | 200 min | 10531 | no analog corner | RTL in Icarus | CI run, logic bench |
+| logic_bench_size, conversions compared | 200 min | 10642 | no analog corner | RTL in Icarus | CI run, logic bench |
 | logic_reset, outputs unknown after reset | 0 max | 0 (18393 checks, 18 resets) | no analog corner | RTL in Icarus | CI run, reset bench |
 | flow_routing, routing violations | 0 max | 0 | | routed logic | CI run, flow bench |
-| flow_setup_slack, 5 % derate | 0 ns min | 296.79 ns | ss_n40C_1v60 library | routed logic | CI run, flow bench |
-| flow_hold_slack, 5 % derate | 0 ns min | 0.1427 ns | ff_n40C_1v95 library | routed logic | CI run, flow bench |
+| flow_antenna (project), antenna violations | 0 max | 0 | | routed logic | CI run, flow bench |
+| flow_max_slew, flow_max_capacitance, flow_max_fanout (project) | 0 max | 0, 0, 0 | both libraries | routed logic | CI run, flow bench |
+| flow_setup_slack, 5 % derate | 0 ns min | 296.82 ns | ss_n40C_1v60 library | routed logic | CI run, flow bench |
+| flow_hold_slack, 5 % derate | 0 ns min | 0.1626 ns | ff_n40C_1v95 library | routed logic | CI run, flow bench |
 
 All four planted faults are caught in the CI run. A cascode-bias resistor
-entered at a tenth of its length (tests/cases/faults/short_cascode_resistor.patch)
-raises the leakage to 28 nA at ff_70C_1v98 and fails dac_leakage. One cell of
-a group 8 row drawn on the group 7 lines
-(tests/cases/faults/array_cell_on_wrong_group.patch) fails LVS. The PMOS
-gate of the reference sense switch decoded from the inverted select, as the
-sensor switch's is (tests/cases/faults/reference_switch_decode.patch), loads
-the sensor pin with the 35 kOhm reference while the sensor is read and fails
-calibrated_error, and
-a step limit of 960 in place of 940 in the range rule
-(tests/cases/faults/step_limit_960.patch) fails logic_bench.
-
-In the CI run the mux fault gives a calibrated error of 36.9 % to 93.2 %
-(worst at ff_70C_1v98) and the step limit fault 315 failed checks in the logic
-bench.
+entered at a tenth of its length in every leg of the VB generator
+(tests/cases/faults/short_cascode_resistor.patch) raises the leakage to
+28.06 nA at ff_70C_1v98 and fails dac_leakage. One cell of a group 8 row
+drawn on the group 7 lines (tests/cases/faults/array_cell_on_wrong_group.patch)
+fails LVS. The PMOS gate of the reference sense switch decoded from the
+inverted select, as the sensor switch's is
+(tests/cases/faults/reference_switch_decode.patch), loads the sensor pin with
+the 35 kOhm reference while the sensor is read, and the calibrated error
+becomes 97.0 % to 99.3 % (worst at ff_70C_1v98). A step limit of 960 in
+place of 940 in the range rule (tests/cases/faults/step_limit_960.patch)
+gives 319 failed checks in the logic bench.
 
 ### 2.1 Channel readings
 
 The channel bench starts each resistance at the range farther from its own
 and runs until a conversion reads a code that holds its range, at most six
-conversions. The table gives the conversions of the CI run as range:code, the
-uncalibrated reading error of the last one, the rise of the cascode gate bias
-VB after TRACK rises (VB kick) and the drift of the sensor voltage over the
-4 us before SAMPLE falls, all on the extracted array.
+conversions. START comes from DONE as a host would give it, and each run
+prints its accepted step count. The table gives the conversions of the CI
+run as range:code, the uncalibrated reading error of the last one, the rise
+of the cascode gate bias VB after TRACK rises (VB kick) and the drift of the
+sensor voltage over the 4 us before SAMPLE falls, all on the extracted
+array.
 
-| Corner | Sensor | Conversions | Error | VB kick | Drift |
-|---|---|---|---|---|---|
-| tt_27C_1v80 | 10 kOhm  | 0:0, 5:30, 8:262        | 0.055 % | 53.3 mV | 0.0056 % |
-| tt_27C_1v80 | 100 kOhm | 0:7, 5:328, 6:659       | 0.56 %  | 19.4 mV | 0.0060 % |
-| tt_27C_1v80 | 1 MOhm   | 8:1023, 0:100, 3:824    | 0.59 %  | 4.9 mV  | 0.015 %  |
-| tt_27C_1v80 | 9 MOhm   | 8:1023, 0:928           | 0.69 %  | 0.9 mV  | 0.0019 % |
-| ss_0C_1v62  | 10 kOhm  | 0:0, 5:29, 8:260        | 0.82 %  | 56.5 mV | 0.0093 % |
-| ss_0C_1v62  | 9 MOhm   | 8:1023, 0:923           | 0.15 %  | 1.0 mV  | 0.0028 % |
-| ff_70C_1v98 | 10 kOhm  | 0:0, 5:31, 8:263        | 0.33 %  | 47.1 mV | 0.0030 % |
-| ff_70C_1v98 | 9 MOhm   | 8:1023, 0:932           | 1.13 %  | 0.8 mV  | 0.0010 % |
+| Corner | Sensor | Conversions | Error | VB kick | Drift | Steps |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 10 kOhm  | 0:0, 5:32, 8:264            | 0.71 % | 52.2 mV | 0.0031 % | 7332 |
+| tt_27C_1v80 | 100 kOhm | 0:9, 5:330, 6:661           | 0.86 % | 19.2 mV | 0.0019 % | 7435 |
+| tt_27C_1v80 | 1 MOhm   | 8:1023, 0:103, 2:413, 3:826 | 0.83 % | 4.9 mV  | 0.012 %  | 9447 |
+| tt_27C_1v80 | 9 MOhm   | 8:1023, 0:930               | 0.91 % | 0.9 mV  | 0.0019 % | 5311 |
+| ss_0C_1v62  | 10 kOhm  | 0:0, 5:32, 8:263            | 0.33 % | 55.7 mV | 0.0017 % | 6971 |
+| ss_0C_1v62  | 9 MOhm   | 8:1023, 0:927               | 0.59 % | 1.0 mV  | 0.0028 % | 5164 |
+| ff_70C_1v98 | 10 kOhm  | 0:0, 5:32, 8:265            | 1.09 % | 45.7 mV | 0.0029 % | 7125 |
+| ff_70C_1v98 | 9 MOhm   | 8:1023, 0:933               | 1.24 % | 0.8 mV  | 0.0010 % | 5303 |
 
-A resistance near a band edge can need four conversions from range 8 (range
-8, 0 and two steps up). Runs outside CI on the schematic array
-(`signoff sim signoff/fuksa.toml channel --corner tt_27C_1v80 --at rsensor=R`)
-took four at 1.07 MOhm (8:1023, 0:107, 2:436, 3:875) and at 68.6 kOhm
-(0:4, 5:222, 6:447, 7:898). The VB kick at range 8 stays below the 0.06 V at
-which M1 would leave saturation, with the least margin at ss_0C_1v62.
+1 MOhm takes four conversions from range 8, as the range rule gives for a
+code of 103 on range 0 (steps up by two ranges, then one). The settling row
+names 10 kOhm and 9 MOhm, which take three and two.
 
-### 2.2 Corner crossings and mismatch
+### 2.2 Switching transients
+
+A change of range or of SELREF switches up to nine gate lines at once, whose
+charge lifts VB. The switching bench (bias, drive and extracted array, each
+output loaded as in the channel with 10 kOhm on OUTS) steps range 0 to
+range 8, then switches SELREF to the reference and back, and compares the
+output current 16 us after each change, the settling floor of the upper
+ranges, with its value at the end of the 100 us that the bench gives each
+state. The table gives the CI run.
+
+| Corner | Range 0 to 8: error, VB kick | SELREF changes: worst error, VB kick |
+|---|---|---|
+| tt_27C_1v80 | 0.0060 %, 51.4 mV | 0.022 %, 65.0 mV |
+| ss_0C_1v62  | 0.0054 %, 54.8 mV | 0.026 %, 69.2 mV |
+| ff_70C_1v98 | 0.0063 %, 45.1 mV | 0.029 %, 56.8 mV |
+
+The error comes from VC, which the replica loop pulls down while VB is high
+and which recovers with the loop's time constant of about 15 us. With the
+first VB generator of one 2 uA leg, VB returned with a time constant of
+about 6 us and the error at 16 us was 0.064 % to 0.083 %. The generator now
+has four equal legs, which return VB in 1.3 us to 1.8 us (doc/failures.rst).
+
+### 2.3 ADC offset and gain
+
+The model bench fits the ADC's gain and offset to a transient of the cdac
+and comparator at each corner. Until the reference-side hold was built from
+the top plate's 1,025 units, it was one 32 um x 32 um MIM, 10 % to 34 %
+smaller than the top plate. The table gives the fit before and after that
+change with the eight-conversion fit that the model then used (the CI run of
+commit 885e1c5, and the same model bench outside CI on commit c0a0c9c with
+`signoff sim signoff/fuksa.toml model --corner tt_27C_1v80,ss_0C_1v62,ff_70C_1v98`),
+and with the present fit of twelve conversions in the CI run.
+
+| Corner | One hold MIM | 1,025 hold units, 8 conversions | 1,025 hold units, 12 conversions (CI run) |
+|---|---|---|---|
+| tt_27C_1v80 | -2.81 LSB, gain 1.000107 | -0.62 LSB, gain 1.0004 | -0.37 LSB, gain 1.000061 |
+| ss_0C_1v62  | -2.96 LSB, gain 0.999718 | +0.04 LSB, gain 0.99972 | +0.03 LSB, gain 0.999657 |
+| ff_70C_1v98 | -1.65 LSB, gain 0.999619 | -0.81 LSB, gain 1.0001 | -0.75 LSB, gain 1.000001 |
+
+### 2.4 Unit current and IBIAS
+
+The unit current is 100.99 nA at tt_27C_1v80, 100.56 nA at ss_0C_1v62 and
+101.38 nA at ff_70C_1v98 (CI run, dac bench and array bench, extracted
+array). Every bench feeds IBIAS with 1 uA and 100 MOhm across the source,
+whose current adds +1.12 %, +0.91 % and +1.34 % at the three corners (IBIAS
+sits at 0.676 V, 0.708 V and 0.638 V). The unit current follows IBIAS one
+for one, so the rest of the circuit puts it within -0.35 % to +0.04 % of
+100 nA.
+
+The 10 kOhm reading at tt_27C_1v80 is +0.71 % (code 264). The pin holds
+258.57 mV when SAMPLE falls, so the current into the sensor is 1.00 % high,
+of which +1.12 % is the bench's 100 MOhm. The ADC reads code 264 against an
+ideal 264.78, -0.78 LSB or -0.29 %, which holds its offset (-0.37 LSB in the
+model's fit) and the quantization together. The pin voltage is read from
+the CI run's channel record with fuksa.adc.sampled_inputs, and the IBIAS
+shares come from operating points of the dac deck run outside CI with
+`signoff sim signoff/fuksa.toml dac --corner NAME`.
+
+### 2.5 Logic bench
+
+The logic bench compares every output of fuksa_ctrl with a reference
+sequence after every clock edge, through 10642 conversions, and its cases
+change sel_ref, range_in, settle and force_range in each phase of a
+conversion. Slips were applied to copies of the RTL outside CI (`python3 -m
+fuksa.logic` on each copy), and the table gives the failed checks that the
+earlier bench, which compared outputs at chosen edges, and the present one
+counted. The first three are kept in tests/cases/slips/, and
+tests/test_rtl.py requires the bench to fail on each.
+
+| Slip | Earlier bench | Present bench |
+|---|---|---|
+| Groups switched on again during the trials | 0 | 10648 |
+| selref follows its pin through the conversion | 0 | 41 |
+| One more warm-up cycle before the first LATCH | 0 | 10648 |
+| Bits cleared while tracking | 0 | 10648 |
+| Forced range taken from range_in at START only | 0 | 39 |
+| selref cleared at release | 0 | 68 |
+| START taken in the last trial | 0 | run fails (two conversions for one START) |
+| Enables follow the range output | 5109 | 4798 |
+| LATCH in the first half of the cycle | 45912 | 20586 |
+| PREEN off one cycle early | 21063 | 10643 |
+| range output changes before DONE | 908 | 1881 |
+| SAMPLE falls one cycle late | 10531 | 10648 |
+| Settling time taken from the live settle input | 453 | 1800 |
+| TRACK falls with SAMPLE | 31598 | 10647 |
+| Last trial skipped | 5696 | 9228 |
+| Step limit 960 | 315 | 319 |
+| over raised above 1020 only | 880 | 1758 |
+| range_in above 8 not clamped | 28 | 42 |
+| Reset keeps the range | 59 | 117 |
+| Hold band from 449 | 45 | 44 |
+| Settling floor of 8 cycles | 5131 | 6053 |
+| START through one flop | 10531 | 10648 |
+
+The bench catches all 22. The selref-cleared slip leaves the reference
+sequence but would not corrupt a conversion, because TRACK is already low.
+
+### 2.6 Corner crossings and mismatch
 
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow, outside CI, on the extracted array, with
 `make crossings` (configuration corners/crossings.toml, which adds the three
-corners below to signoff/fuksa.toml). No block stopped working and no row was
-missed, so no crossing is kept as a row. The comparator ran without mismatch.
+corners below to signoff/fuksa.toml) on commit 6d8e5c3. No block stopped
+working and no row was missed, so no crossing is kept as a row. The
+comparator ran without mismatch.
 
 | Crossing | DAC ratio error | Unit current | Leakage | Comparator hysteresis | Decision |
 |---|---|---|---|---|---|
-| ss, 0 C, 1.62 V, low R and C   | 0.00041 % | 100.5 nA | 0.00042 nA | 0.040 mV | 0.73 ns |
-| ff, 70 C, 1.62 V, low R and C  | 0.0064 %  | 100.8 nA | 0.0065 nA  | 0.040 mV | 0.43 ns |
-| ff, 70 C, 1.98 V, high R and C | 0.0053 %  | 101.4 nA | 0.0054 nA  | 0.040 mV | 0.29 ns |
+| ss, 0 C, 1.62 V, low R and C   | 0.00041 % | 100.54 nA | 0.00042 nA | 0.040 mV | 0.73 ns |
+| ff, 70 C, 1.62 V, low R and C  | 0.0064 %  | 100.79 nA | 0.0065 nA  | 0.040 mV | 0.43 ns |
+| ff, 70 C, 1.98 V, high R and C | 0.0053 %  | 101.37 nA | 0.0054 nA  | 0.040 mV | 0.29 ns |
 
 Mismatch at the slow and fast corners, where CI runs only typical, was run
-with `make mismatch` (dac bench with 10 samples and comparator bench with
-30 samples at each corner), on the extracted array.
+outside CI on the same commit with `make mismatch` (dac bench with 10
+samples and comparator bench with 30 samples at each corner), on the
+extracted array.
 
 | Corner | DAC ratio error, worst of 10 | Unit current, 10 samples | Comparator offset sigma, 30 samples |
 |---|---|---|---|
-| ss_0C_1v62  | 1.21 % | 94.7 nA to 103.4 nA | 1.26 mV |
-| ff_70C_1v98 | 1.10 % | 96.1 nA to 103.9 nA | 1.30 mV |
+| ss_0C_1v62  | 0.96 % | 95.5 nA to 103.3 nA | 1.26 mV |
+| ff_70C_1v98 | 0.86 % | 96.8 nA to 103.9 nA | 1.30 mV |
 
 The comparator's hysteresis over those samples is 0.04 mV to 0.14 mV, below
 the bench's resolution of 0.2 mV per LATCH cycle, and it decides in 0.69 ns
-to 0.91 ns at ss_0C_1v62. The comparator's input noise, estimated by the model bench from
-a .noise run of the preamps (ngspice has no periodic noise analysis), is
-68.7 uV to 105.3 uV rms over the corners of the CI run, against the 150 uV
-target.
-
-### 2.3 Unit current
-
-The unit current is 100.99 nA at tt_27C_1v80, 100.56 nA at ss_0C_1v62 and
-101.38 nA at ff_70C_1v98 (CI run, dac bench, extracted array). About 1 % of
-it is the bench's 100 MOhm across the 1 uA IBIAS source. The first landing
-gave 96.65 nA at ss_0C_1v62, which put the 10 kOhm reading 3.11 % off. An
-operating point of the dac bench at range 0 split that shortfall as follows
-(a run outside CI on the earlier bias generator).
-
-| Source | Share at ss_0C_1v62 |
-|---|---|
-| Copy of IBIAS into VC, drain at VC (0.287 V) against 0.703 V on the diode | -2.66 % |
-| The dac bench's 100 MOhm from IBIAS to ground | -0.70 % |
-| Replica against an array cell | +0.001 % |
-| Cascode output resistance, output 0 V to 1.0 V | -0.025 % |
-| Leakage | 0.000 % |
-
-Every copy of IBIAS now sits under an lvt cascode with its gate at IBIAS, so
-each mirror device holds the diode's own drain voltage, and every bench puts
-its 100 MOhm across the current source. The 10 kOhm reading at ss_0C_1v62 is
-0.82 % in the CI run.
+to 0.91 ns at ss_0C_1v62. The comparator's input noise, estimated by the
+model bench from a .noise run of the preamps (ngspice has no periodic noise
+analysis), is 68.4 uV to 105.3 uV rms over the corners of the CI run,
+against the 150 uV target.
 
 ## 3. Blocks
 
@@ -176,19 +255,20 @@ levels are hand-written SPICE.
 |---|---|---|
 | fuksa_dac_cell | xschem/fuksa_dac_cell.sch | M1 as two pfet_01v8 of 1.25 um x 20 um in series, lvt cascodes M2S, M2R and M3 |
 | fuksa_dac_array | circuits/fuksa_dac_array.spice, layout/fuksa_dac_array.tcl | 256 cells in groups of 1, 1, 2, 4, ..., 128, each its own instance (schematic generated by tools/gen_dac.py), drawn in Magic with a ring of dummy cells |
-| fuksa_dac_drive | circuits/fuksa_dac_drive.spice | Gate drivers that put exactly one of GS, GR and GD of a group at VB (generated by tools/gen_dac.py) |
-| fuksa_bias | circuits/fuksa_bias.spice | Cascoded NMOS mirror of IBIAS, replica of ten cells setting VC, cascode gate VB (21.6 pF, 2 uA), VCM and the preamp tail bias VNB |
+| fuksa_dac_group_drive | circuits/fuksa_dac_group_drive.spice | Decode and line switches of one group, which put exactly one of GS, GR and GD at VB |
+| fuksa_dac_drive | circuits/fuksa_dac_drive.spice | The shared select inverter and nine group drives |
+| fuksa_bias | circuits/fuksa_bias.spice | Cascoded NMOS mirror of IBIAS, replica of ten cells setting VC, cascode gate VB from four 2 uA legs (21.6 pF), VCM and the preamp tail bias VNB |
 | fuksa_sense_switch | xschem/fuksa_sense_switch.sch | Transmission gate of lvt devices |
 | fuksa_mux | circuits/fuksa_mux.spice | Sense switches from SENSOR and REFRES to ADCIN with their decode |
-| fuksa_cdac | circuits/fuksa_cdac.spice | 1024 + 1 cap_mim_m3_1 units of 1 um x 1 um, bottom-plate switches, top-plate switch and the matched reference-side hold (generated by tools/gen_cdac.py) |
+| fuksa_cdac | circuits/fuksa_cdac.spice | 1024 + 1 cap_mim_m3_1 units of 1 um x 1 um with TOP on their top plates, bottom-plate switches, the top-plate switch, and a reference-side hold of 1,025 of the same units behind the same switch (generated by tools/gen_cdac.py) |
 | fuksa_preamp | xschem/fuksa_preamp.sch | res_high_po-loaded lvt NMOS pair with a gated tail |
 | fuksa_latch | xschem/fuksa_latch.sch | StrongARM latch with a set-reset output latch |
 | fuksa_comparator | circuits/fuksa_comparator.spice | Two preamps and the latch |
 | fuksa_analog | circuits/fuksa_analog.spice | Analog top with a kit buffer on every control input and on COMP |
 | fuksa_ctrl | rtl/fuksa_ctrl.sv | Sequencer, SAR register and memoryless range control |
-| fuksa_ctrl (ngspice) | circuits/fuksa_ctrl.spice, rtl/fuksa_ctrl_cosim.sv | The logic in d_cosim behind one input and one output vector, with its 1 MHz clock inside the model |
-| Channel model | fuksa/model.py, levels.py, adc.py, calibration.py, channel.py, settling.py, spice.py, benches/model_*.sp | The channel model with the host calibration, built at each corner from block runs (bench `model`) |
-| Logic benches | fuksa/logic.py, reset.py, flow.py, tests/rtl/, flow/ | Self-checking Icarus testbench against the reference rule, the reset test, and the stock OpenROAD flow on sky130hd (benches `logic`, `reset`, `flow`) |
+| fuksa_ctrl (ngspice) | circuits/fuksa_ctrl.spice, rtl/fuksa_ctrl_cosim.sv | The logic in d_cosim behind one input and one output vector, with its 1 MHz clock inside the model and a breakpoint ahead of every output change |
+| Channel model | fuksa/model.py, levels.py, adc.py, calibration.py, channel.py, settling.py, spice.py, benches/model_*.sp | The channel model with pin settling and the host calibration, built at each corner from block runs (bench `model`) |
+| Logic benches | fuksa/logic.py, reset.py, flow.py, tests/rtl/, flow/ | Self-checking Icarus testbench against the reference sequence and range rule, the reset test, and the stock OpenROAD flow on sky130hd (benches `logic`, `reset`, `flow`) |
 
 ## 4. Layout
 
@@ -239,7 +319,9 @@ The logic has the ports below. All levels are 0 V and VDD.
 A conversion settles for max(16, 2^(9-k)) cycles times the multiplier with
 TRACK and SAMPLE high. SAMPLE falls first, TRACK one cycle later, and the ten
 trials follow with LATCH high in the second half of each cycle. The preamps
-are powered from SAMPLE falling to the end of the last trial.
+are powered from SAMPLE falling to the end of the last trial. sel_ref,
+force_range, range_in and settle are taken when a conversion starts, so a
+change while one runs takes effect at the next.
 
 The next range follows from the code c and the range k of the present
 conversion alone, as the table gives, and is clamped to 0 to 8. A forced
@@ -267,10 +349,13 @@ the same reference.
 
 The project needs these tools on PATH: `signoff` (the sign-off command, a
 required tool of this project), ngspice 45 with the Icarus shim, Icarus
-Verilog, Yosys with read_slang, xschem, Magic, Netgen, KLayout and the
-sky130A PDK under $PDK_ROOT. Only a last line of `SIGNOFF PASS` from
-`signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item
-stands in signoff/pending.
+Verilog (iverilog and vvp), Yosys with read_slang, OpenROAD and OpenSTA
+(openroad, sta), xschem, Magic, Netgen and KLayout, with the sky130A PDK
+under $PDK_ROOT and OpenROAD-flow-scripts under $FLOW_HOME. Both variables
+must be set, and .ci/run checks every tool and both folders before it
+starts. Only a last line of `SIGNOFF PASS` from `signoff run` is a
+sign-off. `SIGNOFF OPEN` means that every failing item stands in
+signoff/pending.
 
 Set up (netlists, kit cells, the array layout, the logic image and the Python
 packages) and run the main bench, the whole channel at typical:
@@ -292,55 +377,46 @@ targets, which CI does not run.
 
 | Target | Runs |
 |---|---|
+| `make convergence` | the 10 kOhm and 9 MOhm channel runs at every corner with CI's settings and with reltol=1e-4 and half the step cap, and fails on a code that moves (section 6.2) |
 | `make crossings` | dac, leakage and comparator benches at the three corner crossings of corners/crossings.toml |
 | `make mismatch` | dac bench with 10 samples and comparator bench with 30 samples at ss_0C_1v62 and ff_70C_1v98 |
 | `make layout-png` | the picture of the array, with $PYTHON_EXE (a Python with the klayout module) |
-| `make plots` | the datasheet's plots from a run folder (PLOT_RUNS, by default build/signoff/fuksa), after installing matplotlib from requirements-plots.txt |
+| `make plots` | the datasheet's plots from a run folder (PLOT_RUNS, by default build/signoff/fuksa), named in each PNG's description by PLOT_NAME, after installing matplotlib from requirements-plots.txt |
 
 ### 6.1 Simulation time
 
-The CI run took 45 min 9 s of wall time on 8 cores, with 192.3 CPU minutes
-of user time and 1.2 of system time. It misses the 30 minute aim and the
-budget of about 150 CPU minutes, and on two cores it would take at least the
-CPU time halved, about 96 minutes, close to the 120 minute limit of a run.
-Two earlier CI runs gave the same figures: on commit 9e26874 in 48 min 34 s
-with 200.3 CPU minutes, and on commit f9936df in 53 min 15 s with 217.5. The
-commits between them move shared helpers of the benches and change the
-documents. The table gives the time of each bench in the CI run, summed over
-its runs from the times of each run's own files. Eight runs share the
-machine, so a run's time includes some waiting and the sum is a little above
-the CPU time.
+@TIMING@
 
-| Bench | Runs | Run minutes | Longest run |
-|---|---|---|---|
-| channel | 8 | 83 | 11.5 min |
-| dac (3 corners and 10 samples) | 13 | 43 | 4.6 min |
-| model | 3 | 24 | 8.2 min |
-| model under the mux fault | 3 | 23 | 7.7 min |
-| array (signoff/dac_array.toml) | 3 | 8.8 | 3.6 min |
-| comparator (30 samples) | 30 | 6.8 | 0.3 min |
-| power | 1 | 5.9 | 5.9 min |
-| flow | 1 | 2.8 | 2.8 min |
-| leakage, and leakage under the cascode fault | 6 | 2.5 | 1.3 min |
+### 6.2 Convergence
 
-Three things cost the time. Every whole-channel run simulates a conversion
-on range 0, whose 512 us of settling the 1 MHz clock of the logic cuts into
-steps of under 0.1 us, at about 40 ms a step with the extracted array. Every
-OUTR point of the dac bench from range 2 needs dynamic gmin stepping with KLU
-on the extracted array. The model bench spends 318 s to 332 s of its 8 minutes
-on its two whole-channel conversions, 78 s to 103 s on the level sweeps,
-56 s to 69 s on the ADC transient and 4 s to 14 s on the load and noise
-runs, and signoff reruns it at every corner under the mux fault after the
-rows are done, which makes most of the 16 minutes of the fault stage.
-Two trials to shorten the channel runs failed (doc/failures.rst).
+`make convergence` reruns the 10 kOhm and 9 MOhm channel runs at every
+corner with CI's settings and again with reltol=1e-4 and the step cap halved
+to 0.15 us (corners/convergence.toml), and fails on a code that moves. It
+was run outside CI on commit 6d8e5c3, whose circuits and benches are those
+of the CI run, and passed. The table gives its record
+(build/signoff/convergence.md). The codes and errors with CI's settings are
+those of the CI run.
 
-The 1 MHz clock runs inside the d_cosim model. A copy of the 9 MOhm run at
-ss_0C_1v62 with the clock as an analog pulse through a bridge, run outside CI
-on the first transistor chain with the trapezoidal method, gave the same
-conversions in 986 s against 617 s with the clock inside the model, so the
-clock stays inside the model. Gear integration and KLU, which the channel and
-power benches use, take each channel run to 7 to 11.5 minutes on the
-extracted array.
+| Case | CI settings | Error | Steps | Tightened | Error | Steps |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80, 10 kOhm | 0:0, 5:32, 8:264 | 0.7080 % | 7332 | 0:0, 5:32, 8:264 | 0.7080 % | 13937 |
+| tt_27C_1v80, 9 MOhm | 8:1023, 0:930 | 0.9115 % | 5311 | 8:1023, 0:930 | 0.9115 % | 10319 |
+| ss_0C_1v62, 10 kOhm | 0:0, 5:32, 8:263 | 0.3265 % | 6971 | 0:0, 5:32, 8:263 | 0.3265 % | 14156 |
+| ss_0C_1v62, 9 MOhm | 8:1023, 0:927 | 0.5859 % | 5164 | 8:1023, 0:927 | 0.5859 % | 10210 |
+| ff_70C_1v98, 10 kOhm | 0:0, 5:32, 8:265 | 1.0895 % | 7125 | 0:0, 5:32, 8:265 | 1.0895 % | 14117 |
+| ff_70C_1v98, 9 MOhm | 8:1023, 0:933 | 1.2370 % | 5303 | 8:1023, 0:933 | 1.2370 % | 10430 |
+
+An earlier trial with `.options xtrtol=7` moved the 10 kOhm reading at
+ff_70C_1v98 from code 263 to 256 (0.33 % to 2.34 %, doc/failures.rst). Two
+copies of the channel deck that signoff wrote, with range 8 forced and
+`option xtrtol=7` in one of them, were run outside CI on the circuit of
+commit c0a0c9c at ff_70C_1v98 and read 265 and 272. The sensor, ADCIN, TOP
+and REFSIDE agreed to about 0.1 mV in both through the fourth trial. With
+xtrtol=7 the latch took a 108 ps step across its regeneration (6 ps to 10 ps
+with CI's settings) and resolved bit 4 against a -476 mV preamp output. The
+code moved through the integration of the StrongARM's decision, not through
+charge lost from TOP or a bench source, and the benches keep the truncation
+tolerance that ngspice sets when XSPICE devices are present.
 
 ## 7. Open items
 
@@ -349,8 +425,24 @@ part of it is built. doc/datasheet.rst is the datasheet, with its plots in
 doc/. doc/design_review.rst keeps the design review findings and the run or
 test that covers each, and doc/failures.rst the design failures met.
 
+Three aims of this round are not reached:
+
+- The CI run takes @USER@ CPU minutes and @WALL@ of wall time on 8 cores,
+  against 120 CPU minutes and 30 minutes (section 6.1).
+- A dac run takes 2 to 3.3 minutes against 1.5, because the OUTR sweeps
+  still need gmin stepping (doc/failures.rst).
+- The model bench's two whole-channel conversions stay in the bench
+  `model`, so the mux fault reruns them at every corner. The locked rows
+  calibrated_error, adc_enob and model_agreement all name figures of that
+  bench.
+
 What was not run: the noise of the clocked ADC is an estimate from .noise
-runs, because ngspice has no periodic noise analysis; the model bench and the
-channel run without transistor mismatch, which the dac and comparator benches
-carry; the leakage rows run without mismatch; and the logic's power is
-OpenSTA's estimate at its default switching activity.
+runs, because ngspice has no periodic noise analysis; the model bench, the
+channel and the switching bench run without transistor mismatch, which the
+dac and comparator benches carry; the leakage rows run without mismatch; the
+comparison of the sensor current at SAMPLE with its DC value is not run;
+and the logic's power is OpenSTA's estimate at its default switching
+activity. The model starts each pin from 0 V, while the channel's pin starts
+85 mV to 108 mV up, where the cdac's bottom plates leave the previous
+conversion's charge, so the model's sampled pin at 9 MOhm reads 0.003 % to
+0.015 % low.
