@@ -5,8 +5,6 @@
 
 from pathlib import Path
 
-from gen_dac import mos
-
 BITS = 10
 ROOT = Path(__file__).resolve().parent.parent
 UNIT = "sky130_fd_pr__cap_mim_m3_1 W=1 L=1"
@@ -17,11 +15,10 @@ def gate(kind, name, inputs, output):
 
 
 def bottom_plate(label, node, bit):
-    """Track switch, and the VREF and VSS switches of one bottom plate."""
-    lines = [f"X{label}t ADCIN {node} TRACK trackb VDD VSS fuksa_sense_switch"]
-    if bit is None:
-        lines.append(mos(f"{label}g", node, "trackb", "VSS", "VSS", "nfet_01v8", 0.42, 0.15))
-        return lines
+    """One copy of the hand-written switch. The terminating plate's BIT is
+    tied low, so it goes to VSS while converting."""
+    control = "VSS" if bit is None else f"BIT{bit}"
+    return [f"X{label} {node} ADCIN VREF TRACK trackb {control} VDD VSS fuksa_cdac_switch"]
     lines += [
         gate("nand2_1", f"{label}r", ["trackb", f"BIT{bit}"], f"refb{bit}"),
         gate("nor2_1", f"{label}z", ["TRACK", f"BIT{bit}"], f"gnd{bit}"),
@@ -52,8 +49,7 @@ def cdac():
         "* reference side, the same switch",
         "Xrefside REFSIDE VCM SAMPLE sampleb VDD VSS fuksa_sense_switch",
         "",
-        "* Every bottom plate switch has the same size. The MSB plate of 1 pF",
-        "* settles through a few kOhm in under 10 ns, a hundredth of the half cycle.",
+        "* Every bottom plate has the same switch, fuksa_cdac_switch.",
         "* Units of 1 um x 1 um. TOP is on the top plates (capm, the first",
         "* terminal), and the switched bottom plates are on metal3, which carries",
         "* the parasitic to the substrate.",
@@ -68,12 +64,12 @@ def cdac():
     out += [
         "",
         "* reference-side hold",
-        "* The same 1,025 units as TOP, top plates on REFSIDE, so that the preamp",
+        "* The same 1,024 units as TOP, top plates on REFSIDE, so that the preamp",
         "* turn-on charge and the switch injection see equal capacitance at every",
         "* corner. A single large plate reads 10% to 34% below the small units,",
         "* whose sides widen by sw_cap_mim_dw.",
     ]
-    out += [f"XR{unit} REFSIDE VSS {UNIT}" for unit in range(2 ** BITS + 1)]
+    out += [f"XR{unit} REFSIDE VSS {UNIT}" for unit in range(2 ** BITS)]
     out += [
         "",
         "* estimated wire loads, removed once the array is drawn",
