@@ -7,13 +7,14 @@ module fuksa_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
-    input  logic       sel_ref,
+    input  logic [5:0] address,
     input  logic       force_range,
     input  logic [3:0] range_in,
     input  logic [1:0] settle,
     input  logic       comp,
     output logic [8:0] en,
     output logic       selref,
+    output logic [4:0] pin,
     output logic       track,
     output logic       sample,
     output logic [9:0] bits,
@@ -22,7 +23,8 @@ module fuksa_ctrl (
     output logic [9:0] code,
     output logic [3:0] range,
     output logic       over,
-    output logic       done
+    output logic       done,
+    output logic       address_error
 );
 
     // ------------------------------------------------------------------------
@@ -34,6 +36,9 @@ module fuksa_ctrl (
     localparam int         STEP_MARGIN = 16;
     localparam int         STEP_LIMIT  = 940;
     localparam logic [3:0] RANGE_TOP   = 4'd8;
+    localparam int         PINS        = 24;
+    localparam logic [5:0] REFRES      = 6'd63;
+    localparam logic [4:0] PIN_NONE    = 5'd31;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -44,7 +49,7 @@ module fuksa_ctrl (
     } state_t;
 
     state_t      state;
-    logic [3:0]  present_range;
+    logic [3:0]  pin_range [PINS];
     logic [3:0]  active_range;
     logic [12:0] settle_count;
     logic [3:0]  trial;
@@ -65,10 +70,21 @@ module fuksa_ctrl (
     wire start_edge = start_sync[1] & ~start_sync[2];
 
     // ------------------------------------------------------------------------
+    // Address decode
+    // ------------------------------------------------------------------------
+    wire       address_refres = (address == REFRES);
+    wire       address_sensor = (address < 6'(PINS));
+    wire       address_valid  = address_sensor | address_refres;
+    wire [4:0] address_pin    = address_refres ? PIN_NONE : address[4:0];
+
+    // ------------------------------------------------------------------------
     // Conversion range and settling time
     // ------------------------------------------------------------------------
+    // REFRES is always read on range_in, and a sensor pin on its own stored
+    // range unless force_range holds it at range_in.
     wire [3:0] range_limited = (range_in > RANGE_TOP) ? RANGE_TOP : range_in;
-    wire [3:0] start_range   = force_range ? range_limited : present_range;
+    wire [3:0] stored_range  = address_sensor ? pin_range[address[4:0]] : 4'd0;
+    wire [3:0] start_range   = (force_range | address_refres) ? range_limited : stored_range;
 
     logic [9:0]  settle_base;
     logic [12:0] settle_cycles;
@@ -127,12 +143,12 @@ module fuksa_ctrl (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state         <= IDLE;
-            present_range <= 4'd0;
             active_range  <= 4'd0;
             settle_count  <= '0;
             trial         <= 4'd0;
             en            <= '0;
             selref        <= 1'b0;
+            pin           <= 5'd0;
             track         <= 1'b0;
             sample        <= 1'b0;
             bits          <= '0;
@@ -141,19 +157,25 @@ module fuksa_ctrl (
             range         <= 4'd0;
             over          <= 1'b0;
             done          <= 1'b0;
+            address_error <= 1'b0;
         end else begin
             case (state)
+                // A refused address leaves the last result in place
                 IDLE: begin
-                    if (start_edge) begin
+                    if (start_edge && !address_valid) begin
+                        address_error <= 1'b1;
+                    end else if (start_edge) begin
                         state         <= SETTLING;
                         active_range  <= start_range;
                         settle_count  <= settle_cycles - 13'd1;
                         en            <= groups(start_range);
-                        selref        <= sel_ref;
+                        selref        <= address_refres;
+                        pin           <= address_pin;
                         track         <= 1'b1;
                         sample        <= 1'b1;
                         bits          <= 10'b10_0000_0000;
                         done          <= 1'b0;
+                        address_error <= 1'b0;
                     end
                 end
 
@@ -190,12 +212,27 @@ module fuksa_ctrl (
                         range         <= active_range;
                         over          <= (result >= CODE_OVER);
                         done          <= 1'b1;
-                        present_range <= next_range;
                     end
                 end
 
                 default: state <= IDLE;
             endcase
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Range of each sensor pin
+    // ------------------------------------------------------------------------
+    // The result sets only the converted pin's next range, taken from the pin
+    // held since START, never from the live address. REFRES stores nothing.
+    wire conversion_end = (state == TRIALS) && (trial == 4'd0);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int index = 0; index < PINS; index++)
+                pin_range[index] <= 4'd0;
+        end else if (conversion_end && !selref) begin
+            pin_range[pin] <= next_range;
         end
     end
 
