@@ -1,32 +1,34 @@
 * ============================================================================
 * fuksa_ctrl.spice        Logic in d_cosim with its bridges
 * ============================================================================
-.subckt fuksa_ctrl RST_N START SEL_REF FORCE_RANGE RANGE_IN0 RANGE_IN1 RANGE_IN2
-+ RANGE_IN3 SETTLE0 SETTLE1 COMP EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 SELREF
-+ TRACK SAMPLE BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 PREEN LATCH
-+ RANGE0 RANGE1 RANGE2 RANGE3 OVER DONE
+.subckt fuksa_ctrl RST_N START ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 FORCE_RANGE
++ RANGE_IN0 RANGE_IN1 RANGE_IN2 RANGE_IN3 SETTLE0 SETTLE1 COMP EN0 EN1 EN2 EN3
++ EN4 EN5 EN6 EN7 EN8 SELREF PIN0 PIN1 PIN2 PIN3 PIN4 TRACK SAMPLE BIT0 BIT1
++ BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 PREEN LATCH DONE
 
 * inputs
-ain [RST_N START SEL_REF FORCE_RANGE RANGE_IN0 RANGE_IN1 RANGE_IN2 RANGE_IN3
-+ SETTLE0 SETTLE1 COMP]
-+ [d_rst_n d_start d_sel_ref d_force d_rin0 d_rin1 d_rin2 d_rin3 d_set0 d_set1
-+ d_comp] logic_in
+ain [RST_N START ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 FORCE_RANGE RANGE_IN0
++ RANGE_IN1 RANGE_IN2 RANGE_IN3 SETTLE0 SETTLE1 COMP]
++ [d_rst_n d_start d_addr0 d_addr1 d_addr2 d_addr3 d_addr4 d_addr5 d_force
++ d_rin0 d_rin1 d_rin2 d_rin3 d_set0 d_set1 d_comp] logic_in
 
 * controller
-* The code is not bridged out. The trial bits hold it while DONE is high.
-actrl [d_rst_n d_start d_sel_ref d_force d_rin0 d_rin1 d_rin2 d_rin3 d_set0
-+ d_set1 d_comp]
-+ [d_en0 d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8 d_selref d_track
-+ d_sample d_bit0 d_bit1 d_bit2 d_bit3 d_bit4 d_bit5 d_bit6 d_bit7 d_bit8 d_bit9
-+ d_preen d_latch d_range0 d_range1 d_range2 d_range3 d_over d_done]
+* The code, range and over are not bridged out. The trial bits hold the code
+* while DONE is high, and EN gives the range while TRACK is high.
+actrl [d_rst_n d_start d_addr0 d_addr1 d_addr2 d_addr3 d_addr4 d_addr5 d_force
++ d_rin0 d_rin1 d_rin2 d_rin3 d_set0 d_set1 d_comp]
++ [d_en0 d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8 d_selref d_pin0 d_pin1
++ d_pin2 d_pin3 d_pin4 d_track d_sample d_bit0 d_bit1 d_bit2 d_bit3 d_bit4 d_bit5
++ d_bit6 d_bit7 d_bit8 d_bit9 d_preen d_latch d_done]
 + logic_core
 
 * outputs
-aout [d_en0 d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8 d_selref d_track
-+ d_sample d_bit0 d_bit1 d_bit2 d_bit3 d_bit4 d_bit5 d_bit6 d_bit7 d_bit8 d_bit9
-+ d_preen d_latch d_range0 d_range1 d_range2 d_range3 d_over d_done]
-+ [EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 SELREF TRACK SAMPLE BIT0 BIT1 BIT2 BIT3
-+ BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 PREEN LATCH RANGE0 RANGE1 RANGE2 RANGE3 OVER DONE] logic_out
+aout [d_en0 d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8 d_selref d_pin0 d_pin1
++ d_pin2 d_pin3 d_pin4 d_track d_sample d_bit0 d_bit1 d_bit2 d_bit3 d_bit4 d_bit5
++ d_bit6 d_bit7 d_bit8 d_bit9 d_preen d_latch d_done]
++ [EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 SELREF PIN0 PIN1 PIN2 PIN3 PIN4 TRACK
++ SAMPLE BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 PREEN LATCH DONE]
++ logic_out
 
 * step guards
 * The Icarus shim reports a time reversal when ngspice backs up more than one

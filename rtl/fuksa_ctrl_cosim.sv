@@ -11,10 +11,12 @@
 // output changes on a clock edge, and fuksa_ctrl.spice puts an analog
 // breakpoint less than 100 ns before each such edge.
 
-// The code bus is left out because ngspice's Icarus shim hangs on an output
-// vector wider than 32 bits. The trial bits hold the code while done is high.
+// ngspice's Icarus shim hangs on an output vector wider than 32 bits, so the
+// code, range, over and address_error outputs are left out. The trial bits
+// hold the code while done is high, and en gives the range while TRACK is
+// high.
 module fuksa_ctrl_cosim (
-    input  logic [10:0] din,
+    input  logic [15:0] din,
     output logic [29:0] dout
 );
 
@@ -25,9 +27,9 @@ module fuksa_ctrl_cosim (
     // ------------------------------------------------------------------------
     // Inputs, first bridge node first
     // ------------------------------------------------------------------------
-    wire       rst_n       = din[10];
-    wire       start       = din[9];
-    wire       sel_ref     = din[8];
+    wire       rst_n       = din[15];
+    wire       start       = din[14];
+    wire [5:0] address     = {din[8], din[9], din[10], din[11], din[12], din[13]};
     wire       force_range = din[7];
     wire [3:0] range_in    = {din[3], din[4], din[5], din[6]};
     wire [1:0] settle      = {din[1], din[2]};
@@ -38,6 +40,7 @@ module fuksa_ctrl_cosim (
     // ------------------------------------------------------------------------
     logic [8:0] en;
     logic       selref;
+    logic [4:0] pin;
     logic       track;
     logic       sample;
     logic [9:0] bits;
@@ -47,18 +50,20 @@ module fuksa_ctrl_cosim (
     logic [3:0] range;
     logic       over;
     logic       done;
+    logic       address_error;
 
     fuksa_ctrl ctrl (
         .clk        (clk),
         .rst_n      (rst_n),
         .start      (start),
-        .sel_ref    (sel_ref),
+        .address    (address),
         .force_range(force_range),
         .range_in   (range_in),
         .settle     (settle),
         .comp       (comp),
         .en         (en),
         .selref     (selref),
+        .pin        (pin),
         .track      (track),
         .sample     (sample),
         .bits       (bits),
@@ -67,7 +72,8 @@ module fuksa_ctrl_cosim (
         .code       (code),
         .range      (range),
         .over       (over),
-        .done       (done)
+        .done       (done),
+        .address_error(address_error)
     );
 
     // ------------------------------------------------------------------------
@@ -83,12 +89,12 @@ module fuksa_ctrl_cosim (
             reversed9[8 - i] = value[i];
     endfunction
 
-    function automatic logic [3:0] reversed4(input logic [3:0] value);
-        for (int i = 0; i < 4; i++)
-            reversed4[3 - i] = value[i];
+    function automatic logic [4:0] reversed5(input logic [4:0] value);
+        for (int i = 0; i < 5; i++)
+            reversed5[4 - i] = value[i];
     endfunction
 
-    assign dout = {reversed9(en), selref, track, sample, reversed10(bits),
-                   preen, latch, reversed4(range), over, done};
+    assign dout = {reversed9(en), selref, reversed5(pin), track, sample,
+                   reversed10(bits), preen, latch, done};
 
 endmodule
