@@ -44,24 +44,25 @@ Vrst    rst_n   0       PWL(0 0 0.5u 0 0.51u {vdd})
 Vforce  force   0       PWL(0 {vdd} 6u {vdd} 6.01u 0)
 Vrin3   rin3    0       {start_high * vdd}
 Vlow    low     0       0
+* Address 5 (ADDR0 and ADDR2 high), the sensor pin that the bench reads
+Vaddr   addr    0       {vdd}
 
 Xchannel sensor refres vref ibias
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 selref track sample
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch comp VDD 0 fuksa_analog
 
-Xlogic rst_n start low force low low low rin3 low low comp
-+ en0 en1 en2 en3 en4 en5 en6 en7 en8 selref track sample
-+ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch
-+ range0 range1 range2 range3 over done fuksa_ctrl
+Xlogic rst_n start addr low addr low low low force low low low rin3 low low comp
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 selref pin0 pin1 pin2 pin3 pin4 track sample
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch done fuksa_ctrl
 
-.save v(done) v(over) v(range0) v(range1) v(range2) v(range3)
+.save v(done) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8)
 + v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9)
 + v(track) v(sample) v(sensor) v(xchannel.vb)
 
-* The run pauses at every DONE edge and stops after the first conversion that
-* holds its range, or after six. The stop time only bounds six conversions on
-* range 0. The result is read 0.5 us after DONE rises, when the bits are settled
-* and before the host raises START again.
+* The run pauses when SAMPLE falls, where EN still gives the range, and 0.5 us
+* after DONE rises, where the bits are settled and the host has not yet raised
+* START again. It stops after the first conversion that holds its range, or
+* after six. The stop time only bounds six conversions on range 0.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -79,7 +80,7 @@ if $?convergence_reltol
 end
 
 let count = 0
-stop when v(done) > 0.9
+stop when v(sample) > 0.9
 tran 0.2u 3.3m 0 $step_cap
 while count < 6
   let last = length(time) - 1
@@ -87,7 +88,20 @@ while count < 6
     break
   end
 
+  * range
+  delete all
+  stop when v(sample) < 0.9
+  resume
+  let last = length(time) - 1
+  let rng = (v(en0)[last] gt 0.9) + (v(en1)[last] gt 0.9) + (v(en2)[last] gt 0.9)
+  let rng = rng + (v(en3)[last] gt 0.9) + (v(en4)[last] gt 0.9) + (v(en5)[last] gt 0.9)
+  let rng = rng + (v(en6)[last] gt 0.9) + (v(en7)[last] gt 0.9) + (v(en8)[last] gt 0.9) - 1
+
   * result
+  delete all
+  stop when v(done) > 0.9
+  resume
+  let last = length(time) - 1
   let later = time[last] + 0.5u
   delete all
   stop when time > $&later
@@ -98,8 +112,6 @@ while count < 6
   let code = code + 32 * (v(bit5)[last] gt 0.9) + 64 * (v(bit6)[last] gt 0.9)
   let code = code + 128 * (v(bit7)[last] gt 0.9) + 256 * (v(bit8)[last] gt 0.9)
   let code = code + 512 * (v(bit9)[last] gt 0.9)
-  let rng = (v(range0)[last] gt 0.9) + 2 * (v(range1)[last] gt 0.9)
-  let rng = rng + 4 * (v(range2)[last] gt 0.9) + 8 * (v(range3)[last] gt 0.9)
   let count = count + 1
   echo conversion $&count range $&rng code $&code
 
@@ -109,19 +121,16 @@ while count < 6
     break
   end
 
-  * next DONE edge
+  * next conversion
   delete all
-  stop when v(done) < 0.9
-  resume
-  delete all
-  stop when v(done) > 0.9
+  stop when v(sample) > 0.9
   resume
 end
 let steps = length(time)
 echo steps = $&steps
 rusage time
-wrdata channel.txt done over range0 range1 range2 range3 bit0 bit1 bit2 bit3 bit4 bit5 bit6
-+ bit7 bit8 bit9 track sample sensor v(xchannel.vb)
+wrdata channel.txt done en0 en1 en2 en3 en4 en5 en6 en7 en8 bit0 bit1 bit2 bit3 bit4 bit5
++ bit6 bit7 bit8 bit9 track sample sensor v(xchannel.vb)
 .endc
 
 .end

@@ -52,6 +52,8 @@ Vrst   rst_n   0     PWL(0 0 0.5u 0 0.51u {vdd})
 Vforce force   0     {vdd}
 Vrin3  rin3    0     {vdd}
 Vlow   low     0     0
+* address 5 (ADDR0 and ADDR2 high), the sensor pin that the bench reads
+Vaddr  addr    0     {vdd}
 
 * front end as in the analog top, without the DAC
 Xbuf_selref SELREF VSS VSS VDD VDD selref_b sky130_fd_sc_hd__buf_2
@@ -85,20 +87,19 @@ Cw_vcm    vcm    VSS 20f
 Cw_vnb    vnb    VSS 20f
 
 * The DAC lines of the logic are left without a load, as the DAC is not here.
-Xlogic rst_n start low force low low low rin3 low low comp
-+ en0 en1 en2 en3 en4 en5 en6 en7 en8 SELREF TRACK SAMPLE
-+ BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 PREEN LATCH
-+ range0 range1 range2 range3 over done fuksa_ctrl
+Xlogic rst_n start addr low addr low low low force low low low rin3 low low comp
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 SELREF pin0 pin1 pin2 pin3 pin4 TRACK SAMPLE
++ BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 BIT8 BIT9 PREEN LATCH done fuksa_ctrl
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(done) v(over) v(range0) v(range1) v(range2) v(range3)
+save v(done) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8)
 + v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9)
 + v(track) v(sample) v(sensor)
 tran 0.2u 387u 0 0.1u
-wrdata model_adc.txt done over range0 range1 range2 range3 bit0 bit1 bit2 bit3 bit4
+wrdata model_adc.txt done en0 en1 en2 en3 en4 en5 en6 en7 en8 bit0 bit1 bit2 bit3 bit4
 + bit5 bit6 bit7 bit8 bit9 track sample sensor
 .endc
 .end

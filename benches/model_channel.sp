@@ -44,17 +44,18 @@ Vrst    rst_n   0       PWL(0 0 0.5u 0 0.51u {vdd})
 Vforce  force   0       {vdd}
 Vrin3   rin3    0       PWL(0 {vdd} {tchange} {vdd} {tchange+10n} 0)
 Vlow    low     0       0
+* Address 5 (ADDR0 and ADDR2 high), the sensor pin that the bench reads
+Vaddr   addr    0       {vdd}
 
 Xchannel sensor refres vref ibias
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 selref track sample
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch comp VDD 0 fuksa_analog
 
-Xlogic rst_n start low force low low low rin3 low low comp
-+ en0 en1 en2 en3 en4 en5 en6 en7 en8 selref track sample
-+ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch
-+ range0 range1 range2 range3 over done fuksa_ctrl
+Xlogic rst_n start addr low addr low low low force low low low rin3 low low comp
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 selref pin0 pin1 pin2 pin3 pin4 track sample
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch done fuksa_ctrl
 
-.save v(done) v(over) v(range0) v(range1) v(range2) v(range3)
+.save v(done) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8)
 + v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9)
 + v(track) v(sample) v(sensor)
 
@@ -78,7 +79,7 @@ stop when time > $&later
 resume
 let steps = length(time)
 echo steps = $&steps
-wrdata model_channel.txt done over range0 range1 range2 range3 bit0 bit1 bit2 bit3 bit4
-+ bit5 bit6 bit7 bit8 bit9 track sample sensor
+wrdata model_channel.txt done en0 en1 en2 en3 en4 en5 en6 en7 en8 bit0 bit1 bit2 bit3
++ bit4 bit5 bit6 bit7 bit8 bit9 track sample sensor
 .endc
 .end

@@ -33,15 +33,16 @@ Cstart  start   0       50f
 Vrst    rst_n   0       PWL(0 0 0.5u 0 0.51u {vdd})
 Vhigh   high    0       {vdd}
 Vlow    low     0       0
+* Address 5 (ADDR0 and ADDR2 high), the sensor pin that the bench reads
+Vaddr   addr    0       {vdd}
 
 Xchannel sensor refres vref ibias
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 selref track sample
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch comp VDD 0 fuksa_analog
 
-Xlogic rst_n start low high low low low high low low comp
-+ en0 en1 en2 en3 en4 en5 en6 en7 en8 selref track sample
-+ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch
-+ range0 range1 range2 range3 over done fuksa_ctrl
+Xlogic rst_n start addr low addr low low low high low low low high low low comp
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 selref pin0 pin1 pin2 pin3 pin4 track sample
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch done fuksa_ctrl
 
 .save i(vdd) i(vvref)
 

@@ -21,7 +21,7 @@ CODES = 2 ** BITS
 UNITS = CODES
 TOP_CODE = CODES - 1
 MIM_SEED = 1
-NODES = readout.CODE_NODES + readout.RANGE_NODES + ["done", "over", "sample", "sensor"]
+NODES = readout.CODE_NODES + readout.EN_NODES + ["done", "track", "sample", "sensor"]
 
 
 def ideal_weights(vref):

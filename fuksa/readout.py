@@ -22,10 +22,11 @@ MAX_CONVERSIONS = 6
 READ_DELAY = 0.3e-6
 DRIFT_WINDOW = 4e-6
 
-# The trial bits hold the code while done is high.
+# The trial bits hold the code while done is high, and the level enables
+# give the range while TRACK is high.
 CODE_NODES = ["bit%d" % bit for bit in range(10)]
-RANGE_NODES = ["range%d" % bit for bit in range(4)]
-NODES = ["done", "over"] + RANGE_NODES + CODE_NODES + ["track", "sample", "sensor", "vb"]
+EN_NODES = ["en%d" % group for group in range(TOP_RANGE + 1)]
+NODES = ["done"] + EN_NODES + CODE_NODES + ["track", "sample", "sensor", "vb"]
 
 
 @dataclass
@@ -44,11 +45,29 @@ def load_record(path):
     return load_columns(path, NODES, rows=1)
 
 
-def conversions(columns, vdd):
-    """One Conversion for each rising edge of done, read 0.3 us after it."""
+def range_at(columns, time, vdd):
+    """Range given by the level enables at time, which TRACK must hold high.
+    The enables must form a thermometer code from en0."""
     threshold = vdd / 2
     times = columns["time"]
+    if value_at(times, columns["track"], time) < threshold:
+        raise RecordError("TRACK is low at %.4g s, where the range is read" % time)
+    levels = [value_at(times, columns[node], time) >= threshold for node in EN_NODES]
+    count = sum(levels)
+    if count == 0 or levels != [True] * count + [False] * (len(levels) - count):
+        raise RecordError("the enables at %.4g s are no thermometer code: %s"
+                          % (time, "".join("1" if level else "0" for level in levels)))
+    return count - 1
+
+
+def conversions(columns, vdd):
+    """One Conversion for each rising edge of done, its code read 0.3 us
+    after the edge and its range from the enables where SAMPLE last fell."""
+    threshold = vdd / 2
+    times = columns["time"]
+    sample_falls = crossings(times, columns["sample"], threshold, rising=False)
     found = []
+    previous = times[0]
     for edge in crossings(times, columns["done"], threshold):
         sample = bisect.bisect_left(times, edge + READ_DELAY)
         if sample == len(times):
@@ -57,11 +76,15 @@ def conversions(columns, vdd):
         if columns["done"][sample] < threshold:
             raise RecordError("done pulse at %.4g s is too short to read" % edge)
 
-        def bits(nodes):
-            return sum(1 << n for n, node in enumerate(nodes) if columns[node][sample] >= threshold)
+        falls = [fall for fall in sample_falls if previous < fall < edge]
+        if not falls:
+            raise RecordError("no SAMPLE fall before DONE at %.4g s" % edge)
+        previous = edge
 
-        found.append(Conversion(edge, bits(CODE_NODES), bits(RANGE_NODES),
-                                columns["over"][sample] >= threshold))
+        code = sum(1 << bit for bit, node in enumerate(CODE_NODES)
+                   if columns[node][sample] >= threshold)
+        found.append(Conversion(edge, code, range_at(columns, falls[-1], vdd),
+                                code >= OVER_RANGE_CODE))
     return found
 
 

@@ -211,7 +211,7 @@ def test_ranging_check_of_an_ideal_channel():
 # ----------------------------------------------------------------------------
 def conversion_record(path, conversions, period=32e-6):
     """A record of conversions, each (range, code, sampled input)."""
-    names = ["done", "over", "range0", "range1", "range2", "range3"]
+    names = ["done"] + ["en%d" % group for group in range(9)]
     names += ["bit%d" % bit for bit in range(10)] + ["track", "sample", "sensor"]
     rows = []
     for number, (range_index, code, volts) in enumerate(conversions):
@@ -219,8 +219,8 @@ def conversion_record(path, conversions, period=32e-6):
         fall, done = start + 18e-6, start + 30e-6
         for time, sample, finished in ((start, VDD, 0), (fall - 1e-8, VDD, 0), (fall + 1e-8, 0, 0),
                                        (done - 1e-8, 0, 0), (done + 1e-8, 0, VDD), (done + 1e-6, 0, VDD)):
-            values = [finished, 0]
-            values += [VDD * ((range_index >> bit) & 1) if finished else 0 for bit in range(4)]
+            values = [finished]
+            values += [VDD * (group <= range_index) for group in range(9)]
             values += [VDD * ((code >> bit) & 1) if finished else 0 for bit in range(10)]
             values += [VDD, sample, volts]
             rows.append(" ".join(["%.9e" % time] + ["%.6g" % value for value in values]))

@@ -186,3 +186,54 @@ def test_post_step_fails_without_a_hold_or_record(tmp_path):
                              capture_output=True, text=True, timeout=60)
     assert missing.returncode == 1
     assert "no record" in missing.stderr
+
+
+# ----------------------------------------------------------------------------
+# Range from the level enables
+# ----------------------------------------------------------------------------
+def enable_columns(levels, track=1.8):
+    columns = {"time": [0.0, 1e-6], "track": [track, track]}
+    for group in range(9):
+        value = 1.8 if group < len(levels) and levels[group] == "1" else 0.0
+        columns["en%d" % group] = [value, value]
+    return columns
+
+
+def test_range_is_the_count_of_enables_less_one():
+    assert readout.range_at(enable_columns("1"), 0.5e-6, 1.8) == 0
+    assert readout.range_at(enable_columns("111111"), 0.5e-6, 1.8) == 5
+    assert readout.range_at(enable_columns("111111111"), 0.5e-6, 1.8) == 8
+
+
+@pytest.mark.parametrize("levels, track", [("", 1.8), ("011", 1.8), ("1101", 1.8), ("111", 0.0)])
+def test_range_needs_a_thermometer_code_while_tracking(levels, track):
+    with pytest.raises(readout.RecordError):
+        readout.range_at(enable_columns(levels, track), 0.5e-6, 1.8)
+
+
+def test_over_range_follows_the_code(tmp_path):
+    lines = record_lines()
+    # every bit of the third result set where done is high
+    for number in (-3, -2, -1):
+        words = lines[number].split()
+        words[11:21] = ["1.8"] * 10
+        lines[number] = " ".join(words)
+    record = tmp_path / "channel.txt"
+    record.write_text("\n".join(lines) + "\n")
+    found = readout.conversions(readout.load_record(str(record)), 1.8)
+    assert [(c.range, c.code, c.over) for c in found] == [(0, 1, False), (5, 32, False),
+                                                          (8, 1023, True)]
+
+
+def test_conversion_without_its_own_sample_fall_fails(tmp_path):
+    lines = record_lines()
+    # SAMPLE held high through the second conversion
+    for number, line in enumerate(lines[1:], start=1):
+        words = line.split()
+        if 541e-6 <= float(words[0]) < 570e-6:
+            words[-3] = "1.8"
+            lines[number] = " ".join(words)
+    record = tmp_path / "channel.txt"
+    record.write_text("\n".join(lines) + "\n")
+    with pytest.raises(readout.RecordError):
+        readout.conversions(readout.load_record(str(record)), 1.8)
