@@ -39,21 +39,28 @@ def settle_cycles(range_index, settle):
 # Phases of a conversion in which the bench changes its inputs
 CHANGE_PHASES = {1: "settling", 2: "release", 3: "trials"}
 
+# The sensor pin of most cases, which the channel benches read too
+PIN = 5
+REFRES = ranging.REFRES
+INVALID_ADDRESSES = [address for address in range(64) if not ranging.is_address(address)]
+
 
 @dataclass
 class Step:
-    """One conversion: the pins, the inputs before START and any change of
-    them while the conversion runs.
+    """One START: the address, its resistance, the inputs before START and
+    any change of them while the conversion runs.
 
-    reset names the phase in which rst_n cuts the conversion short, or is 0.
-    change names the phase in which force_range, range_in, settle and sel_ref
-    take their after values, or is 0. release drops force_range while
-    settling, so that the range rule acts on the code."""
+    sensor is the resistance of the addressed pin, and reference that of
+    REFRES. A START on a refused address converts nothing. reset names the
+    phase in which rst_n cuts the conversion short, or is 0. change names the
+    phase in which force_range, range_in, settle and the address take their
+    after values, or is 0. release drops force_range while settling, so that
+    the range rule acts on the code."""
     sensor: float
     force: int = 0
     range_in: int = 0
     release: int = 0
-    select: int = 0
+    address: int = PIN
     reference: float = REFERENCE
     settle: int = 0
     extra: int = 0
@@ -62,7 +69,7 @@ class Step:
     force_after: int = None
     range_after: int = None
     settle_after: int = None
-    select_after: int = None
+    address_after: int = None
 
     def __post_init__(self):
         if self.release:
@@ -73,17 +80,24 @@ class Step:
             raise ValueError("no change phase %r" % self.change)
         if self.change and self.reset:
             raise ValueError("a conversion cut short by reset changes no input")
+        if not 0 <= self.address < 64:
+            raise ValueError("address %r is not 6 bits" % self.address)
+        if self.refused() and (self.change or self.reset or self.extra):
+            raise ValueError("a refused START has no conversion to change or cut short")
+
+    def refused(self):
+        return not ranging.is_address(self.address)
 
     def resistance(self):
-        return self.reference if self.select else self.sensor
+        return self.reference if self.address == REFRES else self.sensor
 
     def after(self):
-        """force_range, range_in, settle and sel_ref from the change on."""
+        """force_range, range_in, settle and the address from the change on."""
         return tuple(before if later is None or not self.change else later
                      for before, later in ((self.force, self.force_after),
                                            (self.range_in, self.range_after),
                                            (self.settle, self.settle_after),
-                                           (self.select, self.select_after)))
+                                           (self.address, self.address_after)))
 
 
 @dataclass
@@ -100,44 +114,56 @@ class Case:
 
     def expected(self):
         """Readings that the range rule gives for the bench's sequence, one
-        for each step, the reading that a reset cuts short included.
+        for each step, the reading that a reset cuts short included, and
+        None for a refused START.
 
-        A conversion runs on the inputs present at START, and force_range
-        with range_in at done set the next range."""
+        Each pin keeps its own range. A conversion runs on the inputs
+        present at START, and force_range with range_in at done set the
+        converted pin's next range."""
         errors = self.level_errors()
-        range_index, found = 0, []
+        ranges, found = [0] * ranging.PINS, []
         for step in self.steps:
-            if step.force:
-                range_index = min(step.range_in, ranging.TOP_RANGE)
+            if step.refused():
+                found.append(None)
+                continue
+            range_index = ranging.conversion_range(ranges, step.address, step.force,
+                                                   step.range_in)
             code = ranging.reading(step.resistance(), range_index, errors, self.offset)
             found.append(ranging.Reading(range_index, code, code >= ranging.OVER_RANGE_CODE))
 
             force, range_in, _, _ = step.after()
             if step.reset:
-                range_index = 0
-            elif force:
-                range_index = min(range_in, ranging.TOP_RANGE)
+                ranges = [0] * ranging.PINS
             else:
-                range_index = ranging.next_range(code, range_index)
+                ranges = ranging.stored_ranges(ranges, step.address, code, range_index, force,
+                                               range_in)
         return found
 
     def conversions(self):
-        return sum(1 for step in self.steps if not step.reset)
+        return sum(1 for step in self.steps if not step.reset and not step.refused())
+
+    def refusals(self):
+        return sum(1 for step in self.steps if step.refused())
 
     def cycles(self):
         """Clock cycles from START to done of the conversions, at least."""
         return sum(settle_cycles(reading.range, step.settle) + 15
-                   for step, reading in zip(self.steps, self.expected()) if not step.reset)
+                   for step, reading in zip(self.steps, self.expected())
+                   if not step.reset and reading is not None)
 
     def lines(self, number):
         factors = " ".join(repr(1 + error) for error in self.level_errors())
         text = ""
         for step, reading in zip(self.steps, self.expected()):
-            text += "%d %d %d %d %d %d %d %d %d %d %d %d %r %r %r %s %d %d %d %d\n" % (
-                (number, step.force, step.range_in, step.settle, step.select, step.extra,
+            if reading is None:
+                result = (0, 0, 0, 0, 1)
+            else:
+                result = (reading.range, reading.code, int(reading.over),
+                          settle_cycles(reading.range, step.settle), 0)
+            text += "%d %d %d %d %d %d %d %d %d %d %d %d %r %r %r %s %d %d %d %d %d\n" % (
+                (number, step.force, step.range_in, step.settle, step.address, step.extra,
                  step.reset, step.change) + step.after() + (
-                step.sensor, step.reference, self.offset, factors, reading.range,
-                reading.code, int(reading.over), settle_cycles(reading.range, step.settle)))
+                step.sensor, step.reference, self.offset, factors) + result)
         return text
 
 
@@ -192,21 +218,31 @@ def changed(case, index, phase, **after):
 
 
 def changes_while_converting():
-    """Cases that change sel_ref, range_in, settle or force_range while a
+    """Cases that change the address, range_in, settle or force_range while a
     conversion runs. The conversion must run on its inputs at START, and
     only force_range and range_in at done reach the next conversion."""
     cases = []
     for phase, label in CHANGE_PHASES.items():
-        # sel_ref both ways, with the two pins far apart
-        rising = sequence("select_rises_in_%s" % label, [1e5] * 4, 0, reference=9e6)
+        # to REFRES and back, with the two far apart
+        rising = sequence("address_to_refres_in_%s" % label, [1e5] * 4, 0, reference=9e6)
         for step in rising.steps[2:]:
-            step.select = 1
-        cases.append(changed(rising, 1, phase, select=1))
-        falling = sequence("select_falls_in_%s" % label, [9e6] * 4, 0, reference=1e5,
-                           select=1)
+            step.address = REFRES
+        cases.append(changed(rising, 1, phase, address=REFRES))
+        falling = sequence("address_from_refres_in_%s" % label, [9e6] * 4, 0, reference=1e5,
+                           address=REFRES)
         for step in falling.steps[2:]:
-            step.select = 0
-        cases.append(changed(falling, 1, phase, select=0))
+            step.address = PIN
+        cases.append(changed(falling, 1, phase, address=PIN))
+
+        # to another pin, whose own range the next conversion takes, and back
+        other = scan("address_to_pin_%d_in_%s" % (OTHER_PIN, label), {PIN: 1e5, OTHER_PIN: 9e6},
+                     [PIN, PIN, OTHER_PIN, OTHER_PIN, PIN, OTHER_PIN, PIN])
+        cases.append(changed(other, 1, phase, address=OTHER_PIN))
+
+        # to a refused address, which the next START meets
+        refused = sequence("address_to_refused_in_%s" % label, [3e5] * 4, 0)
+        refused.steps[2].address = INVALID_ADDRESSES[phase * 11 % len(INVALID_ADDRESSES)]
+        cases.append(changed(refused, 1, phase, address=refused.steps[2].address))
 
         # range_in while forced, which sets the next range at done
         forced = sequence("range_in_moves_while_forced_in_%s" % label, [1e6] * 4, 3,
@@ -220,6 +256,13 @@ def changes_while_converting():
         for step in free.steps:
             step.range_in = 8
         cases.append(changed(free, 1, phase, range=1))
+
+        # range_in while REFRES is read, which the next REFRES takes
+        reference = sequence("range_in_moves_on_refres_in_%s" % label, [1e5] * 4, 6, forced=0,
+                             address=REFRES, reference=1e5)
+        for step in reference.steps[1:]:
+            step.range_in = 2
+        cases.append(changed(reference, 0, phase, range=2))
 
         # settle both ways
         longer = sequence("settle_rises_in_%s_on_5" % label, [at_code(700, 5)] * 3, 5)
@@ -242,9 +285,99 @@ def changes_while_converting():
         every = sequence("every_input_moves_in_%s" % label, [3e4] * 5, 6, release=0,
                          offset=offset, levels=levels)
         for step in every.steps[1:]:
-            step.force, step.range_in, step.settle, step.select = 0, 1, 2, 1
-        cases.append(changed(every, 0, phase, force=0, range=1, settle=2, select=1))
+            step.force, step.range_in, step.settle, step.address = 0, 1, 2, REFRES
+        cases.append(changed(every, 0, phase, force=0, range=1, settle=2, address=REFRES))
     return cases
+
+
+# ----------------------------------------------------------------------------
+# Scans of the sensor pins
+# ----------------------------------------------------------------------------
+OTHER_PIN = 17
+
+# 10 kOhm to 9 MOhm in even steps of the logarithm, dealt out over the pins
+SCAN_RESISTANCES = {pin: 1e4 * 900 ** ((7 * pin % ranging.PINS) / (ranging.PINS - 1))
+                    for pin in range(ranging.PINS)}
+
+
+def scan(name, resistances, order, offset=0.0, levels=0.0, **options):
+    """Conversions of the pins in order, each at its own resistance."""
+    steps = [Step(resistances[pin], address=pin, **options) for pin in order]
+    return Case(name, steps, offset, levels)
+
+
+def pin_scan(name, rounds=6, order=None, offset=0.0, levels=0.0):
+    """rounds of the 24 pins at their scan resistances, in order."""
+    order = list(range(ranging.PINS)) if order is None else order
+    return scan(name, SCAN_RESISTANCES, order * rounds, offset, levels)
+
+
+def refres_step(range_in, force=0, reference=REFERENCE):
+    return Step(SCAN_RESISTANCES[0], force, range_in, address=REFRES, reference=reference)
+
+
+def scan_cases(patterns=PATTERNS):
+    """Scans of the 24 pins, each at its own resistance and range, with
+    REFRES reads, forced ranges, resets and refused addresses among them."""
+    pins = list(range(ranging.PINS))
+    middle = 2 * ranging.PINS + 9
+    cases = [pin_scan("scan_24_pins"),
+             pin_scan("scan_24_pins_reversed", order=pins[::-1])]
+    for number, stride in enumerate((5, 11, 17, 23)):
+        levels, offset = patterns[(4 * number + 1) % len(patterns)]
+        order = [pin * stride % ranging.PINS for pin in pins]
+        cases.append(pin_scan("scan_24_pins_pattern_%d" % number, order=order, offset=offset,
+                              levels=levels))
+
+    # REFRES on range_in between the pins, free and forced, range_in above 8 too
+    refres = pin_scan("scan_with_refres", rounds=5)
+    for number, range_in in enumerate((0, 3, 8, 5, 12, 1, 7, 15)):
+        refres.steps.insert(ranging.PINS + 5 * number, refres_step(
+            range_in, force=number % 2, reference=(35e3, 9e6, 1e4, 2.5e5)[number % 4]))
+    cases.append(refres)
+
+    # A forced range in the middle of a scan, held at done and released
+    forced = pin_scan("scan_forced_in_middle")
+    forced.steps[middle].force, forced.steps[middle].range_in = 1, 2
+    released = forced.steps[middle + 4]
+    released.force, released.range_in = 1, 8
+    released.change, released.force_after = 1, 0
+    forced.steps[middle + 8].force, forced.steps[middle + 8].range_in = 1, 11
+    cases.append(forced)
+
+    # Reset in each phase of a conversion in the middle of a scan
+    for phase, label in RESET_PHASES.items():
+        levels, offset = patterns[(3 * phase) % len(patterns)]
+        reset = pin_scan("scan_reset_in_%s" % label, offset=offset, levels=levels)
+        reset.steps[middle].reset = phase
+        cases.append(reset)
+
+    # The address moves to the next pin, REFRES or a refused one while converting
+    for phase, label in CHANGE_PHASES.items():
+        moved = pin_scan("scan_address_moves_in_%s" % label, rounds=5)
+        following = moved.steps[middle + 1].address
+        changed(moved, middle, phase, address=following)
+        changed(moved, middle + 3, phase, address=REFRES)
+        changed(moved, middle + 6, phase, address=INVALID_ADDRESSES[phase])
+        cases.append(moved)
+    return cases
+
+
+def refusal_cases():
+    """Every refused address between conversions, refusals in a row, one as
+    the first START after reset and one while force_range is high."""
+    every = Case("every_refused_address")
+    for number, address in enumerate(INVALID_ADDRESSES):
+        every.steps.append(Step(1e4, address=address, force=number % 2, range_in=8))
+        every.steps.append(Step(1e4, address=number % ranging.PINS, force=1, range_in=8))
+    in_a_row = sequence("refusals_in_a_row", [1e5] * 6, 0)
+    for step, address in zip(in_a_row.steps[2:5], (32, 49, 40)):
+        step.address = address
+    first = sequence("refusal_first_after_reset", [1e4] * 3, 0)
+    first.steps[0].address = 62
+    forced = sequence("refusal_while_forced", [1e6] * 4, 2, forced=3)
+    forced.steps[1].address = 24
+    return [every, in_a_row, first, forced]
 
 
 def bench_cases(patterns=PATTERNS, exhaustive=True):
@@ -266,7 +399,7 @@ def bench_cases(patterns=PATTERNS, exhaustive=True):
         sequence("1meg_after_reset", [1e6] * 3, 0, forced=0),
         sequence("9meg_held_on_8", [9e6] * 3, 8, release=0),
         sequence("100k_forced_after_step", [1e5] * 3, 8, free=1, offset=-OFFSET_12MV),
-        sequence("1meg_reference_input", [1e4] * 2, 3, select=1, reference=1e6),
+        sequence("1meg_reference_input", [1e4] * 2, 3, address=REFRES, reference=1e6),
         sequence("10k_then_9meg", [1e4] * 2 + [9e6] * 3, 0),
         sequence("100k_then_10k_offset_low", [1e5] * 4 + [1e4] * 3, 0, offset=-OFFSET_12MV),
     ]
@@ -276,11 +409,11 @@ def bench_cases(patterns=PATTERNS, exhaustive=True):
                                    ("_minus_plus_offset_low", MINUS_PLUS, -OFFSET_12MV)):
         r11 = sequence("r11_10k_on_8_reads_9meg_reference" + suffix, [1e4] * 8, 8,
                        offset=offset, levels=levels)
-        r11.steps[3].select, r11.steps[3].reference = 1, 9e6
+        r11.steps[3].address, r11.steps[3].reference = REFRES, 9e6
         r12 = sequence("r12_10k_on_0_then_9meg_reference" + suffix, [1e4] * 4, 0,
                        offset=offset, levels=levels)
         for step in r12.steps[1:]:
-            step.select, step.reference = 1, 9e6
+            step.address, step.reference = REFRES, 9e6
         cases += [r11, r12,
                   sequence("r11_lock_forced_7_9meg_then_10k" + suffix, [9e6] + [1e4] * 5, 7,
                            offset=offset, levels=levels),
@@ -340,7 +473,7 @@ def bench_cases(patterns=PATTERNS, exhaustive=True):
             cases.append(sequence("%g_from_%d_pattern_%d" % (resistance, start, index), [resistance] * 6,
                                   start, offset=offset, levels=levels))
 
-    # Changes of resistance and of sel_ref between conversions
+    # Changes of resistance and of the pin between conversions
     pairs = [(1e4, 9e6), (9e6, 1e4), (1e6, 2e4), (3e4, 3e6), (1.5e5, 7e5), (6e6, 1.2e5),
              (2.2e4, 4.4e4), (8e5, 9e6)]
     for index, (first, second) in enumerate(pairs):
@@ -350,13 +483,15 @@ def bench_cases(patterns=PATTERNS, exhaustive=True):
         cases.append(sequence("%g_to_%g_at_%d" % (first, second, change),
                               [first] * (change - 1) + [second] * 6, start,
                               offset=offset, levels=levels))
-        selected = sequence("%g_selects_%g_at_%d" % (first, second, change),
+        selected = sequence("%g_selects_pin_%d_at_%g_at_%d" % (first, OTHER_PIN, second, change),
                             [first] * (change + 6), start, offset=offset, levels=levels)
         for step in selected.steps[change - 1:change + 1]:
-            step.select, step.reference = 1, second
+            step.address, step.sensor = OTHER_PIN, second
         cases.append(selected)
 
     cases += changes_while_converting()
+    cases += scan_cases(patterns)
+    cases += refusal_cases()
     if exhaustive:
         cases.append(every_code_on_every_range())
     return cases
@@ -369,18 +504,20 @@ def case_text(cases):
 # ----------------------------------------------------------------------------
 # Bench output
 # ----------------------------------------------------------------------------
-LINE = re.compile(r"^(conversion|abort|error|result) (\S.*)$")
+LINE = re.compile(r"^(conversion|abort|refusal|error|result) (\S.*)$")
 FIELD = re.compile(r"^([a-z_]+)=(-?\d+)$")
-CONVERSION_FIELDS = {"case", "index", "range", "code", "over", "en", "selref", "settle",
+CONVERSION_FIELDS = {"case", "index", "range", "code", "over", "en", "selref", "pin", "settle",
                      "track", "latches"}
 ABORT_FIELDS = {"case", "index", "phase"}
-RESULT_FIELDS = {"errors", "cases", "conversions", "resets", "edges"}
+REFUSAL_FIELDS = {"case", "index", "error"}
+RESULT_FIELDS = {"errors", "cases", "conversions", "resets", "refusals", "edges"}
 
 
 @dataclass
 class BenchOutput:
     conversions: list = field(default_factory=list)
     aborts: list = field(default_factory=list)
+    refusals: list = field(default_factory=list)
     errors: list = field(default_factory=list)
     result: dict = None
 
@@ -419,6 +556,8 @@ def parse_output(text):
             found.conversions.append(fields_of(rest, CONVERSION_FIELDS, line))
         elif kind == "abort":
             found.aborts.append(fields_of(rest, ABORT_FIELDS, line))
+        elif kind == "refusal":
+            found.refusals.append(fields_of(rest, REFUSAL_FIELDS, line))
         else:
             found.result = fields_of(rest, RESULT_FIELDS, line)
     return found
@@ -434,20 +573,22 @@ def failures(output, cases):
     if result["errors"] != len(output.errors):
         raise RecordError("result gives %d errors, the bench printed %d"
                           % (result["errors"], len(output.errors)))
-    expected = {}
+    expected, refused = {}, set()
     for number, case in enumerate(cases, start=1):
-        steps = [(index, reading) for index, (step, reading)
-                 in enumerate(zip(case.steps, case.expected()), start=1) if not step.reset]
-        for index, reading in steps:
-            expected[(number, index)] = reading
-    wanted = {"cases": len(cases), "conversions": len(expected),
-              "resets": sum(len(case.steps) - case.conversions() for case in cases)}
+        for index, (step, reading) in enumerate(zip(case.steps, case.expected()), start=1):
+            if reading is None:
+                refused.add((number, index))
+            elif not step.reset:
+                expected[(number, index)] = reading
+    wanted = {"cases": len(cases), "conversions": len(expected), "refusals": len(refused),
+              "resets": sum(1 for case in cases for step in case.steps if step.reset)}
     for name, value in wanted.items():
         if result[name] != value:
             raise RecordError("result gives %s=%d, the cases hold %d" % (name, result[name], value))
-    if len(output.conversions) != len(expected) or len(output.aborts) != wanted["resets"]:
-        raise RecordError("the bench printed %d conversions and %d resets"
-                          % (len(output.conversions), len(output.aborts)))
+    if len(output.conversions) != len(expected) or len(output.aborts) != wanted["resets"] \
+            or len(output.refusals) != len(refused):
+        raise RecordError("the bench printed %d conversions, %d resets and %d refusals"
+                          % (len(output.conversions), len(output.aborts), len(output.refusals)))
     edges = 2 * sum(case.cycles() for case in cases)
     if result["edges"] < edges:
         raise RecordError("the bench compared %d clock edges, the conversions hold %d"
@@ -461,6 +602,12 @@ def failures(output, cases):
                               % (conversion["index"], conversion["case"]))
         if (conversion["range"], conversion["code"], conversion["over"]) != \
                 (reading.range, reading.code, int(reading.over)):
+            count += 1
+    for refusal in output.refusals:
+        if (refusal["case"], refusal["index"]) not in refused:
+            raise RecordError("refusal %d of case %d is not in the cases"
+                              % (refusal["index"], refusal["case"]))
+        if refusal["error"] != 1:
             count += 1
     return count
 
@@ -504,6 +651,7 @@ def main():
     print("failures = %d" % failures(output, cases))
     print("conversions = %d" % len(output.conversions))
     print("resets = %d" % len(output.aborts))
+    print("refusals = %d" % len(output.refusals))
 
 
 if __name__ == "__main__":

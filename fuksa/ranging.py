@@ -13,6 +13,8 @@ HOLD_LOW = 450
 STEP_MARGIN = 16
 STEP_LIMIT = 940
 TOP_RANGE = 8
+PINS = 24
+REFRES = 63
 
 
 @dataclass(frozen=True)
@@ -44,6 +46,33 @@ def next_range(code, range_index):
     else:
         target = range_index
     return min(max(target, 0), TOP_RANGE)
+
+
+def is_address(address):
+    """A sensor pin (0 to 23) or REFRES (63). The logic refuses any other."""
+    return 0 <= address < PINS or address == REFRES
+
+
+def conversion_range(ranges, address, force=0, range_in=0):
+    """Range on which address is read, with ranges holding each pin's.
+
+    REFRES is read on range_in, and so is a pin while force_range is high.
+    A range_in above 8 is taken as 8."""
+    if not is_address(address):
+        raise ValueError("address %r is refused" % (address,))
+    if force or address == REFRES:
+        return min(range_in, TOP_RANGE)
+    return ranges[address]
+
+
+def stored_ranges(ranges, address, code, range_index, force=0, range_in=0):
+    """Ranges of the pins after a conversion of address, with force_range and
+    range_in as they stand at its end. Only the converted pin moves, and a
+    reading of REFRES moves none."""
+    found = list(ranges)
+    if address != REFRES:
+        found[address] = min(range_in, TOP_RANGE) if force else next_range(code, range_index)
+    return found
 
 
 def holds(code, range_index):

@@ -51,6 +51,8 @@ CASES = logic.bench_cases()
 def raw_codes(case):
     errors = case.level_errors()
     for step, found in zip(case.steps, case.expected()):
+        if found is None:
+            continue
         scale = step.resistance() * 100e-9 * 2 ** found.range * 1024
         yield scale * (1 + errors[found.range]) + case.offset
 
@@ -59,7 +61,7 @@ def revealed_pairs(case):
     """(code, range) of every conversion that a free conversion follows."""
     found = case.expected()
     return {(found[index].code, found[index].range) for index in range(len(found) - 1)
-            if not case.steps[index + 1].force}
+            if found[index] is not None and not case.steps[index + 1].force}
 
 
 def test_cases_avoid_code_ties():
@@ -73,7 +75,7 @@ def test_expected_sequence_follows_reference_helper():
     for case in CASES:
         steps = case.steps
         simple = steps[0].force and steps[0].release and not any(step.force for step in steps[1:])
-        if simple and not any(step.select or step.reset for step in steps):
+        if simple and not any(step.address != logic.PIN or step.reset for step in steps):
             sensors = [step.sensor for step in steps]
             assert case.expected() == ranging.conversions(sensors, steps[0].range_in, len(steps),
                                                           case.level_errors(), case.offset)
@@ -90,7 +92,7 @@ def test_every_code_is_followed_on_every_range():
 
 def test_cases_cover_ranges_multipliers_and_resets():
     visited = {(found.range, step.settle) for case in CASES
-               for step, found in zip(case.steps, case.expected())}
+               for step, found in zip(case.steps, case.expected()) if found is not None}
     assert {range_index for range_index, settle in visited if settle == 0} == set(range(9))
     assert {settle for range_index, settle in visited} == {0, 1, 2, 3}
     assert len({case.name for case in CASES}) == len(CASES)
@@ -98,8 +100,9 @@ def test_cases_cover_ranges_multipliers_and_resets():
 
     # Bound on the bench's clock cycles, which set its run time
     cycles = sum(logic.settle_cycles(found.range, step.settle) + 30
-                 for case in CASES for step, found in zip(case.steps, case.expected()))
-    assert cycles < 1.6e6
+                 for case in CASES for step, found in zip(case.steps, case.expected())
+                 if found is not None)
+    assert cycles < 2.2e6
 
 
 def test_settle_cycles_known_answers():
@@ -111,24 +114,32 @@ def test_settle_cycles_known_answers():
 
 
 def test_release_is_a_drop_of_force_range_while_settling():
-    step = logic.Step(1e5, force=1, range_in=9, release=1, settle=2, select=1)
-    assert (step.change, step.after()) == (1, (0, 9, 2, 1))
-    assert logic.Step(1e5, force=1, range_in=3).after() == (1, 3, 0, 0)
+    step = logic.Step(1e5, force=1, range_in=9, release=1, settle=2, address=63)
+    assert (step.change, step.after()) == (1, (0, 9, 2, 63))
+    assert logic.Step(1e5, force=1, range_in=3).after() == (1, 3, 0, logic.PIN)
     with pytest.raises(ValueError):
         logic.Step(1e5, force=1, release=1, change=3)
     with pytest.raises(ValueError):
         logic.Step(1e5, change=4)
     with pytest.raises(ValueError):
         logic.Step(1e5, change=2, reset=3)
+    for options in ({"change": 1}, {"reset": 2}, {"extra": 1}):
+        with pytest.raises(ValueError):
+            logic.Step(1e5, address=40, **options)
+    with pytest.raises(ValueError):
+        logic.Step(1e5, address=64)
 
 
 def test_bench_line_holds_the_inputs_before_and_after_the_change():
     case = logic.changed(logic.sequence("moves", [1e6] * 2, 3, release=0), 0, 2, range=7,
-                         select=1)
-    words = case.lines(4).splitlines()[0].split()
-    assert len(words) == 28
-    assert words[:12] == ["4", "1", "3", "0", "0", "0", "0", "2", "1", "7", "0", "1"]
-    assert words[-4:] == ["3", "819", "0", "64"]
+                         address=63)
+    case.steps.append(logic.Step(1e6, address=49))
+    lines = case.lines(4).splitlines()
+    words = lines[0].split()
+    assert len(words) == 29
+    assert words[:12] == ["4", "1", "3", "0", "5", "0", "0", "2", "1", "7", "0", "63"]
+    assert words[-5:] == ["3", "819", "0", "64", "0"]
+    assert lines[2].split()[4] == "49" and lines[2].split()[-5:] == ["0", "0", "0", "0", "1"]
 
 
 def test_changes_wait_for_the_next_conversion():
@@ -146,8 +157,8 @@ def test_changes_wait_for_the_next_conversion():
     falls = logic.changed(logic.sequence("falls", [1e5] * 2, 8, release=0), 0, 3, force=0)
     assert [found.range for found in falls.expected()] == [8, 0]
 
-    # sel_ref, settle and a free range_in move nothing of the running conversion
-    quiet = logic.changed(logic.sequence("quiet", [1e5] * 2, 4), 0, 1, settle=3, select=1,
+    # the address, settle and a free range_in move nothing of the running conversion
+    quiet = logic.changed(logic.sequence("quiet", [1e5] * 2, 4), 0, 1, settle=3, address=63,
                           range=0)
     assert quiet.expected() == logic.sequence("plain", [1e5] * 2, 4).expected()
 
@@ -155,11 +166,11 @@ def test_changes_wait_for_the_next_conversion():
 def test_cases_change_every_input_in_every_phase():
     changes = logic.changes_while_converting()
     moved = {(step.change, name) for case in changes for step in case.steps if step.change
-             for name, before, after in zip(("force", "range", "settle", "select"),
-                                            (step.force, step.range_in, step.settle, step.select),
+             for name, before, after in zip(("force", "range", "settle", "address"),
+                                            (step.force, step.range_in, step.settle, step.address),
                                             step.after()) if before != after}
     assert moved == {(phase, name) for phase in logic.CHANGE_PHASES
-                     for name in ("force", "range", "settle", "select")}
+                     for name in ("force", "range", "settle", "address")}
     assert all(case in CASES for case in changes)
 
 
@@ -168,6 +179,56 @@ def test_reset_returns_the_expected_range_to_zero():
     case.steps[1].reset = 1
     assert [found.range for found in case.expected()] == [6, 6, 0, 5]
     assert case.conversions() == 3
+
+
+def test_scans_return_to_each_pin_at_its_own_range():
+    scans = [case for case in CASES if case.name.startswith("scan_24_pins")]
+    assert len(scans) >= 6
+    for case in scans:
+        found = case.expected()
+        last, before = found[-24:], found[-48:-24]
+        assert {step.address for step in case.steps[-24:]} == set(range(24))
+        assert all(ranging.holds(reading.code, reading.range) for reading in last), case.name
+        assert [reading.range for reading in last] == [reading.range for reading in before]
+        assert len({reading.range for reading in last}) == 9
+
+
+def test_scan_resistances_span_the_sensor_range():
+    values = sorted(logic.SCAN_RESISTANCES.values())
+    assert values[0] == pytest.approx(1e4) and values[-1] == pytest.approx(9e6)
+    assert len(set(round(value) for value in values)) == 24
+
+
+def test_cases_refuse_every_invalid_address():
+    refused = {step.address for case in CASES for step in case.steps if step.refused()}
+    assert refused == set(logic.INVALID_ADDRESSES)
+    assert set(range(32, 50)) <= refused
+    assert {24, 31, 62} <= refused
+
+
+def test_refres_reads_on_range_in_and_moves_no_pin():
+    case = logic.scan("refres", {5: 1e5, 17: 9e6}, [5, 5, 17])
+    case.steps.insert(2, logic.Step(1e5, range_in=12, address=63, reference=9e6))
+    case.steps.insert(3, logic.Step(1e5, force=1, range_in=0, address=63, reference=9e6))
+    case.steps.append(logic.Step(1e5, address=5))
+    # REFRES reads over range on range 8 and 921 on range 0, and pin 5 steps
+    # from range 5 to 6 on its own code
+    found = case.expected()
+    assert [reading.range for reading in found] == [0, 5, 8, 0, 0, 6]
+    assert [reading.code for reading in found] == [10, 327, 1023, 921, 921, 655]
+
+
+def test_address_change_stores_the_range_of_the_pin_read():
+    case = logic.scan("moves", {5: 1e5, 17: 9e6}, [5, 5, 17, 5])
+    logic.changed(case, 0, 2, address=17)
+    # pin 5 reads range 0 then 5, pin 17 still starts on range 0
+    assert [reading.range for reading in case.expected()] == [0, 5, 0, 6]
+
+
+def test_reset_returns_every_pin_to_range_zero():
+    case = logic.scan("reset", {5: 1e5, 17: 1e4}, [5, 17, 5, 17, 5, 17])
+    case.steps[3].reset = 2
+    assert [reading.range for reading in case.expected()] == [0, 0, 5, 5, 0, 0]
 
 
 # ----------------------------------------------------------------------------
@@ -192,7 +253,8 @@ def test_bench_runs_every_case(bench):
     assert result.pop("edges") >= 2 * sum(case.cycles() for case in CASES)
     assert result == {"errors": 0, "cases": len(CASES),
                       "conversions": sum(case.conversions() for case in CASES),
-                      "resets": sum(len(case.steps) - case.conversions() for case in CASES)}
+                      "resets": sum(1 for case in CASES for step in case.steps if step.reset),
+        "refusals": sum(case.refusals() for case in CASES)}
     assert logic.failures(bench, CASES) == 0
 
 
@@ -201,7 +263,8 @@ def test_bench_runs_every_case(bench):
 def test_case_against_reference(bench, number, case):
     found = conversions_by_case(bench).get(number, [])
     kept = [(index, step, reading) for index, (step, reading)
-            in enumerate(zip(case.steps, case.expected()), start=1) if not step.reset]
+            in enumerate(zip(case.steps, case.expected()), start=1)
+            if not step.reset and not step.refused()]
     assert len(found) == len(kept)
     for conversion, (index, step, reading) in zip(found, kept):
         range_index = conversion["range"]
@@ -212,7 +275,11 @@ def test_case_against_reference(bench, number, case):
         assert conversion["settle"] == logic.settle_cycles(range_index, step.settle)
         assert conversion["track"] == conversion["settle"] + 1
         assert conversion["latches"] == 10
-        assert conversion["selref"] == step.select
+        assert conversion["selref"] == int(step.address == 63)
+        assert conversion["pin"] == (31 if step.address == 63 else step.address)
+    refused = [refusal["index"] for refusal in bench.refusals if refusal["case"] == number]
+    assert refused == [index for index, step in enumerate(case.steps, start=1) if step.refused()]
+    assert all(refusal["error"] == 1 for refusal in bench.refusals)
     aborted = [abort["index"] for abort in bench.aborts if abort["case"] == number]
     assert aborted == [index for index, step in enumerate(case.steps, start=1) if step.reset]
 
@@ -220,7 +287,7 @@ def test_case_against_reference(bench, number, case):
 def test_bench_fails_on_garbled_and_missing_cases(tmp_path):
     folder = str(tmp_path)
     garbled = logic.parse_output(logic.simulate(
-        folder, "1 1 8 0 0 0 0 1 0 8 0 0 1e4 35e3 two 1 1 1 1 1 1 1 1 1 8 262 0 16\n"))
+        folder, "1 1 8 0 5 0 0 1 0 8 0 5 1e4 35e3 two 1 1 1 1 1 1 1 1 1 8 262 0 16 0\n"))
     assert len(garbled.errors) == 1
     assert garbled.conversions == []
     with pytest.raises(RecordError):
@@ -238,7 +305,7 @@ def test_bench_fails_on_garbled_and_missing_cases(tmp_path):
 SLIPS = os.path.join(ROOT, "tests", "cases", "slips")
 
 
-@pytest.mark.parametrize("slip", ["groups_on_in_trials", "selref_follows_pin", "extra_warmup"])
+@pytest.mark.parametrize("slip", ["groups_on_in_trials", "select_follows_address", "extra_warmup"])
 def test_bench_catches_a_sequencing_slip(tmp_path, slip):
     os.makedirs(str(tmp_path / "rtl"))
     shutil.copy(CTRL, str(tmp_path / "rtl"))
@@ -253,7 +320,11 @@ def test_bench_catches_a_sequencing_slip(tmp_path, slip):
     assert logic.failures(plain, cases) == 0
     slipped = logic.parse_output(logic.simulate(str(tmp_path / "slipped"), text,
                                                 ctrl=str(tmp_path / "rtl" / "fuksa_ctrl.sv")))
-    assert logic.failures(slipped, cases) > 0
+    # A slip that moves the ranges can shorten the run, which fails it outright
+    try:
+        assert logic.failures(slipped, cases) > 0
+    except RecordError:
+        pass
     assert any("left the reference sequence" in error[2] for error in slipped.errors)
 
 
@@ -261,7 +332,7 @@ def test_wrong_expectation_is_caught_by_the_bench(tmp_path):
     case = logic.sequence("10k_from_0", [1e4] * 3, 0)
     lines = case.lines(1).splitlines()
     words = lines[2].split()
-    words[-3] = str(int(words[-3]) + 1)
+    words[-4] = str(int(words[-4]) + 1)
     lines[2] = " ".join(words)
     output = logic.parse_output(logic.simulate(str(tmp_path), "\n".join(lines) + "\n"))
     assert [error[:2] for error in output.errors] == [(1, 3)]

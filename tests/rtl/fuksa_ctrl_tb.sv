@@ -19,13 +19,14 @@ module fuksa_ctrl_tb;
     logic       clk         = 1'b0;
     logic       rst_n       = 1'b1;
     logic       start       = 1'b0;
-    logic       sel_ref     = 1'b0;
+    logic [5:0] address     = 6'd0;
     logic       force_range = 1'b0;
     logic [3:0] range_in    = 4'd0;
     logic [1:0] settle      = 2'd0;
     logic       comp        = 1'b0;
     logic [8:0] en;
     logic       selref;
+    logic [4:0] pin;
     logic       track;
     logic       sample;
     logic [9:0] bits;
@@ -35,11 +36,13 @@ module fuksa_ctrl_tb;
     logic [3:0] range;
     logic       over;
     logic       done;
+    logic       address_error;
 
     // every port meets the signal of its own name
     fuksa_ctrl dut (.*);
 
-    wire [39:0] outputs = {en, selref, track, sample, bits, preen, latch, code, range, over, done};
+    wire [45:0] outputs = {en, selref, pin, track, sample, bits, preen, latch, code, range, over,
+                           done, address_error};
 
     always #(HALF) clk = ~clk;
 
@@ -51,23 +54,25 @@ module fuksa_ctrl_tb;
     real    offset;
     real    level [0:8];
     integer force_code;
-    integer select;
+    integer start_address;
     integer extra;
     integer reset_phase;
     integer change;
     integer force_after;
     integer range_after;
     integer settle_after;
-    integer select_after;
+    integer address_after;
     integer expect_range;
     integer expect_code;
     integer expect_over;
     integer expect_settle;
+    integer expect_refused;
     integer case_number = 0;
     integer line_case   = 0;
     integer number      = 0;
     integer total       = 0;
     integer resets      = 0;
+    integer refusals    = 0;
     integer errors      = 0;
 
     task automatic fail(input string what);
@@ -87,6 +92,7 @@ module fuksa_ctrl_tb;
     real        vin = 0.0;
     logic [8:0] en_sampled;
     logic       selref_sampled;
+    logic [4:0] pin_sampled;
 
     function automatic integer cells(input logic [8:0] groups);
         cells = 0;
@@ -105,6 +111,7 @@ module fuksa_ctrl_tb;
     always @(negedge sample) begin
         en_sampled     = en;
         selref_sampled = selref;
+        pin_sampled    = pin;
         vin = (selref ? reference : sensor) * UNIT_CURRENT * cells(en) * level[top_group(en)];
     end
 
@@ -120,7 +127,10 @@ module fuksa_ctrl_tb;
     // fall at N + 1, LATCH fills the second half of cycles N + 2 to N + 11,
     // each following rising edge takes one trial, and done rises with PREEN
     // falling at N + 12. Inputs are read only at cycle 0, except force_range
-    // and range_in, which set the next range at done.
+    // and range_in, which set the next range at done. A START on a refused
+    // address raises address_error at cycle 0 and starts nothing, and the
+    // next START that converts clears it. selref and pin come from the
+    // address of the case line, which the bench holds until START is taken.
     logic [2:0]  start_seen;
     logic        busy;
     integer      cycle;
@@ -128,6 +138,7 @@ module fuksa_ctrl_tb;
     integer      trial_bit;
     logic [8:0]  ref_en;
     logic        ref_selref;
+    logic [4:0]  ref_pin;
     logic        ref_track;
     logic        ref_sample;
     logic [9:0]  ref_bits;
@@ -137,6 +148,7 @@ module fuksa_ctrl_tb;
     logic [3:0]  ref_range;
     logic        ref_over;
     logic        ref_done;
+    logic        ref_address_error;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -146,6 +158,7 @@ module fuksa_ctrl_tb;
             span       = 0;
             ref_en     = '0;
             ref_selref = 1'b0;
+            ref_pin    = '0;
             ref_track  = 1'b0;
             ref_sample = 1'b0;
             ref_bits   = '0;
@@ -155,6 +168,7 @@ module fuksa_ctrl_tb;
             ref_range  = '0;
             ref_over   = 1'b0;
             ref_done   = 1'b0;
+            ref_address_error = 1'b0;
         end else begin
             ref_latch = 1'b0;
             if (busy) begin
@@ -181,16 +195,20 @@ module fuksa_ctrl_tb;
                     ref_range = 4'(expect_range);
                     ref_over  = (ref_bits >= 10'd1020);
                 end
+            end else if (start_seen[1] && !start_seen[2] && expect_refused != 0) begin
+                ref_address_error = 1'b1;
             end else if (start_seen[1] && !start_seen[2]) begin
                 busy       = 1'b1;
                 cycle      = 0;
                 span       = expect_settle;
                 ref_en     = groups_of(expect_range);
-                ref_selref = select[0];
+                ref_selref = (start_address == 63);
+                ref_pin    = (start_address == 63) ? 5'd31 : 5'(start_address);
                 ref_track  = 1'b1;
                 ref_sample = 1'b1;
                 ref_bits   = 10'b10_0000_0000;
                 ref_done   = 1'b0;
+                ref_address_error = 1'b0;
             end
             start_seen = {start_seen[1:0], start};
         end
@@ -203,7 +221,7 @@ module fuksa_ctrl_tb;
     // ------------------------------------------------------------------------
     // Comparison at every clock edge
     // ------------------------------------------------------------------------
-    localparam int SIGNALS = 11;
+    localparam int SIGNALS = 13;
 
     logic [SIGNALS-1:0] mismatched = '0;
     time                first_mismatch;
@@ -213,15 +231,17 @@ module fuksa_ctrl_tb;
         case (index)
             0:       signal_name = "en";
             1:       signal_name = "selref";
-            2:       signal_name = "track";
-            3:       signal_name = "sample";
-            4:       signal_name = "bits";
-            5:       signal_name = "preen";
-            6:       signal_name = "latch";
-            7:       signal_name = "code";
-            8:       signal_name = "range";
-            9:       signal_name = "over";
-            default: signal_name = "done";
+            2:       signal_name = "pin";
+            3:       signal_name = "track";
+            4:       signal_name = "sample";
+            5:       signal_name = "bits";
+            6:       signal_name = "preen";
+            7:       signal_name = "latch";
+            8:       signal_name = "code";
+            9:       signal_name = "range";
+            10:      signal_name = "over";
+            11:      signal_name = "done";
+            default: signal_name = "address_error";
         endcase
     endfunction
 
@@ -234,8 +254,9 @@ module fuksa_ctrl_tb;
         end
     endtask
 
-    wire [39:0] expected = {ref_en, ref_selref, ref_track, ref_sample, ref_bits, ref_preen,
-                            ref_latch, ref_code, ref_range, ref_over, ref_done};
+    wire [45:0] expected = {ref_en, ref_selref, ref_pin, ref_track, ref_sample, ref_bits,
+                            ref_preen, ref_latch, ref_code, ref_range, ref_over, ref_done,
+                            ref_address_error};
 
     always @(clk) begin
         #1;
@@ -247,15 +268,17 @@ module fuksa_ctrl_tb;
     task automatic compare_signals;
         compare_signal(0, en, ref_en);
         compare_signal(1, selref, ref_selref);
-        compare_signal(2, track, ref_track);
-        compare_signal(3, sample, ref_sample);
-        compare_signal(4, bits, ref_bits);
-        compare_signal(5, preen, ref_preen);
-        compare_signal(6, latch, ref_latch);
-        compare_signal(7, code, ref_code);
-        compare_signal(8, range, ref_range);
-        compare_signal(9, over, ref_over);
-        compare_signal(10, done, ref_done);
+        compare_signal(2, pin, ref_pin);
+        compare_signal(3, track, ref_track);
+        compare_signal(4, sample, ref_sample);
+        compare_signal(5, bits, ref_bits);
+        compare_signal(6, preen, ref_preen);
+        compare_signal(7, latch, ref_latch);
+        compare_signal(8, code, ref_code);
+        compare_signal(9, range, ref_range);
+        compare_signal(10, over, ref_over);
+        compare_signal(11, done, ref_done);
+        compare_signal(12, address_error, ref_address_error);
     endtask
 
     // One error for each conversion or reset whose outputs left the sequence
@@ -294,8 +317,8 @@ module fuksa_ctrl_tb;
 
     task automatic finish_run;
         report_sequence;
-        $display("result errors=%0d cases=%0d conversions=%0d resets=%0d edges=%0d",
-                 errors, case_number, total, resets, edges);
+        $display("result errors=%0d cases=%0d conversions=%0d resets=%0d refusals=%0d edges=%0d",
+                 errors, case_number, total, resets, refusals, edges);
         $finish(0);
     endtask
 
@@ -336,7 +359,7 @@ module fuksa_ctrl_tb;
         force_range = force_after[0];
         range_in    = 4'(range_after);
         settle      = 2'(settle_after);
-        sel_ref     = select_after[0];
+        address     = 6'(address_after);
     endtask
 
     task automatic convert;
@@ -413,8 +436,28 @@ module fuksa_ctrl_tb;
         total = total + 1;
         $display("conversion case=%0d index=%0d range=%0d code=%0d over=%0d",
                  case_number, number, range_done, code_done, over_done,
-                 " en=%0d selref=%0d settle=%0d track=%0d latches=%0d", en_sampled,
-                 selref_sampled, sample_cycles, track_cycles, latches);
+                 " en=%0d selref=%0d pin=%0d settle=%0d track=%0d latches=%0d", en_sampled,
+                 selref_sampled, pin_sampled, sample_cycles, track_cycles, latches);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // One START on a refused address
+    // ------------------------------------------------------------------------
+    task automatic refuse;
+        @(posedge clk);
+        #(QUIET);
+        sample_rises = 0;
+        busy_cycles  = 0;
+        force_range  = force_code[0];
+        pulse_start;
+        repeat (4) @(posedge clk);
+        #2;
+        if (sample_rises != 0)
+            fail("a refused address started a conversion");
+        report_sequence;
+
+        refusals = refusals + 1;
+        $display("refusal case=%0d index=%0d error=%0d", case_number, number, address_error);
     endtask
 
     // ------------------------------------------------------------------------
@@ -486,25 +529,27 @@ module fuksa_ctrl_tb;
     // Cases
     // ------------------------------------------------------------------------
     // Each line of the case file is one conversion, with these fields:
-    //   case force range_in settle sel_ref extra reset change force_after
-    //   range_after settle_after sel_ref_after sensor reference offset
-    //   l0 l1 l2 l3 l4 l5 l6 l7 l8 range code over cycles
+    //   case force range_in settle address extra reset change force_after
+    //   range_after settle_after address_after sensor reference offset
+    //   l0 l1 l2 l3 l4 l5 l6 l7 l8 range code over cycles refused
     // A new case number resets the logic first. force sets force_range
     // before START. extra = 1 pulses START once while settling and once
     // during the trials, and extra = 2 pulses it at 1 kHz from the first
     // START until done has risen, and extra = 3 pulses it so that the logic
     // sees its edge in the last trial. reset names the phase in which rst_n cuts
     // the conversion short, or is 0. change names the phase in which
-    // force_range, range_in, settle and sel_ref take their after values, or
-    // is 0. offset is the comparator offset in LSB, and l0 to l8 scale the
-    // level currents. range, code and over are the reading that the
-    // reference rule expects, and cycles its settling time.
+    // force_range, range_in, settle and the address take their after values,
+    // or is 0. sensor is the resistance of the addressed pin and reference
+    // that of REFRES. offset is the comparator offset in LSB, and l0 to l8
+    // scale the level currents. range, code and over are the reading that the
+    // reference rule expects, and cycles its settling time. refused is 1 when
+    // the logic must refuse the address, and the reading is then 0.
     string  path;
     integer file;
     integer fields;
     integer range_code;
     integer settle_code;
-    integer select_code;
+    integer address_code;
 
     task automatic reset_logic;
         rst_n       = 1'b0;
@@ -533,14 +578,14 @@ module fuksa_ctrl_tb;
         end
 
         while (!$feof(file)) begin
-            fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %d %d %f %f %f %f %f %f %f %f %f %f %f %f %d %d %d %d\n",
-                             line_case, force_code, range_code, settle_code, select_code,
+            fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %d %d %f %f %f %f %f %f %f %f %f %f %f %f %d %d %d %d %d\n",
+                             line_case, force_code, range_code, settle_code, address_code,
                              extra, reset_phase, change, force_after, range_after,
-                             settle_after, select_after, sensor, reference, offset,
+                             settle_after, address_after, sensor, reference, offset,
                              level[0], level[1], level[2], level[3], level[4], level[5],
                              level[6], level[7], level[8], expect_range, expect_code,
-                             expect_over, expect_settle);
-            if (fields != 28) begin
+                             expect_over, expect_settle, expect_refused);
+            if (fields != 29) begin
                 number = 0;
                 case_number = case_number + 1;
                 fail($sformatf("case line has %0d fields", fields));
@@ -549,8 +594,8 @@ module fuksa_ctrl_tb;
 
             range_in = 4'(range_code);
             settle   = 2'(settle_code);
-            sel_ref  = select_code[0];
-            select   = select_code;
+            address  = 6'(address_code);
+            start_address = address_code;
             if (line_case != case_number) begin
                 case_number = line_case;
                 number      = 0;
@@ -558,7 +603,9 @@ module fuksa_ctrl_tb;
             end
 
             number = number + 1;
-            if (reset_phase != 0)
+            if (expect_refused != 0)
+                refuse;
+            else if (reset_phase != 0)
                 abort;
             else
                 convert;
