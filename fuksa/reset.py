@@ -13,11 +13,13 @@ from fuksa.records import RecordError, run_post
 
 BENCH = os.path.join(ROOT, "tests", "rtl", "fuksa_ctrl_reset_tb.sv")
 
-# Start-up, three sequencer states, ten trials, done, a short pulse, idle and one more
-RESETS = 18
-CONVERSIONS = 18
+# Start-up, three sequencer states, ten trials, done, a short pulse, idle, one
+# more and one in a scan of the pins, each reset followed by a conversion, and
+# two scans of the 24 pins and REFRES
+RESETS = 19
+CONVERSIONS = 69
 
-UNKNOWN = re.compile(r"^unknown phase=(\S+) at=(\S+) time=(\d+) bits=(\d+) outputs=([01xz]{40})$")
+UNKNOWN = re.compile(r"^unknown phase=(\S+) at=(\S+) time=(\d+) bits=(\d+) outputs=([01xz]{46})$")
 ERROR = re.compile(r"^error phase=(\S+) (\S.*)$")
 RESULT = re.compile(r"^result unknown=(\d+) checks=(\d+) resets=(\d+) conversions=(\d+) errors=(\d+)$")
 

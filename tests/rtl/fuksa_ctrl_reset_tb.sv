@@ -24,13 +24,14 @@ module fuksa_ctrl_reset_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       start;
-    logic       sel_ref;
+    logic [5:0] address;
     logic       force_range;
     logic [3:0] range_in;
     logic [1:0] settle;
     logic       comp;
     logic [8:0] en;
     logic       selref;
+    logic [4:0] pin;
     logic       track;
     logic       sample;
     logic [9:0] bits;
@@ -40,11 +41,13 @@ module fuksa_ctrl_reset_tb;
     logic [3:0] range;
     logic       over;
     logic       done;
+    logic       address_error;
 
     // every port meets the signal of its own name
     fuksa_ctrl dut (.*);
 
-    wire [39:0] outputs = {en, selref, track, sample, bits, preen, latch, code, range, over, done};
+    wire [45:0] outputs = {en, selref, pin, track, sample, bits, preen, latch, code, range, over,
+                           done, address_error};
 
     always #(HALF) clk = ~clk;
 
@@ -68,14 +71,14 @@ module fuksa_ctrl_reset_tb;
     endtask
 
     // Unknown bits go to the count of check, not to the errors
-    function automatic logic known(input logic [39:0] value);
+    function automatic logic known(input logic [45:0] value);
         known = ((^value) !== 1'bx);
     endfunction
 
     task automatic check(input string where);
         integer count;
         count = 0;
-        for (int i = 0; i < 40; i++)
+        for (int i = 0; i < 46; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 count = count + 1;
         checks = checks + 1;
@@ -149,6 +152,26 @@ module fuksa_ctrl_reset_tb;
         #1;
         check("done");
         conversions = conversions + 1;
+    endtask
+
+    task automatic refuse;
+        busy_cycles = 0;
+        @(posedge clk);
+        #(QUIET);
+        pulse_start;
+        repeat (4) @(posedge clk);
+        #1;
+        check("refused");
+        if (address_error !== 1'b1 || track !== 1'b0)
+            fail("a refused address started a conversion or raised no error");
+    endtask
+
+    // Every sensor pin and then REFRES, so that each stored range is read
+    task automatic scan;
+        for (int index = 0; index <= 24; index++) begin
+            address = (index < 24) ? 6'(index) : 6'd63;
+            convert;
+        end
     endtask
 
     // Reset cuts a conversion short at the given point, then one whole
@@ -233,7 +256,7 @@ module fuksa_ctrl_reset_tb;
     initial begin
         rst_n       = 1'bx;
         start       = 1'bx;
-        sel_ref     = 1'bx;
+        address     = 6'bx;
         force_range = 1'bx;
         range_in    = 4'bx;
         settle      = 2'bx;
@@ -245,7 +268,7 @@ module fuksa_ctrl_reset_tb;
         assert_reset;
         repeat (3) @(posedge clk);
         start       = 1'b0;
-        sel_ref     = 1'b0;
+        address     = 6'd5;
         force_range = 1'b1;
         range_in    = 4'd8;
         settle      = 2'd0;
@@ -269,10 +292,23 @@ module fuksa_ctrl_reset_tb;
         assert_reset;
         release_reset;
         force_range = 1'b0;
-        sel_ref     = 1'b1;
+        address     = 6'd63;
         settle      = 2'd3;
         convert;
         reset_during(SETTLING, 0);
+
+        // The range of every pin after reset, a refused address, and reset
+        // in the middle of a scan
+        phase  = "scan";
+        settle = 2'd0;
+        scan;
+        phase   = "refused";
+        address = 6'd40;
+        refuse;
+        address = 6'd11;
+        reset_during(SETTLING, 0);
+        phase = "scan_after_reset";
+        scan;
 
         $display("result unknown=%0d checks=%0d resets=%0d conversions=%0d errors=%0d",
                  unknown, checks, resets, conversions, errors);
