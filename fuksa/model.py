@@ -46,6 +46,11 @@ LEVEL_PATTERNS = {
     "alternate_inverse": -0.03 * (-1.0) ** np.arange(settling.RANGES),
 }
 CHANGE_POINTS = 40
+
+# A scan of the sensor pins, each at its own resistance and range
+SCAN_PINS     = 24
+SCAN_DEALINGS = 4
+SCAN_SEED     = 7
 AGREEMENT = ((1e4, 8), (9e6, 0))
 
 DAC_RECORDS = (["model_off_outs.txt", "model_off_outr.txt"]
@@ -249,6 +254,28 @@ def ranging_check(channel):
     return worst, revisits
 
 
+def scan_check(channel):
+    """Worst settling count of a pin and the count of pins that enter a
+    range twice, in scans of 24 pins that each hold their own resistance
+    from 10 kOhm to 9 MOhm. Every dealing draws the resistances and the scan
+    order afresh, the two ends of the span always among them, and runs from
+    every common start range, level pattern and offset."""
+    rng = np.random.default_rng(SCAN_SEED)
+    worst, revisits = 0, 0
+    for _ in range(SCAN_DEALINGS):
+        inner = LOWEST * (HIGHEST / LOWEST) ** rng.random(SCAN_PINS - 2)
+        resistances = rng.permutation(np.concatenate([[LOWEST, HIGHEST], inner]))
+        order = rng.permutation(SCAN_PINS)
+        for pattern in LEVEL_PATTERNS.values():
+            for offset in (-COMPARATOR_OFFSET, 0.0, COMPARATOR_OFFSET):
+                table = code_table(channel, resistances, offset, pattern)
+                for start in range(settling.RANGES):
+                    result = settling.settling(*settling.scan(table, order, start=start))
+                    worst = max(worst, int(result.conversions.max()))
+                    revisits += int(result.revisited.sum())
+    return worst, revisits
+
+
 # ----------------------------------------------------------------------------
 # Agreement with the whole channel
 # ----------------------------------------------------------------------------
@@ -386,7 +413,10 @@ def report(channel, residual, transistor_codes, transistor_pins):
     figures.append(("enob", "%.3f", adc_model.enob(converter, rng=np.random.default_rng(ENOB_SEED))))
 
     worst_count, revisits = ranging_check(channel)
-    figures += [("settle_worst", "%d", worst_count), ("ranges_revisited", "%d", revisits)]
+    scan_worst, scan_revisits = scan_check(channel)
+    figures += [("scan_settle_worst", "%d", scan_worst), ("scan_ranges_revisited", "%d", scan_revisits),
+                ("settle_worst", "%d", max(worst_count, scan_worst)),
+                ("ranges_revisited", "%d", revisits + scan_revisits)]
 
     for name, form, value in figures:
         print(("%s = " + form) % (name, value))

@@ -120,6 +120,22 @@ def conversions(resistance, start_range, count, level_error=0.0, offset=0.0,
     return found
 
 
+def scan(resistances, order, rounds, level_error=0.0, offset=0.0, vref=1.0):
+    """Readings of each pin through rounds of a scan from reset.
+
+    resistances[pin] is the pin's resistance, and order the pins of one
+    round. Each pin keeps its own range, which only its own conversions
+    move, so the result is a dict of each pin's readings in turn."""
+    ranges, found = [0] * PINS, {pin: [] for pin in order}
+    for _ in range(rounds):
+        for pin in order:
+            range_index = conversion_range(ranges, pin)
+            code = reading(resistances[pin], range_index, level_error, offset, vref)
+            found[pin].append(Reading(range_index, code, code >= OVER_RANGE_CODE))
+            ranges = stored_ranges(ranges, pin, code, range_index)
+    return found
+
+
 def visited_ranges(resistance, start_range, count=8, level_error=0.0, offset=0.0, vref=1.0):
     return [found.range for found in conversions(resistance, start_range, count,
                                                  level_error, offset, vref)]

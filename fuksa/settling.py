@@ -92,6 +92,25 @@ def from_every_start(table):
                     np.array([result.ranges for result in results]))
 
 
+def scan(table, order, rounds=MAX_CONVERSIONS, start=0):
+    """Ranges and codes of every pin through rounds of a scan, one row a
+    round and one column a pin.
+
+    table[pin, k] is the code of the pin on range k, and order the pins of
+    one round. Every pin starts at start, and each keeps its own range,
+    which only its own conversions move."""
+    table = np.asarray(table)
+    present = np.full(table.shape[0], start)
+    ranges = np.empty((rounds, table.shape[0]), dtype=int)
+    codes = np.empty((rounds, table.shape[0]), dtype=int)
+    for number in range(rounds):
+        for pin in order:
+            ranges[number, pin] = present[pin]
+            codes[number, pin] = table[pin, present[pin]]
+            present[pin] = NEXT_RANGE[codes[number, pin], present[pin]]
+    return ranges, codes
+
+
 def after_change(before, after, change_after):
     """Settling counted from a change of resistance, every start range.
 

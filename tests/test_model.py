@@ -206,6 +206,12 @@ def test_ranging_check_of_an_ideal_channel():
     assert revisits == 0
 
 
+def test_scan_check_of_an_ideal_channel():
+    worst, revisits = model.scan_check(flat_channel())
+    assert 3 <= worst <= 5
+    assert revisits == 0
+
+
 # ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------

@@ -237,3 +237,46 @@ def test_change_between_conversions_settles_within_five():
                         values = [first] * (change - 1) + [second] * 7
                         found = ranging.conversions(values, start, len(values), levels, offset)
                         check_settles(found[change - 1:], 5, (first, second, start, change))
+
+
+# ----------------------------------------------------------------------------
+# Addresses and the range of each pin
+# ----------------------------------------------------------------------------
+def test_addresses():
+    assert [address for address in range(64) if ranging.is_address(address)] == \
+        list(range(24)) + [63]
+    for address in (24, 31, 32, 49, 50, 62, -1, 64):
+        assert not ranging.is_address(address)
+
+
+def test_conversion_range_of_pins_and_refres():
+    ranges = list(range(9)) * 2 + [3] * 6
+    assert ranging.conversion_range(ranges, 7) == 7
+    assert ranging.conversion_range(ranges, 7, force=1, range_in=2) == 2
+    assert ranging.conversion_range(ranges, 7, force=1, range_in=13) == 8
+    assert ranging.conversion_range(ranges, 63, range_in=4) == 4
+    assert ranging.conversion_range(ranges, 63, force=1, range_in=12) == 8
+    with pytest.raises(ValueError):
+        ranging.conversion_range(ranges, 40)
+
+
+def test_a_conversion_moves_only_its_own_pin():
+    ranges = [2] * 24
+    moved = ranging.stored_ranges(ranges, 6, 10, 2)
+    assert moved[6] == 7 and moved[:6] + moved[7:] == [2] * 23
+    assert ranging.stored_ranges(ranges, 6, 1023, 2)[6] == 0
+    assert ranging.stored_ranges(ranges, 6, 10, 2, force=1, range_in=11)[6] == 8
+    assert ranging.stored_ranges(ranges, 63, 1023, 8) == ranges
+    assert ranging.stored_ranges(ranges, 63, 10, 2, force=1, range_in=5) == ranges
+
+
+@pytest.mark.parametrize("levels, offset", PATTERNS)
+def test_24_pin_scan_settles_each_pin_within_five(levels, offset):
+    values = log_grid(24)[:24]
+    resistances = {pin: values[(7 * pin) % 24] for pin in range(24)}
+    order = [(5 * pin) % 24 for pin in range(24)]
+    found = ranging.scan(resistances, order, 7, levels, offset)
+    for pin, readings in found.items():
+        check_settles(readings, 5, (pin, resistances[pin]))
+        alone = ranging.conversions(resistances[pin], 0, 7, levels, offset, forced=0)
+        assert readings == alone

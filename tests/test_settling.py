@@ -90,3 +90,43 @@ def test_window_refuses_what_the_logic_cannot_count():
     for range_index, multiplier in ((9, 1), (-1, 1), (0, 3), (0, 16)):
         with pytest.raises(ValueError):
             settling.window(range_index, multiplier)
+
+
+# ----------------------------------------------------------------------------
+# Scan of the sensor pins
+# ----------------------------------------------------------------------------
+SCAN = [1e4, 9e6, 1.07e6, 1e5, 3e5, 4.1e4]
+
+
+def test_scan_runs_each_pin_on_its_own_range():
+    codes = table(SCAN)
+    for order in ([0, 1, 2, 3, 4, 5], [5, 3, 1, 0, 2, 4]):
+        ranges, found = settling.scan(codes, order, rounds=6)
+        alone_ranges, alone_codes = settling.run(codes, 0, count=6)
+        assert (ranges == alone_ranges).all() and (found == alone_codes).all()
+    result = settling.settling(*settling.scan(codes, range(6)))
+    assert result.conversions[:3].tolist() == [3, 1, 3]
+    assert result.ranges[:3].tolist() == [8, 0, 3]
+
+
+def test_scan_agrees_with_the_reference_scan():
+    resistances = {pin: value for pin, value in enumerate(SCAN)}
+    order = [2, 0, 5, 1, 4, 3]
+    reference = ranging.scan(resistances, order, 6, 0.03, -12.3)
+    ranges, codes = settling.scan(table(SCAN, 0.03, -12.3), order, rounds=6)
+    for pin, readings in reference.items():
+        assert [reading.range for reading in readings] == ranges[:, pin].tolist()
+        assert [reading.code for reading in readings] == codes[:, pin].tolist()
+
+
+def test_scan_worst_is_the_slowest_pin_in_either_order():
+    # 10 kOhm takes three conversions from range 0 and 9 MOhm one
+    for values in ([1e4, 9e6], [9e6, 1e4]):
+        result = settling.settling(*settling.scan(table(values), [1, 0]))
+        assert result.conversions.max() == 3
+        assert sorted(result.conversions.tolist()) == [1, 3]
+
+
+def test_scan_starts_every_pin_at_the_start_range():
+    ranges, _ = settling.scan(table(SCAN), range(6), rounds=2, start=8)
+    assert ranges[0].tolist() == [8] * 6
