@@ -111,17 +111,27 @@ clk                           in         1 MHz conversion clock
 rst_n                         in         Asynchronous reset, active low
 start                         in         A rising edge starts one conversion. It
                                          is ignored while a conversion runs
-sel_ref                       in         1 reads the reference input
-force_range, range_in[3:0]    in         Hold the range at range_in (a value
-                                         above 8 is taken as 8)
+address[5:0]                  in         Input to read: 0 to 23 the sensor pins,
+                                         63 REFRES
+force_range, range_in[3:0]    in         Hold a sensor pin's range at range_in
+                                         (a value above 8 is taken as 8)
 settle[1:0]                   in         Settling multiplier of 1, 2, 4 or 8
 comp                          in         Comparator decision
-en[8:0], selref, track,       out        Analog controls
-sample, bits[9:0], preen,
-latch
+en[8:0], selref, pin[4:0],    out        Analog controls
+track, sample, bits[9:0],
+preen, latch
 code[9:0], range[3:0],        out        Result, valid while done is high
 over, done
+address_error                 out        Raised by a START on any other
+                                         address, cleared by the next START
+                                         that converts
 ============================  =========  ==========================================
+
+A START on a refused address (32 to 49 included, until the on-chip
+reference taps are built) starts nothing and leaves the last result in
+place. The logic keeps one range for each sensor pin, which only that pin's
+conversions move, and reset sets every pin to range 0. REFRES is always
+read on range_in, and its result changes no pin's range.
 
 2.3 Pin characteristics
 -----------------------
@@ -690,8 +700,9 @@ three cycles after START rises. N is the settling time of section 5.2.
 ==========  ==================================================================
 Cycle       Event
 ==========  ==================================================================
-0           DONE falls. EN0 to ENk rise, SELREF takes sel_ref, and TRACK and
-            SAMPLE rise. The cdac tracks the selected pin while it settles
+0           DONE falls. EN0 to ENk rise, SELREF and PIN take the address,
+            and TRACK and SAMPLE rise. The cdac tracks the selected pin
+            while it settles
 N           SAMPLE falls and the top plate holds its charge. PREEN rises
 N + 1       TRACK falls, the bottom plates leave ADCIN and EN0 to ENk fall
 N + 2 to    Ten bit trials, bit 9 first. LATCH is high in the second half of
@@ -710,16 +721,17 @@ one character a half cycle, with the settling window shortened.
     START    _----------_______ .. ___________________ .. ___________
     DONE     -------____________ .. ___________________ .. _______----
     EN[k:0]  _______------------ .. -----______________ .. ___________
-    SELREF   _______------------ .. ------------------- .. -----------  (sel_ref = 1)
+    SELREF   _______------------ .. ------------------- .. -----------  (address 63)
     TRACK    _______------------ .. -----______________ .. ___________
     SAMPLE   _______------------ .. -__________________ .. ___________
     PREEN    ___________________ .. -------------------- .. -------____
     LATCH    ___________________ .. ______-_-_-_-_-_-_- .. -_-_-______
     BIT[9:0] xxxxxxx 1000000000  ..  1000000000 | trial 9 .. trial 0 | code
 
-SELREF takes sel_ref at the start of a conversion and holds it until the
-next one, so a change of sel_ref, range_in, force_range or settle during a
-conversion takes effect at the next conversion. The host gives START as one
+SELREF and PIN take the address at the start of a conversion and hold it
+until the next one, so a change of the address, range_in, force_range or
+settle during a conversion takes effect at the next conversion. k is the
+range of the selected pin, or range_in for REFRES and a forced range. The host gives START as one
 pulse per conversion, high for at least one clock period, and reads code,
 range and over while DONE is high.
 
@@ -795,14 +807,14 @@ opposite end, 10 kOhm settles in three conversions and 9 MOhm in two. A
 resistance near a band edge can take four from range 8: 1 MOhm read
 8:1023, 0:103, 2:413 and 3:826 in the CI run, because (103 + 16) x 4 is 476
 and (103 + 16) x 8 is over 940, and (413 + 16) x 2 is 858. Because the rule keeps no history, a change of
-resistance or of sel_ref settles within five conversions from any range.
+resistance settles within five conversions from any range.
 
 6. Host calibration
 ===================
 
 The host calibrates each range on two reference resistors connected in turn
-to REFRES. Each reference is read with sel_ref high, force_range high and
-range_in at the range, while the sensor stays connected and holds SENSOR
+to REFRES. Each reference is read at address 63 with range_in at the
+range, while the sensor stays connected and holds SENSOR
 near 0 V. The
 references sit at 0.50 V and 0.90 V of ideal sensor voltage,
 R_low = 0.5 V / I(k) and R_high = 0.9 V / I(k), except R_low at range 8,

@@ -309,19 +309,34 @@ The logic has the ports below. All levels are 0 V and VDD.
 | clk | in | 1 MHz conversion clock |
 | rst_n | in | Asynchronous reset, active low |
 | start | in | A rising edge starts one conversion and is ignored while one runs |
-| sel_ref | in | 1 reads the reference input |
-| force_range, range_in[3:0] | in | Hold the range at range_in (a value above 8 is taken as 8) |
+| address[5:0] | in | Input to read: 0 to 23 the sensor pins, 63 REFRES |
+| force_range, range_in[3:0] | in | Hold a sensor pin's range at range_in (a value above 8 is taken as 8) |
 | settle[1:0] | in | Settling time multiplier of 1, 2, 4 or 8 |
 | comp | in | Comparator decision |
-| en[8:0], selref, track, sample, bits[9:0], preen, latch | out | Analog controls |
+| en[8:0], selref, pin[4:0], track, sample, bits[9:0], preen, latch | out | Analog controls |
 | code[9:0], range[3:0], over, done | out | Result, valid while done is high |
+| address_error | out | Raised by a START on any other address, cleared by the next START that converts |
 
 A conversion settles for max(16, 2^(9-k)) cycles times the multiplier with
 TRACK and SAMPLE high. SAMPLE falls first, TRACK one cycle later, and the ten
 trials follow with LATCH high in the second half of each cycle. The preamps
-are powered from SAMPLE falling to the end of the last trial. sel_ref,
+are powered from SAMPLE falling to the end of the last trial. The address,
 force_range, range_in and settle are taken when a conversion starts, so a
 change while one runs takes effect at the next.
+
+The address selects the input through selref and pin, which are set when a
+conversion starts and held until the next one. Sensor pin p gives selref 0
+and pin p, and REFRES gives selref 1 and pin 31. A START on any other
+address (32 to 49 included, until the on-chip reference taps are built)
+starts nothing, raises address_error and leaves the last result in place.
+
+The logic keeps one range for each sensor pin, and reset sets all 24 to
+range 0. A conversion of pin s starts on s's range, and its result sets
+only s's next range, so a scan returns to each pin on its own range. REFRES
+is always read on range_in, and its result changes no pin's range. The
+cosim wrapper bridges out only the analog controls and DONE, so the
+benches read the range from the count of EN lines high while TRACK is high
+and the code from the trial bits while DONE is high.
 
 The next range follows from the code c and the range k of the present
 conversion alone, as the table gives, and is clamped to 0 to 8. A forced
@@ -339,8 +354,7 @@ A step up therefore lands at or below code 1000 for a steady resistance, even
 with a 3 sigma comparator offset and two levels 3 % off in opposite
 directions, so an over-range code means that the input has changed and the
 channel restarts at range 0. Because the rule keeps no history, a change of
-resistance or of sel_ref settles within five conversions from wherever the
-channel stands. tests/test_ranging.py checks this over 400 resistances, every
+resistance settles within five conversions from wherever the pin stands. tests/test_ranging.py checks this over 400 resistances, every
 start range, five level patterns and three offsets, and the Icarus testbench
 in tests/test_rtl.py runs every code on every range through the logic against
 the same reference.
