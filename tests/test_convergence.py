@@ -68,7 +68,7 @@ def test_equal_codes_pass_and_write_the_table(tmp_path):
 def test_a_moved_code_fails_in_either_folder(tmp_path):
     # bit 3 in the rows after the last DONE turns code 262 into 270
     lines = record_lines()
-    moved = with_bit(lines, [len(lines) - 2, len(lines) - 1], 10, "1.8")
+    moved = with_bit(lines, [len(lines) - 2, len(lines) - 1], 14, "1.8")
     for first, second in ((lines, moved), (moved, lines)):
         folder = tmp_path / str(len(list(tmp_path.iterdir())))
         write_case(folder / "ci", lines=first)
