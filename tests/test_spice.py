@@ -1,6 +1,11 @@
 # ============================================================================
 # test_spice.py           Model decks and the failures of their runs
 # ============================================================================
+import os
+import shutil
+import subprocess
+
+import numpy as np
 import pytest
 
 from fuksa import spice
@@ -76,3 +81,73 @@ def test_runs_that_fail_or_write_nothing(tmp_path):
         "wrdata bad.txt v(a)\n.endc\n.end\n")
     with pytest.raises(spice.SimulationError):
         spice.run("benches/bad.sp", str(folder), ["bad.txt"], header, netlist, str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Logic images from any checkout path
+# ----------------------------------------------------------------------------
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "cosim")
+
+
+def capitalised_checkout(tmp_path):
+    """A checkout and a run folder whose paths hold capitals, with the
+    inverter's image built under a capitalised name."""
+    root = tmp_path / "CheckOut"
+    (root / "benches").mkdir(parents=True)
+    (root / "build").mkdir()
+    shutil.copy(os.path.join(CASES, "inverter.sp"), root / "benches" / "inverter.sp")
+    subprocess.run(["iverilog", "-g2012", "-o", str(root / "build" / "Inverter.vvp"),
+                    os.path.join(CASES, "inverter.sv")], check=True)
+    (root / "header.spice").write_text("* no corner\n")
+    (root / "cells.spice").write_text("* no cells\n")
+    folder = tmp_path / "Run" / "Inverter"
+    folder.mkdir(parents=True)
+    return root, folder
+
+
+def test_logic_answers_from_a_capitalised_checkout(tmp_path):
+    root, folder = capitalised_checkout(tmp_path)
+    spice.run("benches/inverter.sp", str(folder), ["inverter.txt"], str(root / "header.spice"),
+              str(root / "cells.spice"), str(root))
+
+    deck = (folder / "inverter.sp").read_text()
+    assert 'sim_args=["./cosim0_inverter.vvp"]' in deck
+    assert "set num_threads=1" in deck
+    assert (folder / "cosim0_inverter.vvp").is_file()
+
+    rows = np.loadtxt(folder / "inverter.txt", skiprows=1)
+    time, given, answer = rows[:, 0], rows[:, 1], rows[:, 2]
+    low = (time > 0.5e-6) & (time < 0.9e-6)
+    high = (time > 1.5e-6) & (time < 2.9e-6)
+    assert low.any() and high.any()
+    assert np.all(given[low] < 0.1) and np.all(answer[low] > 0.9)
+    assert np.all(given[high] > 0.9) and np.all(answer[high] < 0.1)
+
+
+def test_missing_logic_image_fails(tmp_path):
+    root, folder = capitalised_checkout(tmp_path)
+    (root / "build" / "Inverter.vvp").unlink()
+    with pytest.raises(spice.SimulationError, match="logic image"):
+        spice.run("benches/inverter.sp", str(folder), ["inverter.txt"], str(root / "header.spice"),
+                  str(root / "cells.spice"), str(root))
+
+
+def test_unopened_image_stops_the_run(tmp_path):
+    root, folder = capitalised_checkout(tmp_path)
+    deck = spice.deck_text(str(root / "benches" / "inverter.sp"), str(root / "header.spice"),
+                           str(root / "cells.spice"), str(root))
+    (folder / "inverter.sp").write_text(spice.with_one_thread(deck))
+    returncode, found = spice.watch(["ngspice", "-b", "inverter.sp"], str(folder),
+                                    str(folder / "inverter.log"))
+    assert any("Unable to open input file" in line for line in found)
+
+
+def test_log_names_a_missing_image():
+    log = ("/tmp/checkout/build/core.vvp: Unable to open input file.\n"
+           "Instance: actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 11/0.\n")
+    assert len(spice.failures(log)) == 2
+
+
+def test_deck_without_control_fails():
+    with pytest.raises(spice.SimulationError, match="control"):
+        spice.with_one_thread("title\nV1 a 0 1\n.end\n")
