@@ -39,6 +39,14 @@ Rsel sel_s sel 1k
 Vouts outs 0 0
 Voutr outr 0 0
 
+* warm start of the sweeps
+* In HSPICE compatibility mode ngspice solves every DC sweep point from the
+* junction guess, which fails for most settings of the array and costs
+* dynamic gmin stepping at each point. With an event-driven device in the
+* deck each point starts from the one before, so a bridge watches VDD.
+aprobe [vdd] [vdd_seen] probe_bridge
+.model probe_bridge adc_bridge in_low={vdd*0.4} in_high={vdd*0.6}
+
 * device under test
 Xbias ibias vc vb vcm vnb vdd vss fuksa_bias
 Xdrive en0 en1 en2 en3 en4 en5 en6 en7 en8 sel vb
@@ -61,9 +69,6 @@ let high = v(vdd)
 set vhigh = "$&high"
 
 * each output, range 0 alone and then one more group at a time
-* The sweeps step 0.1 V because each OUTR point takes dynamic gmin stepping.
-* The currents are smooth in the output voltage, and 0.05 V steps gave the
-* same worst ratio at every corner and sample.
 foreach output 0 1
   if $output = 1
     alter vsel dc = $vhigh
