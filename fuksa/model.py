@@ -54,6 +54,7 @@ DAC_RECORDS = (["model_off_outs.txt", "model_off_outr.txt"]
 INPUT_RECORDS = ["model_load_sensor.txt", "model_load_refres.txt", "model_noise_sampling.txt",
                  "model_noise_comparator.txt", "model_gain_comparator.txt",
                  "model_admittance_sensor.txt", "model_admittance_refres.txt"]
+INPUT_PINS = ("sensor", "refres")
 COMPARATOR_NODE = "vm(xcn.p2,xcn.n2)"
 
 
@@ -299,10 +300,15 @@ def required(name):
     return value
 
 
+def input_loads(folder):
+    """The tracking load of each pin, from the records of model_input.sp."""
+    return {pin: levels.load_input(folder, pin) for pin in INPUT_PINS}
+
+
 def build(folder, header, vref, vdd, runs):
     """The channel model of this corner, and the residual of its ADC fit."""
     runs("benches/model_input.sp", INPUT_RECORDS)
-    loads = {pin: levels.load_input(folder, pin) for pin in ("sensor", "refres")}
+    loads = input_loads(folder)
     sampling = adc_model.load_total(os.path.join(folder, "model_noise_sampling.txt"))
     comparator = (adc_model.load_total(os.path.join(folder, "model_noise_comparator.txt"))
                   / adc_model.load_gain(os.path.join(folder, "model_gain_comparator.txt"), COMPARATOR_NODE))
