@@ -2,7 +2,7 @@
 * fuksa_mux.spice         Force and sense switches of the 24 sensor pins
 * ============================================================================
 .subckt fuksa_mux SENSOR0 SENSOR1 SENSOR2 SENSOR3 SENSOR4 SENSOR5 SENSOR6 SENSOR7 SENSOR8 SENSOR9 SENSOR10 SENSOR11 SENSOR12 SENSOR13 SENSOR14 SENSOR15 SENSOR16 SENSOR17 SENSOR18 SENSOR19 SENSOR20 SENSOR21 SENSOR22 SENSOR23
-+ REFRES FORCE ADCIN SELREF PIN0 PIN1 PIN2 PIN3 PIN4 TRACK VDD VSS
++ REFRES FORCE ADCIN VB SELREF PIN0 PIN1 PIN2 PIN3 PIN4 TRACK VDD VSS
 
 * address complements
 Xinv_sel   SELREF VSS VSS VDD VDD selb   sky130_fd_sc_hd__inv_1
@@ -134,6 +134,12 @@ XMF20 SENSOR20 forceb20 FORCE VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 a
 XMF21 SENSOR21 forceb21 FORCE VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 XMF22 SENSOR22 forceb22 FORCE VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 XMF23 SENSOR23 forceb23 FORCE VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+
+* force bus clamp
+* The gate sits at the cascode bias VB, so the clamp turns on where the DAC
+* cascodes run out of headroom at every corner, and an open pin holds the
+* selected M1 devices in saturation instead of pulling VC.
+XMCL  VSS VB FORCE VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 * sense switches, no DAC current flows here
 Xsense0  SENSOR0  ADCIN sense0  senseb0  VDD VSS fuksa_sense_switch

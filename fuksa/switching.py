@@ -1,8 +1,9 @@
 # ============================================================================
 # switching.py            DAC current recovery after a switching change
 # ============================================================================
-"""Output current 16 us after each range step and SELREF change of the
-switching bench against its settled value, and the rise of VB."""
+"""Output current 16 us after each range step, SELREF change and pin change
+of the switching bench against its settled value, the rise of VB, and the
+force bus voltage that the clamp holds on an open pin."""
 
 import os
 from dataclasses import dataclass
@@ -17,7 +18,8 @@ BASELINE_LEAD = 0.1e-6
 LEAST_CURRENT = 1e-9
 
 CURRENTS = {"outs": "i(vms)", "outr": "i(vmr)"}
-NODES = list(CURRENTS.values()) + ["vb", "en8_b", "sel_b"]
+NODES = list(CURRENTS.values()) + ["vb", "force", "en8_b", "sel_b", "pin0_b"]
+KINDS = ("range", "selref", "pin")
 
 
 @dataclass
@@ -45,7 +47,8 @@ def load_record(path):
 
 
 def changes(columns, vdd):
-    """Every edge of the buffered EN[8] and SELREF, in time order."""
+    """Every edge of the buffered EN[8], SELREF and PIN[0], in time order.
+    PIN[0] falls onto the open pin 4 and rises back onto pin 5."""
     times = columns["time"]
     level = vdd / 2
     found = []
@@ -55,6 +58,10 @@ def changes(columns, vdd):
     for rising, label in ((True, "SELREF to the reference"), (False, "SELREF to the sensor")):
         found += [Change(time, "selref", label)
                   for time in crossings(times, columns["sel_b"], level, rising)]
+    for rising, kind, label in ((False, "open", "pin 5 to the open pin 4"),
+                                (True, "pin", "open pin 4 to pin 5")):
+        found += [Change(time, kind, label)
+                  for time in crossings(times, columns["pin0_b"], level, rising)]
     return sorted(found, key=lambda change: change.time)
 
 
@@ -91,15 +98,29 @@ def recovery(columns, change, end, vdd):
     return Recovery(change, output, settled, moved_pct, error_pct, vb_kick)
 
 
-def recoveries(columns, vdd):
-    """One Recovery for each change, settled at the next change or the end."""
+def windows(columns, vdd):
+    """Each change with the end of its window, at the next change or the
+    end of the record."""
     found = changes(columns, vdd)
     kinds = {change.kind for change in found}
-    for kind in ("range", "selref"):
+    for kind in KINDS + ("open",):
         if kind not in kinds:
             raise RecordError("the record holds no %s change" % kind)
     ends = [change.time - END_GUARD for change in found[1:]] + [columns["time"][-1]]
-    return [recovery(columns, change, end, vdd) for change, end in zip(found, ends)]
+    return list(zip(found, ends))
+
+
+def recoveries(columns, vdd):
+    """One Recovery for each change onto a loaded output. An open pin takes
+    no settled current, so its window gives only the clamped bus voltage."""
+    return [recovery(columns, change, end, vdd)
+            for change, end in windows(columns, vdd) if change.kind != "open"]
+
+
+def open_bus(columns, vdd):
+    """Highest force bus voltage at the end of an open pin's window."""
+    return max(value_at(columns["time"], columns["force"], end)
+               for change, end in windows(columns, vdd) if change.kind == "open")
 
 
 def worst(results, kind=None):
@@ -111,7 +132,8 @@ def worst(results, kind=None):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = environment("SIGNOFF_VDD")
-    results = recoveries(load_record(os.path.join(folder, "switching.txt")), vdd)
+    columns = load_record(os.path.join(folder, "switching.txt"))
+    results = recoveries(columns, vdd)
 
     for result in results:
         print("%s at %.1f us: %s settles at %.5f uA (moved %.2g %% in %.0f us), "
@@ -119,10 +141,11 @@ def main():
               % (result.change.label, result.change.time * 1e6, result.output,
                  result.settled * 1e6, result.moved_pct, SETTLED_SPAN * 1e6,
                  result.error_pct, result.vb_kick * 1e3))
-    for kind in ("range", "selref"):
+    for kind in KINDS:
         error, kick = worst(results, kind)
         print("%s_error_pct = %.5g" % (kind, error))
         print("%s_vb_kick_mv = %.4g" % (kind, kick * 1e3))
+    print("open_bus_v = %.4g" % open_bus(columns, vdd))
     error, kick = worst(results)
     print("vb_kick_mv = %.4g" % (kick * 1e3))
     print("error_pct = %.5g" % error)

@@ -11,14 +11,15 @@ from post_step import figures, run_module
 
 VDD = 1.8
 STEP = 0.1e-6
-END = 305e-6
+END = 505e-6
 SETTLED = 25.6e-6
 VB = 0.85
 RAMP = 32e-6
 KICK_SPAN = 2e-6
 DRIFT = 0.01
 
-HEADER = " time i(vms) i(vmr) v(outs) v(outr) v(vb) v(vc) v(en8_b) v(sel_b)\n"
+HEADER = " time i(vms) i(vmr) v(sensor5) v(outr) v(force) v(vb) v(vc) v(en8_b) v(sel_b) v(pin0_b)\n"
+OPEN_BUS = 1.2
 
 
 # ----------------------------------------------------------------------------
@@ -44,7 +45,7 @@ def write_record(folder, changes, end=END, name="switching.txt", spoil=None):
     count = int(round(end / STEP))
     for index in range(count + 1):
         time = index * STEP
-        range_high, selected = 0.0, 0.0
+        range_high, selected, pin0 = 0.0, 0.0, VDD
         current_scale, vb = 1.0, VB
         for at, kind, error, kick in changes:
             if time < at - STEP:
@@ -53,8 +54,12 @@ def write_record(folder, changes, end=END, name="switching.txt", spoil=None):
                 range_high = edge(time, at, True)
             elif kind == "up":
                 selected = edge(time, at, True)
-            else:
+            elif kind == "down":
                 selected = edge(time, at, False)
+            elif kind == "open":
+                pin0 = edge(time, at, False)
+            else:
+                pin0 = edge(time, at, True)
             if time >= at:
                 current_scale = 1 + error / 100 * fading(time, at, RAMP)
             vb += kick * min(1.0, 1.25 * fading(time, at, KICK_SPAN))
@@ -62,8 +67,9 @@ def write_record(folder, changes, end=END, name="switching.txt", spoil=None):
                 vb += DRIFT
         on = SETTLED * current_scale if range_high > 0 else SETTLED / 256
         sensor, reference = (0.0, on) if selected > VDD / 2 else (on, 0.0)
-        values = [time, sensor, reference, sensor * 1e4, reference * 35e3, vb, 0.5,
-                  range_high, selected]
+        force = OPEN_BUS if pin0 < VDD / 2 else 0.75
+        values = [time, sensor, reference, sensor * 1e4, reference * 35e3, force, vb, 0.5,
+                  range_high, selected, pin0]
         rows.append(" ".join("%.12e" % value for value in values))
     if spoil is not None:
         rows[spoil[0]] = spoil[1]
@@ -73,7 +79,9 @@ def write_record(folder, changes, end=END, name="switching.txt", spoil=None):
     return path
 
 
-STANDARD = [(5e-6, "range", 0.02, 0.040), (105e-6, "up", 0.06, 0.064), (205e-6, "down", -0.03, 0.050)]
+PIN_CHANGES = [(305e-6, "open", 0.5, 0.010), (405e-6, "back", 0.04, 0.030)]
+STANDARD = [(5e-6, "range", 0.02, 0.040), (105e-6, "up", 0.06, 0.064),
+            (205e-6, "down", -0.03, 0.050)] + PIN_CHANGES
 
 
 def run_main(folder, vdd="1.8"):
@@ -88,17 +96,20 @@ def test_changes_in_time_order(tmp_path):
     found = switching.changes(columns, VDD)
     assert [(change.kind, change.label) for change in found] == [
         ("range", "range 0 to 8"), ("selref", "SELREF to the reference"),
-        ("selref", "SELREF to the sensor")]
-    assert [change.time for change in found] == pytest.approx([5e-6, 105e-6, 205e-6], abs=1e-12)
+        ("selref", "SELREF to the sensor"), ("open", "pin 5 to the open pin 4"),
+        ("pin", "open pin 4 to pin 5")]
+    assert [change.time for change in found] == pytest.approx(
+        [5e-6, 105e-6, 205e-6, 305e-6, 405e-6], abs=1e-12)
 
 
 def test_error_at_16_us_and_kick(tmp_path):
     columns = switching.load_record(write_record(tmp_path, STANDARD))
     results = switching.recoveries(columns, VDD)
-    assert [result.output for result in results] == ["outs", "outr", "outs"]
-    assert [result.settled for result in results] == pytest.approx([SETTLED] * 3, rel=1e-9)
-    assert [result.error_pct for result in results] == pytest.approx([0.01, 0.03, -0.015], rel=1e-6)
-    assert [result.vb_kick for result in results] == pytest.approx([0.040, 0.064, 0.050], rel=1e-6)
+    assert [result.output for result in results] == ["outs", "outr", "outs", "outs"]
+    assert [result.settled for result in results] == pytest.approx([SETTLED] * 4, rel=1e-9)
+    assert [result.error_pct for result in results] == pytest.approx([0.01, 0.03, -0.015, 0.02], rel=1e-6)
+    assert [result.vb_kick for result in results] == pytest.approx([0.040, 0.064, 0.050, 0.030], rel=1e-6)
+    assert switching.open_bus(columns, VDD) == pytest.approx(OPEN_BUS)
 
 
 def test_figures_from_the_record(tmp_path):
@@ -111,6 +122,8 @@ def test_figures_from_the_record(tmp_path):
     assert found["selref_error_pct"] == [pytest.approx(0.03, rel=1e-4)]
     assert found["vb_kick_mv"] == [pytest.approx(64.0, rel=1e-3)]
     assert found["range_vb_kick_mv"] == [pytest.approx(40.0, rel=1e-3)]
+    assert found["pin_error_pct"] == [pytest.approx(0.02, rel=1e-4)]
+    assert found["open_bus_v"] == [pytest.approx(OPEN_BUS)]
     assert "error -0.0150 % at 16 us" in result.stdout
 
 
@@ -127,7 +140,7 @@ def test_settled_value_is_taken_after_the_change(tmp_path):
 @pytest.mark.parametrize("range_error, selref_error", [(0.045, 0.01), (0.01, 0.045)])
 def test_worst_kind_in_either_order(tmp_path, range_error, selref_error):
     changes = [(5e-6, "range", range_error, 0.07), (105e-6, "up", selref_error, 0.03),
-               (205e-6, "down", 0.002, 0.02)]
+               (205e-6, "down", 0.002, 0.02)] + PIN_CHANGES
     write_record(tmp_path, changes)
     found = figures(run_main(tmp_path).stdout)
     assert found["error_pct"] == [pytest.approx(max(range_error, selref_error) / 2, rel=1e-4)]
@@ -139,12 +152,32 @@ def test_worst_kind_in_either_order(tmp_path, range_error, selref_error):
 
 @pytest.mark.parametrize("first, second", [(0.02, -0.08), (-0.08, 0.02)])
 def test_worst_selref_change_in_either_order(tmp_path, first, second):
-    changes = [(5e-6, "range", 0.0, 0.04), (105e-6, "up", first, 0.05), (205e-6, "down", second, 0.06)]
+    changes = [(5e-6, "range", 0.0, 0.04), (105e-6, "up", first, 0.05),
+               (205e-6, "down", second, 0.06)] + PIN_CHANGES
     write_record(tmp_path, changes)
     found = figures(run_main(tmp_path).stdout)
     assert found["selref_error_pct"] == [pytest.approx(0.04, rel=1e-4)]
     assert found["error_pct"] == [pytest.approx(0.04, rel=1e-4)]
     assert found["selref_vb_kick_mv"] == [pytest.approx(60.0, rel=1e-3)]
+
+
+@pytest.mark.parametrize("selref_error, pin_error", [(0.02, -0.09), (-0.09, 0.02)])
+def test_worst_of_selref_and_pin_changes_in_either_order(tmp_path, selref_error, pin_error):
+    changes = [(5e-6, "range", 0.0, 0.04), (105e-6, "up", selref_error, 0.05),
+               (205e-6, "down", 0.0, 0.02), (305e-6, "open", 1.0, 0.0), (405e-6, "back", pin_error, 0.07)]
+    write_record(tmp_path, changes)
+    found = figures(run_main(tmp_path).stdout)
+    assert found["error_pct"] == [pytest.approx(0.045, rel=1e-4)]
+    assert found["pin_error_pct"] == [pytest.approx(abs(pin_error) / 2, rel=1e-4)]
+    assert found["pin_vb_kick_mv"] == [pytest.approx(70.0, rel=1e-3)]
+
+
+def test_open_pin_change_stays_out_of_the_error(tmp_path):
+    # The open pin's own 4 % change would be the worst error if it counted.
+    changes = STANDARD[:3] + [(305e-6, "open", 8.0, 0.0), PIN_CHANGES[1]]
+    write_record(tmp_path, changes)
+    found = figures(run_main(tmp_path).stdout)
+    assert found["error_pct"] == [pytest.approx(0.03, rel=1e-4)]
 
 
 # ----------------------------------------------------------------------------
@@ -194,15 +227,16 @@ def test_current_still_moving_fails(tmp_path):
 
 
 def test_short_window_fails(tmp_path):
-    changes = [(5e-6, "range", 0.02, 0.04), (35e-6, "up", 0.02, 0.04), (205e-6, "down", 0.02, 0.04)]
+    changes = [(5e-6, "range", 0.02, 0.04), (35e-6, "up", 0.02, 0.04),
+               (205e-6, "down", 0.02, 0.04)] + PIN_CHANGES
     columns = switching.load_record(write_record(tmp_path, changes))
     with pytest.raises(RecordError, match="only"):
         switching.recoveries(columns, VDD)
 
 
-@pytest.mark.parametrize("kept", ["range", "selref"])
-def test_missing_kind_of_change_fails(tmp_path, kept):
-    changes = [change for change in STANDARD if (change[1] == "range") == (kept == "range")]
+@pytest.mark.parametrize("dropped", [("range",), ("up", "down"), ("open", "back"), ("back",)])
+def test_missing_kind_of_change_fails(tmp_path, dropped):
+    changes = [change for change in STANDARD if change[1] not in dropped]
     columns = switching.load_record(write_record(tmp_path, changes))
     with pytest.raises(RecordError, match="no"):
         switching.recoveries(columns, VDD)
