@@ -22,11 +22,74 @@ Rvref   vref_s  vref    20
 Ibias   VDD     ibias   1u
 Ribias  VDD     ibias   100meg
 
-* Sensor and reference pins, each with 3 pF of pin and sensor capacitance
+* Sensor pin 5 and the reference pin, each with 3 pF of pin and sensor capacitance
 Rsensor sensor  0       {rsensor}
 Csensor sensor  0       3p
 Rref    refres  0       35k
 Cref    refres  0       3p
+
+* The 23 other sensor pins, each with a 100 kOhm sensor and 3 pF. A mid-range
+* sensor takes the charge of an unselected pin away in 0.3 us, so every
+* unselected pin stays near 0 V, as the mux's leakage figure assumes.
+Rs0     sensor0  0       100k
+Cs0     sensor0  0       3p
+Rs1     sensor1  0       100k
+Cs1     sensor1  0       3p
+Rs2     sensor2  0       100k
+Cs2     sensor2  0       3p
+Rs3     sensor3  0       100k
+Cs3     sensor3  0       3p
+Rs4     sensor4  0       100k
+Cs4     sensor4  0       3p
+Rs6     sensor6  0       100k
+Cs6     sensor6  0       3p
+Rs7     sensor7  0       100k
+Cs7     sensor7  0       3p
+Rs8     sensor8  0       100k
+Cs8     sensor8  0       3p
+Rs9     sensor9  0       100k
+Cs9     sensor9  0       3p
+Rs10    sensor10 0       100k
+Cs10    sensor10 0       3p
+Rs11    sensor11 0       100k
+Cs11    sensor11 0       3p
+Rs12    sensor12 0       100k
+Cs12    sensor12 0       3p
+Rs13    sensor13 0       100k
+Cs13    sensor13 0       3p
+Rs14    sensor14 0       100k
+Cs14    sensor14 0       3p
+Rs15    sensor15 0       100k
+Cs15    sensor15 0       3p
+Rs16    sensor16 0       100k
+Cs16    sensor16 0       3p
+Rs17    sensor17 0       100k
+Cs17    sensor17 0       3p
+Rs18    sensor18 0       100k
+Cs18    sensor18 0       3p
+Rs19    sensor19 0       100k
+Cs19    sensor19 0       3p
+Rs20    sensor20 0       100k
+Cs20    sensor20 0       3p
+Rs21    sensor21 0       100k
+Cs21    sensor21 0       3p
+Rs22    sensor22 0       100k
+Cs22    sensor22 0       3p
+Rs23    sensor23 0       100k
+Cs23    sensor23 0       3p
+
+* Pin address 5 from bench sources through 1 kOhm, which the logic's PIN
+* outputs replace
+Vpin0   pin0_s  0       {vdd}
+Vpin1   pin1_s  0       0
+Vpin2   pin2_s  0       {vdd}
+Vpin3   pin3_s  0       0
+Vpin4   pin4_s  0       0
+Rpin0   pin0_s  pin0    1k
+Rpin1   pin1_s  pin1    1k
+Rpin2   pin2_s  pin2    1k
+Rpin3   pin3_s  pin3    1k
+Rpin4   pin4_s  pin4    1k
 
 * Host START, the first from a pulse and each later one 1.4 us after DONE
 * rises, through an RC and two kit gates. A free-running START train would
@@ -45,8 +108,10 @@ Vforce  force   0       PWL(0 {vdd} 6u {vdd} 6.01u 0)
 Vrin3   rin3    0       {start_high * vdd}
 Vlow    low     0       0
 
-Xchannel sensor refres vref ibias
-+ en0 en1 en2 en3 en4 en5 en6 en7 en8 selref track sample
+Xchannel sensor0 sensor1 sensor2 sensor3 sensor4 sensor sensor6 sensor7 sensor8 sensor9 sensor10 sensor11
++ sensor12 sensor13 sensor14 sensor15 sensor16 sensor17 sensor18 sensor19 sensor20 sensor21 sensor22 sensor23
++ refres vref ibias
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 selref pin0 pin1 pin2 pin3 pin4 track sample
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch comp VDD 0 fuksa_analog
 
 Xlogic rst_n start low force low low low rin3 low low comp

@@ -44,6 +44,54 @@ Csen   sensor 0      3p
 Rref   refres 0      35k
 Cref   refres 0      3p
 
+* the 23 other sensor pins, each with a 100 kOhm sensor and 3 pF
+Rs0    sensor0  0      100k
+Cs0    sensor0  0      3p
+Rs1    sensor1  0      100k
+Cs1    sensor1  0      3p
+Rs2    sensor2  0      100k
+Cs2    sensor2  0      3p
+Rs3    sensor3  0      100k
+Cs3    sensor3  0      3p
+Rs4    sensor4  0      100k
+Cs4    sensor4  0      3p
+Rs6    sensor6  0      100k
+Cs6    sensor6  0      3p
+Rs7    sensor7  0      100k
+Cs7    sensor7  0      3p
+Rs8    sensor8  0      100k
+Cs8    sensor8  0      3p
+Rs9    sensor9  0      100k
+Cs9    sensor9  0      3p
+Rs10   sensor10 0      100k
+Cs10   sensor10 0      3p
+Rs11   sensor11 0      100k
+Cs11   sensor11 0      3p
+Rs12   sensor12 0      100k
+Cs12   sensor12 0      3p
+Rs13   sensor13 0      100k
+Cs13   sensor13 0      3p
+Rs14   sensor14 0      100k
+Cs14   sensor14 0      3p
+Rs15   sensor15 0      100k
+Cs15   sensor15 0      3p
+Rs16   sensor16 0      100k
+Cs16   sensor16 0      3p
+Rs17   sensor17 0      100k
+Cs17   sensor17 0      3p
+Rs18   sensor18 0      100k
+Cs18   sensor18 0      3p
+Rs19   sensor19 0      100k
+Cs19   sensor19 0      3p
+Rs20   sensor20 0      100k
+Cs20   sensor20 0      3p
+Rs21   sensor21 0      100k
+Cs21   sensor21 0      3p
+Rs22   sensor22 0      100k
+Cs22   sensor22 0      3p
+Rs23   sensor23 0      100k
+Cs23   sensor23 0      3p
+
 * logic inputs with real edges through a source resistance, range 8 forced
 Vstart start_s 0     PULSE(0 {vdd} 2u 5n 5n 2u {period})
 Rstart start_s start 1k
@@ -53,8 +101,26 @@ Vforce force   0     {vdd}
 Vrin3  rin3    0     {vdd}
 Vlow   low     0     0
 
+* Pin address 5 from bench sources through 1 kOhm, which the logic's PIN
+* outputs replace
+Vpin0  pin0_s  0     {vdd}
+Vpin1  pin1_s  0     0
+Vpin2  pin2_s  0     {vdd}
+Vpin3  pin3_s  0     0
+Vpin4  pin4_s  0     0
+Rpin0  pin0_s  PIN0  1k
+Rpin1  pin1_s  PIN1  1k
+Rpin2  pin2_s  PIN2  1k
+Rpin3  pin3_s  PIN3  1k
+Rpin4  pin4_s  PIN4  1k
+
 * front end as in the analog top, without the DAC
 Xbuf_selref SELREF VSS VSS VDD VDD selref_b sky130_fd_sc_hd__buf_2
+Xbuf_pin0   PIN0   VSS VSS VDD VDD pin0_b   sky130_fd_sc_hd__buf_2
+Xbuf_pin1   PIN1   VSS VSS VDD VDD pin1_b   sky130_fd_sc_hd__buf_2
+Xbuf_pin2   PIN2   VSS VSS VDD VDD pin2_b   sky130_fd_sc_hd__buf_2
+Xbuf_pin3   PIN3   VSS VSS VDD VDD pin3_b   sky130_fd_sc_hd__buf_2
+Xbuf_pin4   PIN4   VSS VSS VDD VDD pin4_b   sky130_fd_sc_hd__buf_2
 Xbuf_track  TRACK  VSS VSS VDD VDD track_b  sky130_fd_sc_hd__buf_2
 Xbuf_sample SAMPLE VSS VSS VDD VDD sample_b sky130_fd_sc_hd__buf_2
 Xbuf_bit0   BIT0   VSS VSS VDD VDD bit0_b   sky130_fd_sc_hd__buf_2
@@ -72,7 +138,9 @@ Xbuf_latch  LATCH  VSS VSS VDD VDD latch_b  sky130_fd_sc_hd__buf_2
 Vvss   VSS 0 0
 
 Xbias ibias vc vb vcm vnb VDD VSS fuksa_bias
-Xmux sensor refres adcin selref_b track_b VDD VSS fuksa_mux
+Xmux sensor0 sensor1 sensor2 sensor3 sensor4 sensor sensor6 sensor7 sensor8 sensor9 sensor10 sensor11
++ sensor12 sensor13 sensor14 sensor15 sensor16 sensor17 sensor18 sensor19 sensor20 sensor21 sensor22 sensor23
++ refres force adcin vb selref_b pin0_b pin1_b pin2_b pin3_b pin4_b track_b VDD VSS fuksa_mux
 Xcdac adcin top refside vref vcm track_b sample_b
 + bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b bit7_b bit8_b bit9_b VDD VSS fuksa_cdac
 Xcomp refside top vnb preen_b latch_b comp_i VDD VSS fuksa_comparator
@@ -80,7 +148,31 @@ Xbuf_comp comp_i VSS VSS VDD VDD comp sky130_fd_sc_hd__buf_2
 
 Cw_sensor sensor VSS 100f
 Cw_refres refres VSS 100f
-Cw_adcin  adcin  VSS 50f
+Cw_s0     sensor0  VSS 100f
+Cw_s1     sensor1  VSS 100f
+Cw_s2     sensor2  VSS 100f
+Cw_s3     sensor3  VSS 100f
+Cw_s4     sensor4  VSS 100f
+Cw_s6     sensor6  VSS 100f
+Cw_s7     sensor7  VSS 100f
+Cw_s8     sensor8  VSS 100f
+Cw_s9     sensor9  VSS 100f
+Cw_s10    sensor10 VSS 100f
+Cw_s11    sensor11 VSS 100f
+Cw_s12    sensor12 VSS 100f
+Cw_s13    sensor13 VSS 100f
+Cw_s14    sensor14 VSS 100f
+Cw_s15    sensor15 VSS 100f
+Cw_s16    sensor16 VSS 100f
+Cw_s17    sensor17 VSS 100f
+Cw_s18    sensor18 VSS 100f
+Cw_s19    sensor19 VSS 100f
+Cw_s20    sensor20 VSS 100f
+Cw_s21    sensor21 VSS 100f
+Cw_s22    sensor22 VSS 100f
+Cw_s23    sensor23 VSS 100f
+Cw_force  force  VSS 200f
+Cw_adcin  adcin  VSS 200f
 Cw_vcm    vcm    VSS 20f
 Cw_vnb    vnb    VSS 20f
 

@@ -57,7 +57,11 @@ fuksa_dac_drive     Nine group drives, each putting one of GS, GR and GD of
 fuksa_bias          Cascoded NMOS mirror of IBIAS, a replica of ten cells that
                     sets VC, the cascode gate VB from four legs, VCM and the
                     preamp bias VNB
-fuksa_mux           lvt transmission gates from SENSOR and REFRES to ADCIN
+fuksa_mux           An lvt PMOS force switch from the force bus (OUTS) to
+                    each of SENSOR0 to SENSOR23, an lvt transmission gate
+                    from each pin and from REFRES to ADCIN, a force bus
+                    clamp gated by VB, and the decode of PIN, SELREF and
+                    TRACK
 fuksa_cdac          1024 + 1 cap_mim_m3_1 units of 1 um x 1 um with TOP on
                     their top plates, bottom-plate switches, a top-plate
                     switch and a reference-side hold of 1,025 of the same
@@ -79,15 +83,18 @@ VDD.
 =============  =========  =====================================================
 Pin            Direction  Function
 =============  =========  =====================================================
-SENSOR         analog     Sensor pin (sensor to VSS), DAC output OUTS and
-                          sense input
+SENSOR0 to     analog     Sensor pins (sensor to VSS), each with its own
+SENSOR23                  force switch from OUTS and sense switch to ADCIN
 REFRES         analog     Reference pin (reference resistor to VSS), DAC
                           output OUTR and sense input
 VREF           analog in  ADC full scale, 1.0 V
 IBIAS          analog in  Bias current, 1 uA sourced into the pin
 EN0 to EN8     in         Group enables. Range k asserts EN0 to ENk
-SELREF         in         1 steers the DAC to REFRES and senses REFRES
-TRACK          in         Closes the selected sense switch and puts the cdac
+SELREF         in         1 steers the DAC to REFRES
+PIN0 to PIN4   in         Input address. SELREF = 0 and PIN = p force sensor
+                          pin p, SELREF = 1 and PIN = 31 select REFRES, and
+                          other codes select nothing on that side
+TRACK          in         Closes the selected pin's sense switch and puts the cdac
                           bottom plates on ADCIN
 SAMPLE         in         Holds the cdac top plate at VCM
 BIT0 to BIT9   in         cdac bottom plates, 1 at VREF and 0 at VSS
