@@ -103,18 +103,7 @@ Vlow   low     0     0
 * address 5 (ADDR0 and ADDR2 high), the sensor pin that the bench reads
 Vaddr  addr    0     {vdd}
 
-* Pin address 5 from bench sources through 1 kOhm, which the logic's PIN
-* outputs replace
-Vpin0  pin0_s  0     {vdd}
-Vpin1  pin1_s  0     0
-Vpin2  pin2_s  0     {vdd}
-Vpin3  pin3_s  0     0
-Vpin4  pin4_s  0     0
-Rpin0  pin0_s  PIN0  1k
-Rpin1  pin1_s  PIN1  1k
-Rpin2  pin2_s  PIN2  1k
-Rpin3  pin3_s  PIN3  1k
-Rpin4  pin4_s  PIN4  1k
+* The logic's PIN outputs select pin 5, the address that the bench gives
 
 * front end as in the analog top, without the DAC
 Xbuf_selref SELREF VSS VSS VDD VDD selref_b sky130_fd_sc_hd__buf_2

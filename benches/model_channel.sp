@@ -79,18 +79,7 @@ Cs22    sensor22 0       3p
 Rs23    sensor23 0       100k
 Cs23    sensor23 0       3p
 
-* Pin address 5 from bench sources through 1 kOhm, which the logic's PIN
-* outputs replace
-Vpin0   pin0_s  0       {vdd}
-Vpin1   pin1_s  0       0
-Vpin2   pin2_s  0       {vdd}
-Vpin3   pin3_s  0       0
-Vpin4   pin4_s  0       0
-Rpin0   pin0_s  pin0    1k
-Rpin1   pin1_s  pin1    1k
-Rpin2   pin2_s  pin2    1k
-Rpin3   pin3_s  pin3    1k
-Rpin4   pin4_s  pin4    1k
+* The logic's PIN outputs select pin 5, the address that the bench gives
 
 * Host START, the first from a pulse and the second 1.4 us after DONE rises,
 * through an RC and two kit gates, as in the channel bench
