@@ -115,15 +115,12 @@ mismatch: all
 	signoff sim signoff/fuksa.toml comparator --corner $(EXTREMES) --samples 30 \
 	    --out $(RUNS)/mismatch_comparator -j $(JOBS)
 
-# The 10 kOhm and 9 MOhm channel runs with CI's settings and again with
-# reltol=1e-4 and half the step cap. Any code that moves fails the target.
-CORNERS := tt_27C_1v80,ss_0C_1v62,ff_70C_1v98
-
+# Every channel reading of CI (the rows' own corners and sensors) with CI's
+# settings and again with reltol=1e-4 and half the step cap. Any code that
+# moves fails the target.
 convergence: all
-	signoff sim signoff/fuksa.toml channel --corner $(CORNERS) --at rsensor=1e4,9e6 \
-	    --out $(RUNS)/convergence_ci -j $(JOBS)
-	signoff sim corners/convergence.toml channel --corner $(CORNERS) --at rsensor=1e4,9e6 \
-	    --out $(RUNS)/convergence_tight -j $(JOBS)
+	signoff sim signoff/fuksa.toml channel --out $(RUNS)/convergence_ci -j $(JOBS)
+	signoff sim corners/convergence.toml channel --out $(RUNS)/convergence_tight -j $(JOBS)
 	$(PYTHON) -m fuksa.convergence $(RUNS)/convergence_ci $(RUNS)/convergence_tight \
 	    $(RUNS)/convergence.md
 

@@ -1,4 +1,4 @@
-FUKSA channel reading from the opposite-end range
+FUKSA channel reading through the range control
 * ============================================================================
 * channel.sp              Whole channel on transistors with the logic
 * ============================================================================
@@ -12,8 +12,12 @@ FUKSA channel reading from the opposite-end range
 .options method=gear
 .options klu
 
-* Start at the range farther from the correct one
-.param start_high = {rsensor > 3e5 ? 1 : 0}
+* start range
+* 10 kOhm and 9 MOhm, whose settling the rows count, start at the range
+* farther from their own. Every other sensor starts at the range whose code
+* lies in the hold band, to save the conversions before it.
+.param own_range   = {max(0, min(8, floor(ln(1000 / (rsensor * 102.4u)) / ln(2))))}
+.param start_range = {rsensor < 2e4 ? 0 : rsensor > 5e6 ? 8 : own_range}
 
 * Supplies and references
 Vdd     VDD     0       {vdd}
@@ -94,7 +98,10 @@ Xhostinv start_n 0 0 VDD VDD start sky130_fd_sc_hd__inv_1
 * Other logic inputs
 Vrst    rst_n   0       PWL(0 0 0.5u 0 0.51u {vdd})
 Vforce  force   0       PWL(0 {vdd} 6u {vdd} 6.01u 0)
-Vrin3   rin3    0       {start_high * vdd}
+Vrin0   rin0    0       {(floor(start_range) - 2 * floor(start_range / 2)) * vdd}
+Vrin1   rin1    0       {(floor(start_range / 2) - 2 * floor(start_range / 4)) * vdd}
+Vrin2   rin2    0       {(floor(start_range / 4) - 2 * floor(start_range / 8)) * vdd}
+Vrin3   rin3    0       {floor(start_range / 8) * vdd}
 Vlow    low     0       0
 * Address 5 (ADDR0 and ADDR2 high), the sensor pin that the bench reads
 Vaddr   addr    0       {vdd}
@@ -105,7 +112,7 @@ Xchannel sensor0 sensor1 sensor2 sensor3 sensor4 sensor sensor6 sensor7 sensor8 
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 selref pin0 pin1 pin2 pin3 pin4 track sample
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch comp VDD 0 fuksa_analog
 
-Xlogic rst_n start addr low addr low low low force low low low rin3 low low comp
+Xlogic rst_n start addr low addr low low low force rin0 rin1 rin2 rin3 low low comp
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 selref pin0 pin1 pin2 pin3 pin4 track sample
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 preen latch done fuksa_ctrl
 
@@ -123,9 +130,9 @@ set wr_vecnames
 
 * step cap and tolerance
 * The logic's step guards in fuksa_ctrl.spice keep every output change clear
-* of a time reversal, so the step may reach 0.3 us while a range settles. The
+* of a time reversal, so the step may reach 1 us while a range settles. The
 * convergence runs (make convergence) set the two variables below.
-set step_cap = 0.3u
+set step_cap = 1u
 if $?convergence_step_cap
   set step_cap = $convergence_step_cap
 end

@@ -115,12 +115,15 @@ Xlogic rst_n start addr low addr low low low force low low low rin3 low low comp
 
 * The run stops 0.5 us after the second DONE rises, before the host starts a
 * third conversion. The stop time only bounds the two conversions.
-* The step cap is the channel bench's, which the logic's step guards allow.
+* The step cap of 1 us lets the steps grow through the 512 us range-0
+* window. The logic's step guards put a breakpoint ahead of every output
+* change, and the two conversions read the same codes and pin voltages as at
+* the channel bench's 0.3 us.
 .control
 set wr_singlescale
 set wr_vecnames
 stop when v(done) > 0.9
-tran 0.2u 600u 0 0.3u
+tran 0.2u 600u 0 1u
 delete all
 stop when v(done) < 0.9
 resume

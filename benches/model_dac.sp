@@ -39,6 +39,14 @@ Rsel sel_s sel 1k
 Vouts outs 0 0 ac 0
 Voutr outr 0 0 ac 0
 
+* warm start of the sweeps
+* In HSPICE compatibility mode ngspice solves every DC sweep point from the
+* junction guess, which fails for most settings of the array and costs
+* dynamic gmin stepping at each point. With an event-driven device in the
+* deck each point starts from the one before, so a bridge watches VDD.
+aprobe [vdd] [vdd_seen] probe_bridge
+.model probe_bridge adc_bridge in_low={vdd*0.4} in_high={vdd*0.6}
+
 * device under test
 Xbias ibias vc vb vcm vnb vdd vss fuksa_bias
 Xdrive en0 en1 en2 en3 en4 en5 en6 en7 en8 sel vb
@@ -52,8 +60,8 @@ Xdac outs outr vc
 
 * The currents are smooth in the pin voltage, and the model interpolates
 * between the points. OUTS steps 0.1 V from 0 V. OUTR feeds only the
-* reference readings, which lie between 0.24 V and 0.95 V, and most OUTR
-* points need dynamic gmin stepping, so OUTR steps 0.2 V from 0.2 V.
+* reference readings, which lie between 0.24 V and 0.95 V, so OUTR steps
+* 0.2 V from 0.2 V.
 .control
 set wr_singlescale
 set wr_vecnames
