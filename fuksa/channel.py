@@ -144,6 +144,6 @@ class Channel:
     # Conversion
     # ------------------------------------------------------------------------
     def code(self, resistance, range_index, pin="sensor", level_error=0.0,
-             comparator_offset=0.0, rng=None, adc=None):
-        voltage = self.sampled_voltage(resistance, range_index, pin, level_error)
+             comparator_offset=0.0, rng=None, adc=None, start=0.0):
+        voltage = self.sampled_voltage(resistance, range_index, pin, level_error, start)
         return (adc or self.adc).convert(voltage, comparator_offset, rng)

@@ -6,8 +6,16 @@ model from those runs and prints its figures, among them the calibrated
 error, the ENOB and the agreement with two whole-channel conversions.
 
 Every conversion of the model samples its pin at the end of the range's
-settling window, starting from 0 V as a pin that the DAC has left off."""
+settling window. A newly selected pin starts between 0 V, where its sensor
+holds it while unselected, and the charge that the force bus and ADCIN bring
+from the last pin (PIN_START_HIGH). The settling error is linear in the
+start, so the range checks run from both ends. The calibrated error starts
+from 0 V, the farther end for every reading that holds its range: a held
+code is at least 450 (about 0.44 V), which lies farther from 0 V than from
+PIN_START_HIGH."""
 
+import dataclasses
+import itertools
 import os
 import sys
 import time
@@ -46,6 +54,17 @@ LEVEL_PATTERNS = {
     "alternate_inverse": -0.03 * (-1.0) ** np.arange(settling.RANGES),
 }
 CHANGE_POINTS = 40
+
+# Start of a newly selected pin. The mux bench prints the pin's voltage just
+# after a switch from a pin at 0.9 V, 0.449 V at tt_27C_1v80 (about half of
+# it, the share of the bus and ADCIN against the pin). A pin reads at most
+# the force bus clamp's 1.05 V, so its half, 0.53 V, bounds every start.
+PIN_START_HIGH = 0.55
+PIN_STARTS     = (0.0, PIN_START_HIGH)
+
+# Settle multipliers of the logic's settle input, for the settling error at
+# the operating condition
+MULTIPLIERS = (1, 2, 4, 8)
 
 # A scan of the sensor pins, each at its own resistance and range
 SCAN_PINS     = 24
@@ -88,11 +107,13 @@ def calibrate(channel, offset, rng=None, references=None):
             for range_index, (low, high) in enumerate(codes)]
 
 
-def code_table(channel, resistances, offset=0.0, level_error=0.0):
-    """Noiseless sensor codes, one row a resistance and one column a range."""
+def code_table(channel, resistances, offset=0.0, level_error=0.0, start=0.0):
+    """Noiseless sensor codes, one row a resistance and one column a range,
+    each conversion starting its pin at start volts."""
     ranges = np.arange(settling.RANGES)
     return channel.code(np.asarray(resistances)[:, None], ranges[None, :], "sensor",
-                        np.broadcast_to(level_error, (settling.RANGES,))[None, :], offset)
+                        np.broadcast_to(level_error, (settling.RANGES,))[None, :], offset,
+                        start=start)
 
 
 def settled_ranges(channel, resistances, offset, starts=(0, ranging.TOP_RANGE)):
@@ -236,22 +257,22 @@ def tolerance_limit(channel, limit_pct, search=TOLERANCE_SEARCH):
 # ----------------------------------------------------------------------------
 def ranging_check(channel):
     """Worst settling count and the count of cases that enter a range twice,
-    over every resistance, start range, level pattern and offset, and over
-    a change of resistance after one to three conversions."""
+    over every resistance, start range, pin start voltage, level pattern and
+    offset, and over a change of resistance after one to three conversions."""
     resistances = np.geomspace(LOWEST, HIGHEST, SWEEP_POINTS)
     changes = np.geomspace(LOWEST, HIGHEST, CHANGE_POINTS)
     worst, revisits = 0, 0
-    for pattern in LEVEL_PATTERNS.values():
-        for offset in (-COMPARATOR_OFFSET, 0.0, COMPARATOR_OFFSET):
-            result = settling.from_every_start(code_table(channel, resistances, offset, pattern))
-            worst = max(worst, int(result.conversions.max()))
-            revisits += int(result.revisited.sum())
+    for pattern, offset, start in itertools.product(
+            LEVEL_PATTERNS.values(), (-COMPARATOR_OFFSET, 0.0, COMPARATOR_OFFSET), PIN_STARTS):
+        result = settling.from_every_start(code_table(channel, resistances, offset, pattern, start))
+        worst = max(worst, int(result.conversions.max()))
+        revisits += int(result.revisited.sum())
 
-            table = code_table(channel, changes, offset, pattern)
-            for change_after in (1, 2, 3):
-                counts, revisited = settling.after_change(table, table, change_after)
-                worst = max(worst, int(counts.max()))
-                revisits += int(revisited.sum())
+        table = code_table(channel, changes, offset, pattern, start)
+        for change_after in (1, 2, 3):
+            counts, revisited = settling.after_change(table, table, change_after)
+            worst = max(worst, int(counts.max()))
+            revisits += int(revisited.sum())
     return worst, revisits
 
 
@@ -260,21 +281,45 @@ def scan_check(channel):
     range twice, in scans of 24 pins that each hold their own resistance
     from 10 kOhm to 9 MOhm. Every dealing draws the resistances and the scan
     order afresh, the two ends of the span always among them, and runs from
-    every common start range, level pattern and offset."""
+    every common start range, pin start voltage, level pattern and offset."""
     rng = np.random.default_rng(SCAN_SEED)
     worst, revisits = 0, 0
     for _ in range(SCAN_DEALINGS):
         inner = LOWEST * (HIGHEST / LOWEST) ** rng.random(SCAN_PINS - 2)
         resistances = rng.permutation(np.concatenate([[LOWEST, HIGHEST], inner]))
         order = rng.permutation(SCAN_PINS)
-        for pattern in LEVEL_PATTERNS.values():
-            for offset in (-COMPARATOR_OFFSET, 0.0, COMPARATOR_OFFSET):
-                table = code_table(channel, resistances, offset, pattern)
-                for start in range(settling.RANGES):
-                    result = settling.settling(*settling.scan(table, order, start=start))
-                    worst = max(worst, int(result.conversions.max()))
-                    revisits += int(result.revisited.sum())
+        for pattern, offset, pin_start in itertools.product(
+                LEVEL_PATTERNS.values(), (-COMPARATOR_OFFSET, 0.0, COMPARATOR_OFFSET), PIN_STARTS):
+            table = code_table(channel, resistances, offset, pattern, pin_start)
+            for start in range(settling.RANGES):
+                result = settling.settling(*settling.scan(table, order, start=start))
+                worst = max(worst, int(result.conversions.max()))
+                revisits += int(result.revisited.sum())
     return worst, revisits
+
+
+def settle_errors(channel):
+    """Worst settling error in LSB of a reading that holds its range, for
+    each settle multiplier, from either pin start, with the sensor
+    capacitance of the operating conditions on the pin.
+
+    The error is what the window leaves of the step from the start to the
+    settled voltage, |V_dc - V_start| x exp(-T / tau), over the sweep's
+    resistances on every range whose settled code lies in the hold band."""
+    resistances = np.geomspace(LOWEST, HIGHEST, SWEEP_POINTS)[:, None]
+    ranges = np.arange(settling.RANGES)[None, :]
+    lsb = channel.adc.vref / (ranging.TOP_CODE + 1)
+    settled = channel.pin_voltage(resistances, ranges)
+    held = (settled >= ranging.HOLD_LOW * lsb) & (settled <= ranging.HOLD_HIGH * lsb)
+    if not np.any(held):
+        raise RecordError("no resistance of the sweep holds a range")
+    found = {}
+    for multiplier in MULTIPLIERS:
+        windowed = dataclasses.replace(channel, multiplier=multiplier)
+        error = max(float(np.abs(windowed.sampled_voltage(resistances, ranges, start=start)
+                                 - settled)[held].max()) for start in PIN_STARTS)
+        found[multiplier] = error / lsb
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -417,6 +462,9 @@ def report(channel, residual, transistor_codes, transistor_pins):
     figures.append(("reference_tolerance_pct", "%.3f", 100 * tolerance_limit(channel, CALIBRATED_LIMIT)))
     figures.append(("reference_tolerance_stretch_pct", "%.3f", 100 * tolerance_limit(channel, STRETCH_LIMIT)))
     figures.append(("enob", "%.3f", adc_model.enob(converter, rng=np.random.default_rng(ENOB_SEED))))
+
+    for multiplier, error in settle_errors(channel).items():
+        figures.append(("settle_error_x%d_lsb" % multiplier, "%.3g", error))
 
     worst_count, revisits = ranging_check(channel)
     scan_worst, scan_revisits = scan_check(channel)

@@ -212,6 +212,58 @@ def test_scan_check_of_an_ideal_channel():
     assert revisits == 0
 
 
+def expected_settle_error(capacitance, multiplier):
+    """The settle error of the flat channel from its equations: every held
+    reading leaves |V - V_start| x exp(-T / RC) of its step."""
+    lsb = 1.0 / 1024
+    worst = 0.0
+    for resistance in np.geomspace(1e4, 9e6, 300):
+        for k in range(9):
+            voltage = resistance * UNIT * 2 ** k
+            if not 450 * lsb <= voltage <= 1000 * lsb:
+                continue
+            window = max(16, 512 / 2 ** k) * multiplier * 1e-6
+            remaining = math.exp(-window / (resistance * (3.1e-12 + capacitance)))
+            worst = max(worst, max(voltage, abs(voltage - 0.55)) * remaining)
+    return worst / lsb
+
+
+def test_settle_errors_known_answer():
+    # With 12.1 pF on the pin the longest window leaves about 13 LSB at
+    # multiplier 1, and each doubling of the window squares the remainder.
+    found = model.settle_errors(flat_channel(capacitance=9e-12))
+    for multiplier in (1, 2, 4, 8):
+        assert found[multiplier] == pytest.approx(expected_settle_error(9e-12, multiplier), rel=1e-3)
+    assert 5 < found[1] < 30
+    assert found[2] < found[1] ** 2 / 5
+
+
+def test_settle_errors_take_the_worse_start_in_either_order(monkeypatch):
+    channel = flat_channel(capacitance=9e-12)
+    forward = model.settle_errors(channel)
+    monkeypatch.setattr(model, "PIN_STARTS", (model.PIN_START_HIGH, 0.0))
+    assert model.settle_errors(channel) == forward
+    # From 0.55 V alone the step is shorter for every held reading.
+    monkeypatch.setattr(model, "PIN_STARTS", (model.PIN_START_HIGH,))
+    assert model.settle_errors(channel)[1] < forward[1]
+
+
+def test_settle_errors_need_a_held_reading():
+    dead = Channel({"sensor": flat_output(unit=1e-15), "refres": flat_output()},
+                   flat_channel().loads, adc.Adc(1.0), VDD)
+    with pytest.raises(RecordError):
+        model.settle_errors(dead)
+
+
+def test_a_start_at_half_scale_changes_the_code_of_a_slow_pin():
+    # 12.1 pF at 9 MOhm on range 0 leaves exp(-4.7) of the step: from 0 V the
+    # pin reads low, from 0.55 V less low.
+    channel = flat_channel(capacitance=9e-12)
+    low = int(channel.code(9e6, 0))
+    high = int(channel.code(9e6, 0, start=0.55))
+    assert low < high <= 922
+
+
 # ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------
