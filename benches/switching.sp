@@ -162,10 +162,12 @@ Rref    outr      vss    35k
 Cref    outr      vss    3p
 Cw_r    outr      vss    100f
 
-* cdac tracking on ADCIN, as in the channel
-Vvref   vref      vss    {vref}
-Xcdac adcin top refside vref vcm high_b high_b
-+ low_b low_b low_b low_b low_b low_b low_b low_b low_b high_b vdd vss fuksa_cdac
+* The tracking cdac on ADCIN as its capacitance. The pins bench reads
+* 2.4 pF more on the pin while tracking than idle at ss_0C_1v62, which is
+* the cdac behind its track switches with ADCIN's own wire. The DAC current
+* recovers through VB and VC, not through ADCIN, and the cdac's 2,048 units
+* and 1,027 switches cost a channel run's time for the same figures.
+Cadcin  adcin     vss    2.4p
 
 * ----------------------------------------------------------------------------
 * Run

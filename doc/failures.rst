@@ -353,6 +353,27 @@ and a copy of the array without those 236 capacitors needs none. Shunts on
 the drive's NAND nodes and on the GR lines, rshunt, gmin, itl2 and pivrel
 did not remove it, and Sparse 1.3 needs no stepping but is slower. Putting
 the array bench's 100 MOhm across the IBIAS source, as the other benches
-have it, brought the same stepping to the array bench at ff_70C_1v98. The
-stepping stays, and its cost is given in the README.
+have it, brought the same stepping to the array bench at ff_70C_1v98.
+
+The cause lay in the sweep, not in a node. In HSPICE compatibility mode,
+which the kit's start-up file and signoff set, ngspice solves each DC sweep
+point from the junction guess, and for most settings of the array that
+guess does not converge without gmin stepping. A deck with an event-driven
+device starts each point from the one before. benches/dac.sp and
+benches/model_dac.sp now carry an adc_bridge that watches VDD and drives
+nothing, and the sweeps run without stepping.
+
+1.32 A node named gnd inside the bottom-plate switch
+----------------------------------------------------
+
+When the bottom-plate switch of the cdac became a hand-written cell
+(circuits/fuksa_cdac_switch.spice), its pull-down gate node was named
+``gnd``. ngspice takes ``gnd`` as the global ground in any subcircuit, so
+the NOR output was shorted to ground and no bottom plate of a zero bit was
+pulled to VSS: those plates floated during the trials, TOP rose with every
+trial, and every channel conversion read code 0 (channel bench at
+tt_27C_1v80, run outside CI with `signoff sim signoff/fuksa.toml channel
+--corner tt_27C_1v80`). The node is now ``low``, and
+tests/test_netlist_names.py fails on any circuit that names a node
+``gnd``.
 
