@@ -105,7 +105,8 @@ Vaddr  addr    0     {vdd}
 
 * The logic's PIN outputs select pin 5, the address that the bench gives
 
-* front end as in the analog top, without the DAC
+* front end as in the analog top, without the DAC. The force bus is its own
+* node, apart from the logic input force (FORCE_RANGE).
 Xbuf_selref SELREF VSS VSS VDD VDD selref_b sky130_fd_sc_hd__buf_2
 Xbuf_pin0   PIN0   VSS VSS VDD VDD pin0_b   sky130_fd_sc_hd__buf_2
 Xbuf_pin1   PIN1   VSS VSS VDD VDD pin1_b   sky130_fd_sc_hd__buf_2
@@ -131,7 +132,7 @@ Vvss   VSS 0 0
 Xbias ibias vc vb vcm vnb VDD VSS fuksa_bias
 Xmux sensor0 sensor1 sensor2 sensor3 sensor4 sensor sensor6 sensor7 sensor8 sensor9 sensor10 sensor11
 + sensor12 sensor13 sensor14 sensor15 sensor16 sensor17 sensor18 sensor19 sensor20 sensor21 sensor22 sensor23
-+ refres force adcin vb selref_b pin0_b pin1_b pin2_b pin3_b pin4_b track_b VDD VSS fuksa_mux
++ refres bus adcin vb selref_b pin0_b pin1_b pin2_b pin3_b pin4_b track_b VDD VSS fuksa_mux
 Xcdac adcin top refside vref vcm track_b sample_b
 + bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b bit7_b bit8_b bit9_b VDD VSS fuksa_cdac
 Xcomp refside top vnb preen_b latch_b comp_i VDD VSS fuksa_comparator
@@ -162,7 +163,7 @@ Cw_s20    sensor20 VSS 100f
 Cw_s21    sensor21 VSS 100f
 Cw_s22    sensor22 VSS 100f
 Cw_s23    sensor23 VSS 100f
-Cw_force  force  VSS 200f
+Cw_bus    bus    VSS 200f
 Cw_adcin  adcin  VSS 200f
 Cw_vcm    vcm    VSS 20f
 Cw_vnb    vnb    VSS 20f

@@ -62,10 +62,11 @@ fuksa_mux           An lvt PMOS force switch from the force bus (OUTS) to
                     from each pin and from REFRES to ADCIN, a force bus
                     clamp gated by VB, and the decode of PIN, SELREF and
                     TRACK
-fuksa_cdac          1024 + 1 cap_mim_m3_1 units of 1 um x 1 um with TOP on
-                    their top plates, bottom-plate switches, a top-plate
-                    switch and a reference-side hold of 1,025 of the same
-                    units behind the same switch
+fuksa_cdac          1,024 cap_mim_m3_1 units of 1 um x 1 um (1,023 binary
+                    and the terminating one) with TOP on their top plates,
+                    a bottom-plate switch (fuksa_cdac_switch) for each bit,
+                    a top-plate switch and a reference-side hold of 1,024
+                    of the same units behind the same switch
 fuksa_comparator    Two res_high_po-loaded preamps, a StrongARM latch and a
                     set-reset output latch
 fuksa_ctrl          Sequencer, SAR register and memoryless range control
