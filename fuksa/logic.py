@@ -29,8 +29,20 @@ PATTERNS = [(levels, offset) for levels in LEVEL_PATTERNS for offset in OFFSETS]
 RESET_PHASES = {1: "settling", 2: "release", 3: "warmup", 4: "trials", 5: "done"}
 
 
-def settle_cycles(range_index, settle):
-    return max(16, 2 ** (9 - range_index)) * 2 ** settle
+# Settling floor of the conversion after one that read over range: an open
+# or over-range pin lets the force bus rise and pull VC, whose loop needs
+# this long to bring the DAC current back (README, switching transients).
+RECOVERY_CYCLES = 128
+
+
+def settle_cycles(range_index, settle, after_over=False):
+    """Clock cycles from START to SAMPLE falling, max(16, 2^(9-k)) times the
+    multiplier 2^settle, and at least RECOVERY_CYCLES times it after a
+    conversion that read over range."""
+    base = max(16, 2 ** (9 - range_index))
+    if after_over:
+        base = max(base, RECOVERY_CYCLES)
+    return base * 2 ** settle
 
 
 # ----------------------------------------------------------------------------
@@ -139,6 +151,19 @@ class Case:
                                                range_in)
         return found
 
+    def windows(self):
+        """Settling cycles of each step that converts, None for a refused
+        START. The logic's over output, which reset clears and a refused
+        START leaves, sets the floor of the next conversion's window."""
+        after_over, found = False, []
+        for step, reading in zip(self.steps, self.expected()):
+            if reading is None:
+                found.append(None)
+                continue
+            found.append(settle_cycles(reading.range, step.settle, after_over))
+            after_over = reading.over and not step.reset
+        return found
+
     def conversions(self):
         return sum(1 for step in self.steps if not step.reset and not step.refused())
 
@@ -147,19 +172,17 @@ class Case:
 
     def cycles(self):
         """Clock cycles from START to done of the conversions, at least."""
-        return sum(settle_cycles(reading.range, step.settle) + 15
-                   for step, reading in zip(self.steps, self.expected())
-                   if not step.reset and reading is not None)
+        return sum(window + 15 for step, window in zip(self.steps, self.windows())
+                   if not step.reset and window is not None)
 
     def lines(self, number):
         factors = " ".join(repr(1 + error) for error in self.level_errors())
         text = ""
-        for step, reading in zip(self.steps, self.expected()):
+        for step, reading, window in zip(self.steps, self.expected(), self.windows()):
             if reading is None:
                 result = (0, 0, 0, 0, 1)
             else:
-                result = (reading.range, reading.code, int(reading.over),
-                          settle_cycles(reading.range, step.settle), 0)
+                result = (reading.range, reading.code, int(reading.over), window, 0)
             text += "%d %d %d %d %d %d %d %d %d %d %d %d %r %r %r %s %d %d %d %d %d\n" % (
                 (number, step.force, step.range_in, step.settle, step.address, step.extra,
                  step.reset, step.change) + step.after() + (
@@ -440,6 +463,17 @@ def bench_cases(patterns=PATTERNS, exhaustive=True):
         cases.append(sequence("settle_x%d_on_5" % 2 ** settle, [at_code(700, 5)], 5,
                               settle=settle))
     cases.append(sequence("settle_x8_on_0", [9e6], 0, settle=3))
+
+    # The conversion after an over-range reading settles for 128 cycles at
+    # least, on another pin, after a refused START, on REFRES and with a
+    # multiplier, and the one after that for its own range's time again.
+    over_then = [Step(9e6, 1, 8), Step(1e4, 1, 8, address=6), Step(1e4, 1, 8, address=6)]
+    cases.append(Case("recovery_on_8_other_pin", over_then))
+    cases.append(Case("recovery_after_refused_start",
+                      [Step(9e6, 1, 8), Step(1e4, address=40), Step(1e4, 1, 8, address=6)]))
+    cases.append(Case("recovery_on_refres", [Step(9e6, 1, 8), Step(1e4, 1, 8, address=REFRES)]))
+    cases.append(Case("recovery_x4_on_5", [Step(9e6, 1, 5, settle=2),
+                                           Step(at_code(700, 5), 1, 5, address=7, settle=2)]))
 
     # START while busy
     cases.append(sequence("start_busy_x2_on_0", [9e6] * 2, 0, settle=1, extra=1))

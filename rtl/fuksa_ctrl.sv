@@ -36,6 +36,7 @@ module fuksa_ctrl (
     localparam int         STEP_MARGIN = 16;
     localparam int         STEP_LIMIT  = 940;
     localparam logic [3:0] RANGE_TOP   = 4'd8;
+    localparam logic [9:0] RECOVERY_CYCLES = 10'd128;
     localparam int         PINS        = 24;
     localparam logic [5:0] REFRES      = 6'd63;
     localparam logic [4:0] PIN_NONE    = 5'd31;
@@ -98,6 +99,10 @@ module fuksa_ctrl (
             4'd4:    settle_base = 10'd32;
             default: settle_base = 10'd16;
         endcase
+        // After an over-range reading the force bus may have risen to VDD and
+        // pulled VC, so the next conversion settles for at least 128 cycles.
+        if (over && settle_base < RECOVERY_CYCLES)
+            settle_base = RECOVERY_CYCLES;
         settle_cycles = 13'(settle_base) << settle;
     end
 

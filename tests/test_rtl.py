@@ -99,9 +99,8 @@ def test_cases_cover_ranges_multipliers_and_resets():
     assert {step.reset for case in CASES for step in case.steps} == {0} | set(logic.RESET_PHASES)
 
     # Bound on the bench's clock cycles, which set its run time
-    cycles = sum(logic.settle_cycles(found.range, step.settle) + 30
-                 for case in CASES for step, found in zip(case.steps, case.expected())
-                 if found is not None)
+    cycles = sum(window + 30 for case in CASES for window in case.windows()
+                 if window is not None)
     assert cycles < 2.2e6
 
 
@@ -111,6 +110,25 @@ def test_settle_cycles_known_answers():
     assert logic.settle_cycles(5, 0) == 16
     assert logic.settle_cycles(8, 3) == 128
     assert logic.settle_cycles(2, 1) == 256
+    # after an over-range reading the floor is 128 cycles, times the multiplier
+    assert logic.settle_cycles(8, 0, after_over=True) == 128
+    assert logic.settle_cycles(8, 2, after_over=True) == 512
+    assert logic.settle_cycles(1, 0, after_over=True) == 256
+    assert logic.settle_cycles(0, 1, after_over=True) == 1024
+
+
+def test_windows_follow_the_last_over_range_reading():
+    # 9 MOhm forced to range 8 reads over range, so the next conversion,
+    # forced to range 8 again on another pin, settles 128 cycles; the one
+    # after it, which read a code in range, gives 16 again.
+    case = logic.Case("recovery", [logic.Step(9e6, 1, 8), logic.Step(1e4, 1, 8, address=6),
+                                   logic.Step(1e4, 1, 8, address=6)])
+    assert [reading.over for reading in case.expected()] == [True, False, False]
+    assert case.windows() == [16, 128, 16]
+    # a refused START between them leaves the floor in place
+    refused = logic.Case("recovery_refused", [logic.Step(9e6, 1, 8), logic.Step(1e4, address=40),
+                                              logic.Step(1e4, 1, 8, address=6)])
+    assert refused.windows() == [16, None, 128]
 
 
 def test_release_is_a_drop_of_force_range_while_settling():
@@ -272,7 +290,7 @@ def test_case_against_reference(bench, number, case):
         assert (range_index, conversion["code"], conversion["over"]) == \
             (reading.range, reading.code, int(reading.over)), "conversion %d" % index
         assert conversion["en"] == (1 << (range_index + 1)) - 1
-        assert conversion["settle"] == logic.settle_cycles(range_index, step.settle)
+        assert conversion["settle"] == case.windows()[index - 1]
         assert conversion["track"] == conversion["settle"] + 1
         assert conversion["latches"] == 10
         assert conversion["selref"] == int(step.address == 63)

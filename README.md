@@ -1,8 +1,9 @@
 # FUKSA resistive-sensor readout channel
 
-FUKSA reads one chemiresistor between 10 kOhm and 9 MOhm on SKY130 and
-returns a range and a 10-bit code. A logarithmic current-steering DAC of 256
-leakage-blocking unit cells forces one of nine binary currents,
+FUKSA reads 24 chemiresistors between 10 kOhm and 9 MOhm on SKY130, one at a
+time through an input mux, and returns a range and a 10-bit code for each.
+A logarithmic current-steering DAC of 256 leakage-blocking unit cells
+forces one of nine binary currents,
 I(k) = 100 nA x 2^k for k = 0 to 8, into the sensor. A 10-bit SAR ADC with a
 1.0 V full scale from the bench reference reads the sensor voltage, and the
 logic picks the next range from the present code. The uncalibrated reading is
@@ -19,13 +20,15 @@ buffer (sky130_fd_sc_hd__buf_2), and so does COMP on its way back.
 
 ```
 IBIAS --> [fuksa_bias] --VC,VB--> [fuksa_dac_drive] --GS,GR,GD[8:0]--> [fuksa_dac_array]
-              |                        ^ EN[8:0], SELREF                  | OUTS      | OUTR
-              +--VCM, VNB              |                               SENSOR      REFRES
-                                       |                                  |           |
-                                       |                              [fuksa_mux: sense switches]
-                                       |                                  | ADCIN
-START --> [fuksa_ctrl, d_cosim] --BIT[9:0], TRACK, SAMPLE--> [fuksa_cdac, 1024 MIM units]
-              ^                        |  PREEN, LATCH                    | TOP, REFSIDE
+              |                        ^ EN[8:0], SELREF                  | OUTS (force bus) | OUTR
+              +--VCM, VNB              |                                  |                  |
+                                       |      [fuksa_mux: force switch and sense switch per pin,
+                                       |       bus clamp, decode of SELREF and PIN[4:0]]
+                                       |        |          |                      |
+                                       |    SENSOR0 ... SENSOR23               REFRES
+                                       |                   | ADCIN
+START, ADDRESS[5:0] --> [fuksa_ctrl, d_cosim] --BIT[9:0], TRACK, SAMPLE--> [fuksa_cdac, 1,024 MIM units]
+              ^                        |  PIN[4:0], PREEN, LATCH          | TOP, REFSIDE
               +-------- COMP ----------+----------------> [fuksa_comparator: preamp, preamp, StrongARM]
 ```
 
