@@ -26,7 +26,9 @@ Rbias vdd ibias 100meg
 * ----------------------------------------------------------------------------
 * Range 0 on pin 5 until 5 us, range 8 from then on, the reference from
 * 105 us, pin 5 again from 205 us, the open pin 4 from 305 us and pin 5 again
-* from 405 us. Each step has a 5 ns edge and enters through 1 kOhm and a kit
+* from 405 us to the end at 585 us, which leaves the logic's 128-cycle
+* recovery floor after an over-range reading and 20 us to show the settled
+* current. Each step has a 5 ns edge and enters through 1 kOhm and a kit
 * buffer, as the logic's outputs do. PIN stays at 5 while SELREF is high,
 * which senses nothing.
 Venl  enl_s 0 {vdd}
@@ -177,7 +179,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save i(vms) i(vmr) v(sensor5) v(outr) v(force) v(vb) v(vc) v(en8_b) v(sel_b) v(pin0_b)
-tran 0.5u 505u 0 0.5u
+tran 0.5u 585u 0 0.5u
 let steps = length(time)
 echo accepted_steps = $&steps
 wrdata switching.txt i(vms) i(vmr) v(sensor5) v(outr) v(force) v(vb) v(vc) v(en8_b) v(sel_b)

@@ -136,9 +136,14 @@ XMF22 SENSOR22 forceb22 FORCE VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 a
 XMF23 SENSOR23 forceb23 FORCE VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 * force bus clamp
-* The gate sits at the cascode bias VB, so the clamp turns on where the DAC
-* cascodes run out of headroom at every corner, and an open pin holds the
-* selected M1 devices in saturation instead of pulling VC.
+* The gate sits at the cascode bias VB, so the clamp stays off up to the
+* 1.05 V bus of a 1.0 V pin at every corner (mux bench) and keeps an open
+* pin's bus short of VDD (1.48 V to 1.88 V, switching bench). There the
+* selected M1 devices still leave saturation and pull VC, so the logic
+* settles the conversion after an over-range reading for 128 cycles. A wider
+* clamp that held the bus near 1.2 V at tt leaked 300 nA at 0.9 V at
+* ss_0C_1v62, where VB is 0.49 V. L=1 for a sharp turn-on, W=4 for the
+* open pin's current at the bus voltages above.
 XMCL  VSS VB FORCE VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 * sense switches, no DAC current flows here

@@ -377,3 +377,33 @@ tt_27C_1v80, run outside CI with `signoff sim signoff/fuksa.toml channel
 tests/test_netlist_names.py fails on any circuit that names a node
 ``gnd``.
 
+1.33 An open pin pulled VC through the force bus
+------------------------------------------------
+
+With a pin open on range 8, the force bus rises until the clamp takes the
+DAC current, and the selected M1 devices leave saturation and pull VC. The
+first clamp, an lvt PMOS of 4 um x 1 um with its gate at VB, held the bus
+at 1.68 V at tt_27C_1v80, and the current into a 10 kOhm pin selected next
+was 9.2 % high 16 us after the change (switching bench with the cdac as its
+capacitance, run outside CI with `signoff sim signoff/fuksa.toml switching
+--corner tt_27C_1v80`). Three clamps were tried on copies of that run and of
+the mux bench:
+
+- 40 um x 0.35 um, gate at VB, well at VDD: the bus held 1.26 V and the
+  error at 16 us was 0.037 % at tt, but at ss_0C_1v62, where VB is 0.49 V,
+  the clamp leaked 302 nA at 0.9 V and took 36 % of the current at a 1.0 V
+  pin.
+- 40 um x 0.35 um, gate at VB, well at the bus: 0.021 % at tt, but at
+  ss_0C_1v62 it took more than the DAC gives at a 1.0 V pin, and it leaked
+  1.6 nA at ff_70C_1v98.
+- 40 um x 0.5 um, gate at VCM: the mux rows held, but the bus rose to 1.43 V
+  at tt and the error at 16 us was 0.33 %.
+
+No clamp gated from the existing biases separates the 1.05 V of a working
+bus from the level at which M1 leaves saturation at both supply ends. The
+cure is in the logic: the conversion after an over-range reading settles
+for at least 128 cycles (section 5 of the README), and the switching bench
+reads the current 128 us after the open pin, 0.0015 % at tt_27C_1v80. The
+first clamp stays, since it keeps the bus short of VDD and passes the mux
+rows.
+

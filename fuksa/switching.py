@@ -1,16 +1,23 @@
 # ============================================================================
 # switching.py            DAC current recovery after a switching change
 # ============================================================================
-"""Output current 16 us after each range step, SELREF change and pin change
-of the switching bench against its settled value, the rise of VB, and the
-force bus voltage that the clamp holds on an open pin."""
+"""Output current 16 us after each range step and SELREF change of the
+switching bench, and 128 us after the change from an open pin to a loaded
+one, against its settled value, the rise of VB, and the force bus voltage
+that the clamp holds on an open pin.
+
+A pin change is the only change whose conversion follows an over-range
+reading (the open pin), and the logic settles that conversion for at least
+its recovery floor of 128 cycles."""
 
 import os
 from dataclasses import dataclass
 
+from fuksa import logic, settling
 from fuksa.records import RecordError, crossings, environment, load_columns, run_post, value_at
 
 MEASURE_DELAY = 16e-6
+RECOVERY_DELAY = logic.RECOVERY_CYCLES * settling.CLOCK_PERIOD
 SETTLED_SPAN = 20e-6
 SETTLED_MOVE_PCT = 0.005
 END_GUARD = 0.5e-6
@@ -68,11 +75,17 @@ def changes(columns, vdd):
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+def delay(change):
+    """Time after the change at which the logic samples: 16 us, or the
+    recovery floor after the open pin's over-range reading."""
+    return RECOVERY_DELAY if change.kind == "pin" else MEASURE_DELAY
+
+
 def recovery(columns, change, end, vdd):
-    """The selected output's current 16 us after the change against its
+    """The selected output's current at the change's delay against its
     value at end, which must have held still over the 20 us before it."""
     times = columns["time"]
-    measure = change.time + MEASURE_DELAY
+    measure = change.time + delay(change)
     if end - SETTLED_SPAN < measure:
         raise RecordError("%s at %.4g s: only %.3g us until the next change or the end"
                           % (change.label, change.time, (end - change.time) * 1e6))
@@ -137,10 +150,10 @@ def main():
 
     for result in results:
         print("%s at %.1f us: %s settles at %.5f uA (moved %.2g %% in %.0f us), "
-              "error %.4f %% at 16 us, VB kick %.1f mV"
+              "error %.4f %% at %.0f us, VB kick %.1f mV"
               % (result.change.label, result.change.time * 1e6, result.output,
                  result.settled * 1e6, result.moved_pct, SETTLED_SPAN * 1e6,
-                 result.error_pct, result.vb_kick * 1e3))
+                 result.error_pct, delay(result.change) * 1e6, result.vb_kick * 1e3))
     for kind in KINDS:
         error, kick = worst(results, kind)
         print("%s_error_pct = %.5g" % (kind, error))

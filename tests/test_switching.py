@@ -11,10 +11,11 @@ from post_step import figures, run_module
 
 VDD = 1.8
 STEP = 0.1e-6
-END = 505e-6
+END = 700e-6
 SETTLED = 25.6e-6
 VB = 0.85
 RAMP = 32e-6
+PIN_RAMP = 256e-6
 KICK_SPAN = 2e-6
 DRIFT = 0.01
 
@@ -39,8 +40,10 @@ def fading(time, at, span):
 def write_record(folder, changes, end=END, name="switching.txt", spoil=None):
     """changes: (time, kind, error at the change in percent, VB kick in V).
     The selected output's current falls linearly from its error to the
-    settled value over 32 us, so it is error / 2 at 16 us. VB steps 10 mV
-    after each kick, so every change starts from its own baseline."""
+    settled value over 32 us, so it is error / 2 at 16 us, and after the
+    return from the open pin over 256 us, so it is error / 2 at 128 us. VB
+    steps 10 mV after each kick, so every change starts from its own
+    baseline."""
     rows = []
     count = int(round(end / STEP))
     for index in range(count + 1):
@@ -61,7 +64,8 @@ def write_record(folder, changes, end=END, name="switching.txt", spoil=None):
             else:
                 pin0 = edge(time, at, True)
             if time >= at:
-                current_scale = 1 + error / 100 * fading(time, at, RAMP)
+                ramp = PIN_RAMP if kind == "back" else RAMP
+                current_scale = 1 + error / 100 * fading(time, at, ramp)
             vb += kick * min(1.0, 1.25 * fading(time, at, KICK_SPAN))
             if time >= at + KICK_SPAN:
                 vb += DRIFT
