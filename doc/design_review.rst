@@ -9,7 +9,11 @@ The plan was reviewed before design work by reviewers who had no part in it
 (R1 to R10), and read again after the first transistor chain converted and
 after its range rule and layout section were rewritten (R11 to R16). A third
 reading of the landed channel, with its benches run outside CI, gave R17 to
-R25. The table below lists each finding with its failing case, its severity,
+R25, and R26 to R29 on the planned mux, references and fault flags. A fourth
+reading, with a clean-clone CI under a folder with capitals and another
+restricted to two cores, gave R30 to R40. R26, R27 and R29 belong to the
+on-chip references and the sensor fault flags, which are not built yet and
+stand in signoff/pending. The table below lists each finding with its failing case, its severity,
 the fix that the design carries and the run or test that covers it. A run
 named as a bench is a row of ``signoff run signoff/fuksa.toml`` unless the
 table says that it was run outside CI, with its command.
@@ -280,3 +284,97 @@ table says that it was run outside CI, with its command.
        at both corners, and fails on a missing or unparsed report.
      - Rows flow_antenna, flow_max_slew, flow_max_capacitance and
        flow_max_fanout (0 at most, the project's own).
+   * - R28
+     - NMOS halves of unselected force switches leak into the force bus.
+     - moderate
+     - The force switches are PMOS only, source on the bus and gate at VDD
+       when off.
+     - Row mux_leakage (1 nA at most, the project's own) at every corner.
+   * - R30
+     - The model bench could not run from a checkout path with capitals,
+       because ngspice lowercased the logic image's path.
+     - serious
+     - Every project-run deck gets the logic image as a copy in its run
+       folder under a lowercase relative name, and a log that reports an
+       input file it could not open or mismatched d_cosim port counts fails
+       the run.
+     - tests/test_spice.py runs a d_cosim deck from a folder with capitals
+       (tests/cases/cosim/), and the clean-clone CI of the README runs under
+       such a folder.
+   * - R31
+     - CI cost 2.4 times its budget.
+     - serious
+     - The dac and model DAC sweeps start each point from the last through an
+       event-driven probe, the channel's step may reach 1 us while a range
+       settles, 100 kOhm and 1 MOhm start at their own range, the comparator
+       ramps fast outside 4 mV of its trip point, the mux fault reruns only
+       the short input bench, and the switching bench loads ADCIN with the
+       cdac's capacitance.
+     - The README's run-time table from the CI run, each bench's CPU minutes.
+   * - R32
+     - A bench of its own for the agreement conversions would cost more.
+     - moderate
+     - Withdrawn; the model bench's parts are made cheaper instead.
+     - The README's run-time table.
+   * - R33
+     - REFSIDE held 1,025 units against TOP's 1,024.
+     - minor
+     - 1,024 units on each side.
+     - circuits/fuksa_cdac.spice (generated), the model bench's ADC fit at
+       every corner.
+   * - R34
+     - tools/gen_cdac.py sized the bottom-plate switches.
+     - moderate
+     - circuits/fuksa_cdac_switch.spice holds the switch with the reason for
+       each size, and the generator repeats it. The first hand-written switch
+       named a node gnd, which ngspice ties to ground (doc/failures.rst).
+     - tests/test_netlist_names.py, and the channel and model benches at
+       every corner.
+   * - R35
+     - The datasheet promised 3 pF of sensor capacitance on the pin and
+       allowed 1.4 pF in its settle table.
+     - moderate
+     - The model prints the worst settling error of a reading that holds its
+       range, for each settle multiplier, with the 3 pF, the wire and the
+       pin's own capacitance, from either end of a new pin's start, and the
+       datasheet states it.
+     - Model bench figures settle_error_x1_lsb to settle_error_x8_lsb at
+       every corner, and tests/test_model.py with known answers.
+   * - R36
+     - The sense switches count against the 1 nA leakage budget.
+     - moderate
+     - The sense switch stays the drawn lvt transmission gate; the mux bench
+       counts every off device on the bus and ADCIN.
+     - Row mux_leakage at every corner.
+   * - R37
+     - An over-range on one pin spoiled the next pin's range-8 reading: the
+       force bus rose, M1 left saturation and pulled VC.
+     - serious
+     - Three bus clamps gated from the existing biases failed a mux row or
+       the current at 16 us (doc/failures.rst). The logic settles the
+       conversion after an over-range reading for at least 128 cycles, which
+       the reviewer's estimate of about 100 us for 0.05 % asks, and the
+       switching bench reads the current 128 us after an open pin.
+     - Row switch_settling at every corner; the logic bench's recovery cases
+       and tests/test_rtl.py.
+   * - R38
+     - The per-bench cost targets added up to more than the budget.
+     - serious
+     - The budget is the two wall times with 120 CPU minutes as the aim; the
+       README gives each bench's cost in the CI run and says where it is
+       over.
+     - The README's run-time table.
+   * - R39
+     - The force-switch rule judged the drop, not the bus voltage.
+     - moderate
+     - PMOS-only force switches of 10 um x 0.35 um, judged by the bus
+       voltage at 25.6 uA with the pin swept to 1.0 V and by the delivered
+       current.
+     - Rows mux_bus_voltage (1.05 V at most) and mux_delivered_current
+       (0.1 % at most), the project's own, at every corner.
+   * - R40
+     - Two rules for a tap's range under force_range.
+     - moderate
+     - The taps are refused like every unused address until the on-chip
+       references are built; REFRES is read on range_in.
+     - The logic bench's refusal cases at every unused address.
