@@ -141,6 +141,29 @@ place. The logic keeps one range for each sensor pin, which only that pin's
 conversions move, and reset sets every pin to range 0. REFRES is always
 read on range_in, and its result changes no pin's range.
 
+The address map:
+
+==========  ==========================  ==========================  ===============
+Address     Input                       Range                       selref, pin
+==========  ==========================  ==========================  ===============
+0 to 23     SENSOR0 to SENSOR23         the pin's stored range, or  0, the address
+                                        range_in under force_range
+24 to 62    refused (address_error)     none                        unchanged
+63          REFRES                      range_in                    1, 31
+==========  ==========================  ==========================  ===============
+
+A conversion takes its settling window plus 15 clock cycles from the START
+edge to DONE. The window is max(16, 2^(9-k)) cycles on range k times the
+settle multiplier, and at least 128 cycles times the multiplier after a
+conversion that read over range (code 1020 or more): such a reading means
+that the pin took less than the DAC current, so the force bus may have
+risen toward VDD and pulled VC, which needs that long to bring the current
+back within 0.05 % (section 4.6). A scan of the 24 pins in which every pin
+holds its range takes the sum of their conversions and the host's delay
+from DONE to the next START: 24 x 31 us = 0.74 ms with every pin on
+range 8, and 24 x 527 us = 12.6 ms with every pin on range 0, at
+multiplier 1.
+
 2.3 Pin characteristics
 -----------------------
 
@@ -188,7 +211,8 @@ Corners                  tt_27C_1v80, ss_0C_1v62 (high R and C),
 VREF                     1.0 V through 20 Ohm
 IBIAS                    1 uA within 1 %, from a current source with
                          100 MOhm in parallel
-Sensor                   10 kOhm to 9 MOhm with 3 pF on the pin
+Sensor                   10 kOhm to 9 MOhm with 3 pF on the pin; each
+                         unselected pin held near 0 V by its own sensor
 Reference pin            35 kOhm with 3 pF while the sensor is read
 Clock                    1 MHz
 START                    One pulse per conversion, given by the host after
@@ -781,10 +805,20 @@ Multiplier  Pin and       Sensor capacitance
 8           55.2 pF       49.7 pF
 ==========  ============  ==================
 
-The benches' 3 pF with a multiplier of 1 leaves about 2 LSB of the step at
-code 1000 on range 0 at ss_0C_1v62, and 0.11 % of it at 9 MOhm (section
-4.5). The model carries that settling, so the calibrated error of section
-4.3 includes it.
+At the operating condition of section 3 (3 pF of sensor and 0.1 pF of
+wire on the pin besides its own capacitance), the model bench prints the
+worst settling error of any reading that holds its range, over 300
+resistances from 10 kOhm to 9 MOhm, from a pin start at 0 V and at 0.55 V.
+A newly selected pin starts where the force bus and ADCIN share the last
+pin's charge with it, 0.417 V to 0.455 V after a pin at the top of the
+range (mux bench, start_v, schematic), so 0.55 V bounds every start. The
+table gives the CI run's figures (model, built from the schematic with the
+extracted array).
+
+@SETTLE_TABLE@
+
+The model carries that settling, so the calibrated error of section 4.3
+includes it, and the model's range checks run from both ends of the start.
 
 5.3 Range selection
 -------------------
