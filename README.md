@@ -215,6 +215,34 @@ tests/test_rtl.py requires the bench to fail on each.
 
 The bench catches all 22. The selref-cleared slip leaves the reference
 sequence but would not corrupt a conversion, because TRACK is already low.
+Those counts come from the bench of that time (10642 conversions).
+
+The address and the range of each pin brought the slips below, applied to
+copies of the RTL outside CI in the same way and counted on the bench with
+the address cases (12942 conversions, commit 8fac7fd, before the recovery
+cases of section 5 were added). The first four are kept in
+tests/cases/slips/ and tests/test_rtl.py requires the bench to fail on each.
+
+| Slip | Failed checks |
+|---|---|
+| Groups switched on again during the trials | 12998 |
+| selref and pin follow the live address through the conversion | 98 |
+| One more warm-up cycle before the first LATCH | 12998 |
+| Pin ranges not cleared by reset | run fails (12220 unknown bits) |
+| Range stored to the live address, not the converted pin | 51 |
+| REFRES read on its stored range, not on range_in | 99 |
+| address_error not cleared by a valid START | 85 |
+| Tap addresses 32 to 49 accepted | 135 |
+| One range for all pins | 5776 |
+| REFRES selects pin 0 | 72 |
+| A refused START converts | run fails |
+| Next range taken from the last pin converted | run fails |
+| REFRES stores its result in the pin ranges | 0, missed |
+
+The bench misses the last slip, which drops the REFRES exclusion from the
+store of the next range: REFRES holds pin 31, outside the 24 stored
+ranges, so the write lands nowhere and no output changes. It stays listed
+as a miss.
 
 ### 2.6 Corner crossings and mismatch
 
@@ -322,7 +350,8 @@ The logic has the ports below. All levels are 0 V and VDD.
 | address_error | out | Raised by a START on any other address, cleared by the next START that converts |
 
 A conversion settles for max(16, 2^(9-k)) cycles times the multiplier with
-TRACK and SAMPLE high. SAMPLE falls first, TRACK one cycle later, and the ten
+TRACK and SAMPLE high, and for at least 128 cycles times the multiplier
+when the conversion before it read over range (section 2.2). SAMPLE falls first, TRACK one cycle later, and the ten
 trials follow with LATCH high in the second half of each cycle. The preamps
 are powered from SAMPLE falling to the end of the last trial. The address,
 force_range, range_in and settle are taken when a conversion starts, so a
