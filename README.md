@@ -122,24 +122,32 @@ names 10 kOhm and 9 MOhm, which take three and two.
 ### 2.2 Switching transients
 
 A change of range or of SELREF switches up to nine gate lines at once, whose
-charge lifts VB. The switching bench (bias, drive and extracted array, each
-output loaded as in the channel with 10 kOhm on OUTS) steps range 0 to
-range 8, then switches SELREF to the reference and back, and compares the
-output current 16 us after each change, the settling floor of the upper
-ranges, with its value at the end of the 100 us that the bench gives each
-state. The table gives the CI run.
+charge lifts VB. The switching bench (bias, drive, mux and extracted array,
+each output loaded as in the channel with 10 kOhm on pin 5, and ADCIN loaded
+with the tracking cdac's 2.4 pF) steps range 0 to range 8, switches SELREF
+to the reference and back, then selects the open pin 4 and returns to
+pin 5, all on range 8. It compares the output current 16 us after each
+range or SELREF change, the settling floor of the upper ranges, and 128 us
+after the return from the open pin, with its value at the end of the
+window. The table gives the CI run.
 
-| Corner | Range 0 to 8: error, VB kick | SELREF changes: worst error, VB kick |
-|---|---|---|
-| tt_27C_1v80 | 0.0060 %, 51.4 mV | 0.022 %, 65.0 mV |
-| ss_0C_1v62  | 0.0054 %, 54.8 mV | 0.026 %, 69.2 mV |
-| ff_70C_1v98 | 0.0063 %, 45.1 mV | 0.029 %, 56.8 mV |
+@SW_TABLE@
 
-The error comes from VC, which the replica loop pulls down while VB is high
-and which recovers with the loop's time constant of about 15 us. With the
-first VB generator of one 2 uA leg, VB returned with a time constant of
-about 6 us and the error at 16 us was 0.064 % to 0.083 %. The generator now
-has four equal legs, which return VB in 1.3 us to 1.8 us (doc/failures.rst).
+The error after a range or SELREF change comes from VC, which the replica
+loop pulls down while VB is high and which recovers with the loop's time
+constant of about 15 us. With the first VB generator of one 2 uA leg, VB
+returned with a time constant of about 6 us and the error at 16 us was
+0.064 % to 0.083 %. The generator now has four equal legs, which return VB
+in 1.3 us to 1.8 us (doc/failures.rst).
+
+An open pin lets the force bus rise until the clamp takes the current (the
+open-bus column), which puts the selected M1 devices in triode and pulls
+VC. Back on a loaded pin, the current read 9.2 % high 16 us after the
+change at tt_27C_1v80. No clamp gated from the existing biases kept M1 in
+saturation without failing a mux row at one supply end (three tried,
+doc/failures.rst), so the logic settles the conversion after any
+over-range reading for at least 128 cycles, and the bench reads the
+current there.
 
 ### 2.3 ADC offset and gain
 
