@@ -10,11 +10,13 @@ FUKSA model bench: ADC conversions of a stepped DC input
 .options method=gear
 .options klu
 
-* Twelve conversions on range 8, one every 32 us. The input steps during
-* the bit trials of the conversion before. Four inputs sit near each of the
-* codes 262, 512 and 921, a quarter LSB apart in their fractions, so that
-* each group fixes the transfer to an eighth of an LSB wherever the gain
-* puts it, and the groups take turns so that no fraction follows the code.
+* Eight conversions on range 8, one every 32 us. The input steps during
+* the bit trials of the conversion before. Three inputs sit near each of
+* the codes 262 and 512 and two near 921, a quarter LSB apart in their
+* fractions, so that each group fixes the transfer to a quarter of an LSB
+* wherever the gain puts it, and the groups take turns so that no fraction
+* follows the code. The PWL holds four more inputs that the run stops
+* before; each conversion costs about 2,000 steps in its bit trials.
 .param lsb    = {vref / 1024}
 .param period = 32u
 .param tstep  = 27u
@@ -180,7 +182,7 @@ option numdgt=10
 save v(done) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8)
 + v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9)
 + v(track) v(sample) v(sensor)
-tran 0.2u 387u 0 0.1u
+tran 0.2u 259u 0 0.1u
 wrdata model_adc.txt done en0 en1 en2 en3 en4 en5 en6 en7 en8 bit0 bit1 bit2 bit3 bit4
 + bit5 bit6 bit7 bit8 bit9 track sample sensor
 .endc

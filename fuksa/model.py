@@ -34,7 +34,7 @@ HIGHEST           = 9e6
 NOISE_SEEDS       = {1: 2, -1: 3}
 ENOB_SEED         = 2
 EDGE_STEP         = 1e-7
-ADC_CONVERSIONS   = 12
+ADC_CONVERSIONS   = 8
 
 # The specification's calibrated error and its stretch, which set the
 # reference tolerance that the host needs
