@@ -320,8 +320,7 @@ def write_records(folder):
     (folder / "model_noise_comparator.txt").write_text(" onoise_total onoise_total\n 9.6e-03 9.6e-03\n")
     (folder / "model_gain_comparator.txt").write_text(
         " frequency vm(xcn.p2,xcn.n2)\n 1e3 120\n 2e3 120\n")
-    targets = [261.125, 512.375, 921.625, 262.375, 513.625, 922.875, 263.625, 514.875, 919.125,
-               264.875, 511.125, 920.375]
+    targets = [261.125, 512.375, 921.625, 262.375, 513.625, 922.875, 263.625, 514.875]
     transfer = adc.Adc(1.0, gain=1.01)
     conversion_record(folder / "model_adc.txt",
                       [(8, int(transfer.convert(code / 1024)), code / 1024) for code in targets])
