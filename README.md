@@ -475,29 +475,26 @@ tolerance that ngspice sets when XSPICE devices are present.
 
 ## 7. Open items
 
-signoff/pending is empty: every row of the specification is met and every
-part of it is built. doc/datasheet.rst is the datasheet, with its plots in
-doc/. doc/design_review.rst keeps the design review findings and the run or
-test that covers each, and doc/failures.rst the design failures met.
+signoff/pending holds one row: the on-chip reference resistors, which the
+specification asks for later, are not built yet. Every row of the
+specification and of the project is met in the CI run, and the 24-pin mux
+with its address and a range for each pin is built. doc/datasheet.rst is the
+datasheet, with its plots in doc/. doc/design_review.rst keeps the design
+review findings and the run or test that covers each, and doc/failures.rst
+the design failures met.
 
-Three aims of this round are not reached:
-
-- The CI run takes @USER@ CPU minutes and @WALL@ of wall time on 8 cores,
-  against 120 CPU minutes and 30 minutes (section 6.1).
-- A dac run takes 2 to 3.3 minutes against 1.5, because the OUTR sweeps
-  still need gmin stepping (doc/failures.rst).
-- The model bench's two whole-channel conversions stay in the bench
-  `model`, so the mux fault reruns them at every corner. The locked rows
-  calibrated_error, adc_enob and model_agreement all name figures of that
-  bench.
+@OVER_BUDGET@
 
 What was not run: the noise of the clocked ADC is an estimate from .noise
 runs, because ngspice has no periodic noise analysis; the model bench, the
-channel and the switching bench run without transistor mismatch, which the
-dac and comparator benches carry; the leakage rows run without mismatch; the
-comparison of the sensor current at SAMPLE with its DC value is not run;
-and the logic's power is OpenSTA's estimate at its default switching
-activity. The model starts each pin from 0 V, while the channel's pin starts
-85 mV to 108 mV up, where the cdac's bottom plates leave the previous
-conversion's charge, so the model's sampled pin at 9 MOhm reads 0.003 % to
-0.015 % low.
+channel, the mux and the switching bench run without transistor mismatch,
+which the dac and comparator benches carry; the leakage rows run without
+mismatch; the comparison of the sensor current at SAMPLE with its DC value
+is not run; and the logic's power is OpenSTA's estimate at its default
+switching activity. The channel bench reads pin 5 with the other 23 pins
+on 100 kOhm sensors; no channel run scans several pins, which the logic
+bench (every output at every clock edge through 24-pin scans) and the
+model's scan check cover. The model's calibrated error starts every pin at
+0 V, the farther start for every reading that holds its range (section 5.2
+of the datasheet), while the channel's pin starts 85 mV to 108 mV up, where
+the cdac's bottom plates leave the previous conversion's charge.
