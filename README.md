@@ -496,5 +496,6 @@ on 100 kOhm sensors; no channel run scans several pins, which the logic
 bench (every output at every clock edge through 24-pin scans) and the
 model's scan check cover. The model's calibrated error starts every pin at
 0 V, the farther start for every reading that holds its range (section 5.2
-of the datasheet), while the channel's pin starts 85 mV to 108 mV up, where
-the cdac's bottom plates leave the previous conversion's charge.
+of the datasheet), while the channel's pin, read again and again, starts
+where ADCIN and the cdac's bottom plates leave the previous conversion's
+charge.
