@@ -444,22 +444,13 @@ targets, which CI does not run.
 
 ### 6.2 Convergence
 
-`make convergence` reruns the 10 kOhm and 9 MOhm channel runs at every
-corner with CI's settings and again with reltol=1e-4 and the step cap halved
-to 0.15 us (corners/convergence.toml), and fails on a code that moves. It
-was run outside CI on commit 6d8e5c3, whose circuits and benches are those
-of the CI run, and passed. The table gives its record
-(build/signoff/convergence.md). The codes and errors with CI's settings are
-those of the CI run.
+`make convergence` reruns the eight channel readings of CI (10 kOhm,
+100 kOhm, 1 MOhm and 9 MOhm at tt_27C_1v80, 10 kOhm and 9 MOhm at the slow
+and fast corners) with CI's settings and again with reltol=1e-4 and the
+step cap halved to 0.5 us (corners/convergence.toml), and fails on a code
+that moves. @CONV_RUN@
 
-| Case | CI settings | Error | Steps | Tightened | Error | Steps |
-|---|---|---|---|---|---|---|
-| tt_27C_1v80, 10 kOhm | 0:0, 5:32, 8:264 | 0.7080 % | 7332 | 0:0, 5:32, 8:264 | 0.7080 % | 13937 |
-| tt_27C_1v80, 9 MOhm | 8:1023, 0:930 | 0.9115 % | 5311 | 8:1023, 0:930 | 0.9115 % | 10319 |
-| ss_0C_1v62, 10 kOhm | 0:0, 5:32, 8:263 | 0.3265 % | 6971 | 0:0, 5:32, 8:263 | 0.3265 % | 14156 |
-| ss_0C_1v62, 9 MOhm | 8:1023, 0:927 | 0.5859 % | 5164 | 8:1023, 0:927 | 0.5859 % | 10210 |
-| ff_70C_1v98, 10 kOhm | 0:0, 5:32, 8:265 | 1.0895 % | 7125 | 0:0, 5:32, 8:265 | 1.0895 % | 14117 |
-| ff_70C_1v98, 9 MOhm | 8:1023, 0:933 | 1.2370 % | 5303 | 8:1023, 0:933 | 1.2370 % | 10430 |
+@CONV_TABLE@
 
 An earlier trial with `.options xtrtol=7` moved the 10 kOhm reading at
 ff_70C_1v98 from code 263 to 256 (0.33 % to 2.34 %, doc/failures.rst). Two
