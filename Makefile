@@ -88,14 +88,20 @@ signoff: all
 	signoff run signoff/fuksa.toml
 
 # The README's test command: unit tests, then every sign-off configuration
+# The pytest suite runs beside the signoff runs, on one core, and its log is
+# printed when it ends. Either failing fails the target.
 test-ci: all
-	$(PYTHON) -m pytest -q tests
-	@for config in signoff/*.toml; do \
+	@$(PYTHON) -m pytest -q tests > $(BUILD)/pytest.log 2>&1 & tests=$$!; \
+	status=0; \
+	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \
 	    signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
-	    tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+	    tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	wait $$tests || status=1; \
+	echo "pytest -q tests"; cat $(BUILD)/pytest.log; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Runs outside CI

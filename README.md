@@ -419,7 +419,8 @@ packages) and run the main bench, the whole channel at typical:
 make all && signoff sim signoff/fuksa.toml channel --corner tt_27C_1v80
 ```
 
-Run the tests, which are the pytest suite followed by `signoff run` on every
+Run the tests, which are the pytest suite (on one core, beside the signoff
+runs, its log printed when it ends) and `signoff run` on every
 configuration in signoff/:
 
 ```
