@@ -433,7 +433,7 @@ targets, which CI does not run.
 
 | Target | Runs |
 |---|---|
-| `make convergence` | the 10 kOhm and 9 MOhm channel runs at every corner with CI's settings and with reltol=1e-4 and half the step cap, and fails on a code that moves (section 6.2) |
+| `make convergence` | the eight channel readings of CI with CI's settings and with reltol=1e-4 and half the step cap, and fails on a code that moves (section 6.2) |
 | `make crossings` | dac, leakage and comparator benches at the three corner crossings of corners/crossings.toml |
 | `make mismatch` | dac bench with 10 samples and comparator bench with 30 samples at ss_0C_1v62 and ff_70C_1v98 |
 | `make layout-png` | the picture of the array, with $PYTHON_EXE (a Python with the klayout module) |
