@@ -407,3 +407,16 @@ reads the current 128 us after the open pin, 0.0015 % at tt_27C_1v80. The
 first clamp stays, since it keeps the bus short of VDD and passes the mux
 rows.
 
+
+1.34 An antenna diode that OpenSTA could not find
+-------------------------------------------------
+
+With the address and the pin ranges, routing inserted one antenna diode
+(sky130_fd_sc_hd__diode_2 on range_in[2]). The flow's 6_final.v leaves out
+physical-only cells, the diode among them, while 6_final.spef keeps its
+pin, so OpenSTA warned that instance ANTENNA_1 was not found and the flow
+bench, which fails on any OpenSTA warning, stopped (`signoff sim
+signoff/fuksa.toml flow`, outside CI). The flow bench now writes its own
+netlist from 6_final.odb, leaving out only the fill and tap cells, which
+have no signal pin and which the Liberty does not hold, so the diode's load
+is timed.

@@ -233,9 +233,44 @@ def electrical_violations(by_corner):
     return {kind: max(timing[kind] for timing in by_corner.values()) for kind in ELECTRICAL}
 
 
-def time_corner(corner, library, results, sta):
+TIMING_NETLIST_SCRIPT = """read_db %s
+set pinless {}
+foreach library [[ord::get_db] getLibs] {
+    foreach master [$library getMasters] {
+        set signal 0
+        foreach terminal [$master getMTerms] {
+            if {[lsearch {POWER GROUND} [$terminal getSigType]] < 0} { set signal 1 }
+        }
+        if {!$signal} { lappend pinless [$master getName] }
+    }
+}
+write_verilog -remove_cells $pinless %s
+"""
+
+
+def timing_netlist(results, openroad):
+    """The routed netlist with every instance of the final database.
+
+    The flow's 6_final.v leaves out physical-only cells, among them the
+    antenna diodes that routing inserts, while 6_final.spef keeps their pins,
+    so OpenSTA would time without the diodes' load and warn of each. The
+    netlist written here from 6_final.odb holds them, and leaves out only
+    the cells without a signal pin (fill and tap cells), which the Liberty
+    does not hold."""
+    netlist = os.path.join(WORK, "6_final_timing.v")
+    script = os.path.join(WORK, "timing_netlist.tcl")
+    with open(script, "w") as handle:
+        handle.write(TIMING_NETLIST_SCRIPT % (os.path.join(results, "6_final.odb"), netlist))
+    run = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", script],
+                         capture_output=True, text=True, timeout=600)
+    if run.returncode != 0 or not os.path.isfile(netlist):
+        raise RecordError("OpenROAD wrote no timing netlist:\n" + (run.stdout + run.stderr)[-2000:])
+    return netlist
+
+
+def time_corner(corner, library, results, sta, netlist):
     environment = dict(os.environ, TIMING_LIB=library,
-                       TIMING_NETLIST=os.path.join(results, "6_final.v"),
+                       TIMING_NETLIST=netlist,
                        TIMING_SDC=os.path.join(results, "6_final.sdc"),
                        TIMING_SPEF=os.path.join(results, "6_final.spef"))
     run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", TIMING], env=environment,
@@ -344,8 +379,8 @@ def run_flow(flow_home):
 def main():
     flow_home = environment_path("FLOW_HOME")
     environment_path("PDK_ROOT")
-    for name in ("yosys", "openroad"):
-        tool(name)
+    tool("yosys")
+    openroad = tool("openroad")
     sta = tool("sta")
 
     wall, cpu = run_flow(flow_home)
@@ -355,7 +390,8 @@ def main():
                                   os.path.join(logs, "5_2_route.log"))
     antenna_nets, antenna_pins = antenna_violations(os.path.join(reports, "drt_antennas.log"),
                                                     os.path.join(logs, "5_2_route.log"))
-    by_corner = {corner: time_corner(corner, library, results, sta)
+    netlist = timing_netlist(results, openroad)
+    by_corner = {corner: time_corner(corner, library, results, sta, netlist)
                  for corner, library in libraries(flow_home).items()}
     setup, hold = worst_slacks({corner: (timing["setup"], timing["hold"])
                                 for corner, timing in by_corner.items()})

@@ -270,3 +270,18 @@ def test_flow_fails_without_its_folders(monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(RecordError, match="FLOW_HOME"):
         flow.main()
+
+
+def test_timing_netlist_fails_without_the_final_database(tmp_path, monkeypatch):
+    # No 6_final.odb: OpenROAD writes no netlist, and the bench must stop.
+    monkeypatch.setattr(flow, "WORK", str(tmp_path))
+    with pytest.raises(RecordError, match="no timing netlist"):
+        flow.timing_netlist(str(tmp_path / "results"), flow.tool("openroad"))
+
+
+def test_timing_netlist_keeps_every_master_with_a_signal_pin():
+    # The script drops a master only when none of its terminals carries a
+    # signal, so the antenna diode (pin DIODE) stays for OpenSTA.
+    script = flow.TIMING_NETLIST_SCRIPT
+    assert "lsearch {POWER GROUND} [$terminal getSigType]" in script
+    assert "write_verilog -remove_cells $pinless" in script
