@@ -994,10 +994,11 @@ Power, estimate         11.5 uW (ss_n40C_1v60), 17 uW (ff_n40C_1v95)
 ======================  ==========================================
 
 The logic testbench compares every output with a reference sequence after
-every clock edge through 10642 conversions, six of them cut by a reset, and
-changes sel_ref, range_in, settle and force_range in each phase of a
-conversion. It finds no failure. The Icarus reset test finds no unknown
-output in 18393 checks over 18 resets.
+every clock edge through @LOGIC_CONV@ conversions, @LOGIC_RESETS@ of them cut by a
+reset, with @LOGIC_REFUSED@ refused STARTs, and changes the address, range_in,
+settle and force_range in each phase of a conversion (CI run). It finds no
+failure. The Icarus reset test finds no unknown output in @RESET_CHECKS@
+checks over @RESET_COUNT@ resets.
 
 10. Layout
 ==========

@@ -188,13 +188,16 @@ shares come from operating points of the dac deck run outside CI with
 ### 2.5 Logic bench
 
 The logic bench compares every output of fuksa_ctrl with a reference
-sequence after every clock edge, through 10642 conversions, and its cases
-change sel_ref, range_in, settle and force_range in each phase of a
-conversion. Slips were applied to copies of the RTL outside CI (`python3 -m
-fuksa.logic` on each copy), and the table gives the failed checks that the
-earlier bench, which compared outputs at chosen edges, and the present one
-counted. The first three are kept in tests/cases/slips/, and
-tests/test_rtl.py requires the bench to fail on each.
+sequence after every clock edge, through @LOGIC_CONV@ conversions in the CI
+run, and its cases change the address, range_in, settle and force_range in
+each phase of a conversion, scan 24 pins at mixed resistances, refuse every
+unused address, and read another pin, REFRES and a refused START after an
+over-range reading. Slips were applied to copies of the RTL outside CI
+(`python3 -m fuksa.logic` on each copy). The first table gives the failed
+checks that the earlier bench, which compared outputs at chosen edges, and
+the bench of that time counted, before the address was added. Three of
+them are kept in tests/cases/slips/, and tests/test_rtl.py requires the
+bench to fail on each.
 
 | Slip | Earlier bench | Present bench |
 |---|---|---|
