@@ -95,8 +95,12 @@ gives 319 failed checks in the logic bench.
 
 ### 2.1 Channel readings
 
-The channel bench starts each resistance at the range farther from its own
-and runs until a conversion reads a code that holds its range, at most six
+The channel bench reads pin 5 through the mux, with a 100 kOhm sensor and
+3 pF on each of the other 23 pins, the logic's address at 5 and its PIN
+outputs driving the mux. 10 kOhm and 9 MOhm, whose settling the rows count,
+start at the range farther from their own; 100 kOhm and 1 MOhm, which no
+row asks to start from the opposite end, start at their own range. Each run
+goes on until a conversion reads a code that holds its range, at most six
 conversions. START comes from DONE as a host would give it, and each run
 prints its accepted step count. The table gives the conversions of the CI
 run as range:code, the uncalibrated reading error of the last one, the rise
@@ -104,20 +108,7 @@ of the cascode gate bias VB after TRACK rises (VB kick) and the drift of the
 sensor voltage over the 4 us before SAMPLE falls, all on the extracted
 array.
 
-| Corner | Sensor | Conversions | Error | VB kick | Drift | Steps |
-|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 10 kOhm  | 0:0, 5:32, 8:264            | 0.71 % | 52.2 mV | 0.0031 % | 7332 |
-| tt_27C_1v80 | 100 kOhm | 0:9, 5:330, 6:661           | 0.86 % | 19.2 mV | 0.0019 % | 7435 |
-| tt_27C_1v80 | 1 MOhm   | 8:1023, 0:103, 2:413, 3:826 | 0.83 % | 4.9 mV  | 0.012 %  | 9447 |
-| tt_27C_1v80 | 9 MOhm   | 8:1023, 0:930               | 0.91 % | 0.9 mV  | 0.0019 % | 5311 |
-| ss_0C_1v62  | 10 kOhm  | 0:0, 5:32, 8:263            | 0.33 % | 55.7 mV | 0.0017 % | 6971 |
-| ss_0C_1v62  | 9 MOhm   | 8:1023, 0:927               | 0.59 % | 1.0 mV  | 0.0028 % | 5164 |
-| ff_70C_1v98 | 10 kOhm  | 0:0, 5:32, 8:265            | 1.09 % | 45.7 mV | 0.0029 % | 7125 |
-| ff_70C_1v98 | 9 MOhm   | 8:1023, 0:933               | 1.24 % | 0.8 mV  | 0.0010 % | 5303 |
-
-1 MOhm takes four conversions from range 8, as the range rule gives for a
-code of 103 on range 0 (steps up by two ranges, then one). The settling row
-names 10 kOhm and 9 MOhm, which take three and two.
+@CHANNEL_TABLE@
 
 ### 2.2 Switching transients
 
