@@ -142,20 +142,20 @@ current there.
 
 ### 2.3 ADC offset and gain
 
-The model bench fits the ADC's gain and offset to a transient of the cdac
-and comparator at each corner. Until the reference-side hold was built from
-the top plate's 1,025 units, it was one 32 um x 32 um MIM, 10 % to 34 %
-smaller than the top plate. The table gives the fit before and after that
-change with the eight-conversion fit that the model then used (the CI run of
-commit 885e1c5, and the same model bench outside CI on commit c0a0c9c with
-`signoff sim signoff/fuksa.toml model --corner tt_27C_1v80,ss_0C_1v62,ff_70C_1v98`),
-and with the present fit of twelve conversions in the CI run.
+The model bench fits the ADC's gain and offset to a transient of the mux,
+cdac and comparator at each corner. Until the reference-side hold was built
+from the top plate's units, it was one 32 um x 32 um MIM, 10 % to 34 %
+smaller than the top plate. The table gives the fit with one hold MIM and
+with 1,025 hold units, each with the eight conversions that the model then
+used (the CI run of commit 885e1c5, and the same model bench outside CI on
+commit c0a0c9c with `signoff sim signoff/fuksa.toml model --corner
+tt_27C_1v80,ss_0C_1v62,ff_70C_1v98`), the twelve-conversion fit of the
+commit after it, and the present fit of eight conversions in three groups a
+quarter LSB apart with 1,024 hold units in the CI run. The twelve
+conversions cost the model bench about 9.5 minutes a corner, most of it in
+the bit trials, and the eight keep every group to a quarter LSB.
 
-| Corner | One hold MIM | 1,025 hold units, 8 conversions | 1,025 hold units, 12 conversions (CI run) |
-|---|---|---|---|
-| tt_27C_1v80 | -2.81 LSB, gain 1.000107 | -0.62 LSB, gain 1.0004 | -0.37 LSB, gain 1.000061 |
-| ss_0C_1v62  | -2.96 LSB, gain 0.999718 | +0.04 LSB, gain 0.99972 | +0.03 LSB, gain 0.999657 |
-| ff_70C_1v98 | -1.65 LSB, gain 0.999619 | -0.81 LSB, gain 1.0001 | -0.75 LSB, gain 1.000001 |
+@ADC_TABLE@
 
 ### 2.4 Unit current and IBIAS
 
