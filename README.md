@@ -149,8 +149,8 @@ smaller than the top plate. The table gives the fit with one hold MIM and
 with 1,025 hold units, each with the eight conversions that the model then
 used (the CI run of commit 885e1c5, and the same model bench outside CI on
 commit c0a0c9c with `signoff sim signoff/fuksa.toml model --corner
-tt_27C_1v80,ss_0C_1v62,ff_70C_1v98`), the twelve-conversion fit of the
-commit after it, and the present fit of eight conversions in three groups a
+tt_27C_1v80,ss_0C_1v62,ff_70C_1v98`), the twelve-conversion fit with 1,025
+hold units (model bench of commit 74dad8f), and the present fit of eight conversions in three groups a
 quarter LSB apart with 1,024 hold units in the CI run. The twelve
 conversions cost the model bench about 9.5 minutes a corner, most of it in
 the bit trials, and the eight keep every group to a quarter LSB.
