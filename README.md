@@ -167,11 +167,7 @@ sits at 0.676 V, 0.708 V and 0.638 V). The unit current follows IBIAS one
 for one, so the rest of the circuit puts it within -0.35 % to +0.04 % of
 100 nA.
 
-The 10 kOhm reading at tt_27C_1v80 is +0.71 % (code 264). The pin holds
-258.57 mV when SAMPLE falls, so the current into the sensor is 1.00 % high,
-of which +1.12 % is the bench's 100 MOhm. The ADC reads code 264 against an
-ideal 264.78, -0.78 LSB or -0.29 %, which holds its offset (-0.37 LSB in the
-model's fit) and the quantization together. The pin voltage is read from
+The 10 kOhm reading at tt_27C_1v80 is +0.71 % (code 264). @PIN10K@ The pin voltage is read from
 the CI run's channel record with fuksa.adc.sampled_inputs, and the IBIAS
 shares come from operating points of the dac deck run outside CI with
 `signoff sim signoff/fuksa.toml dac --corner NAME`.
