@@ -242,16 +242,18 @@ Each figure below names the run that made it. The table lists the runs.
      - Command
      - Contents
    * - CI run
-     - ``.ci/run`` on a clean clone of commit @CICOMMIT@ (2026-12-23), which
-       runs ``signoff run`` on signoff/fuksa.toml and
-       signoff/dac_array.toml
-     - Every transistor row, the model bench at each corner, the logic
-       testbench, the Icarus reset test and the stock OpenROAD flow, the drawn
-       array's DRC, LVS and extraction, and the four planted faults
+     - ``.ci/run`` on a clean clone of commit @CICOMMIT@ (2026-12-24) under a
+       folder with capitals, which runs ``signoff run`` on
+       signoff/fuksa.toml and signoff/dac_array.toml
+     - Every transistor row, the mux, switching and input benches, the model
+       bench at each corner, the logic testbench, the Icarus reset test and
+       the stock OpenROAD flow, the drawn array's DRC, LVS and extraction,
+       and the four planted faults
    * - Convergence run
-     - ``make convergence`` on commit 6d8e5c3, outside CI
-     - The 10 kOhm and 9 MOhm channel runs at each corner with CI's
-       settings and with reltol=1e-4 and half the step cap
+     - the two ``signoff sim`` commands of ``make convergence`` on commit
+       @CONVCOMMIT@, outside CI
+     - The eight channel readings of CI with CI's settings and with
+       reltol=1e-4 and half the step cap
 
 The source column says what was simulated. "Extracted array" means that the
 DAC array is simulated from its Magic extraction (capacitance only) while the
