@@ -251,7 +251,7 @@ Each figure below names the run that made it. The table lists the runs.
        and the four planted faults
    * - Convergence run
      - the two ``signoff sim`` commands of ``make convergence`` on commit
-       @CONVCOMMIT@, outside CI
+       682bb3b, outside CI
      - The eight channel readings of CI with CI's settings and with
        reltol=1e-4 and half the step cap
 

@@ -439,7 +439,11 @@ targets, which CI does not run.
 100 kOhm, 1 MOhm and 9 MOhm at tt_27C_1v80, 10 kOhm and 9 MOhm at the slow
 and fast corners) with CI's settings and again with reltol=1e-4 and the
 step cap halved to 0.5 us (corners/convergence.toml), and fails on a code
-that moves. @CONV_RUN@
+that moves. The two `signoff sim` commands of the target were run outside
+CI on commit 682bb3b, whose circuits, logic and channel bench are those of
+the CI run, and the codes agree. The table gives its record
+(build/signoff/convergence.md); the steps with CI's settings are those of
+the CI run's own channel runs where they agree.
 
 @CONV_TABLE@
 
