@@ -134,7 +134,7 @@ Vvss   VSS 0 0
 Xbias ibias vc vb vcm vnb VDD VSS fuksa_bias
 Xmux sensor0 sensor1 sensor2 sensor3 sensor4 sensor sensor6 sensor7 sensor8 sensor9 sensor10 sensor11
 + sensor12 sensor13 sensor14 sensor15 sensor16 sensor17 sensor18 sensor19 sensor20 sensor21 sensor22 sensor23
-+ refres bus adcin vb selref_b pin0_b pin1_b pin2_b pin3_b pin4_b track_b VDD VSS fuksa_mux
++ refres bus adcin selref_b pin0_b pin1_b pin2_b pin3_b pin4_b track_b VDD VSS fuksa_mux
 Xcdac adcin top refside vref vcm track_b sample_b
 + bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b bit7_b bit8_b bit9_b VDD VSS fuksa_cdac
 Xcomp refside top vnb preen_b latch_b comp_i VDD VSS fuksa_comparator

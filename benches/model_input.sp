@@ -99,7 +99,7 @@ Vpref  refres   refres_in  0
 Xbias ibias vc vb vcm vnb vdd 0 fuksa_bias
 Xmux sensor0 sensor1 sensor2 sensor3 sensor4 sensor_in sensor6 sensor7 sensor8 sensor9 sensor10 sensor11
 + sensor12 sensor13 sensor14 sensor15 sensor16 sensor17 sensor18 sensor19 sensor20 sensor21 sensor22 sensor23
-+ refres_in force adcin vb sel pin0 pin1 pin2 pin3 pin4 track vdd 0 fuksa_mux
++ refres_in force adcin sel pin0 pin1 pin2 pin3 pin4 track vdd 0 fuksa_mux
 Xcdac adcin top refside vref vcm track sample
 + low low low low low low low low low high vdd 0 fuksa_cdac
 Xcomp refside top vnb preen low comp vdd 0 fuksa_comparator

@@ -93,15 +93,13 @@ Xchannel sensor0 sensor1 sensor2 sensor3 sensor4 sensor5 sensor6 sensor7 sensor8
 * Mux alone for its leakage
 * ----------------------------------------------------------------------------
 * Pin 5 selected while tracking, the force bus and ADCIN held at 0.9 V, and
-* every other pin at 0 V. The bias copy only sets the clamp's gate.
-Ibias2  VDD      ibias2   1u
-Xbias2  ibias2   vc2 vb2 vcm2 vnb2 VDD 0 fuksa_bias
+* every other pin at 0 V.
 Vlbus   lbus     0        0.9
 Vladc   ladc     0        0.9
 Vlpins  lpins    0        0
 Xleak lpins lpins lpins lpins lpins lsensor5 lpins lpins lpins lpins lpins lpins
 + lpins lpins lpins lpins lpins lpins lpins lpins lpins lpins lpins lpins
-+ lpins lbus ladc vb2 low high low high low low high VDD 0 fuksa_mux
++ lpins lbus ladc low high low high low low high VDD 0 fuksa_mux
 
 .control
 set wr_singlescale

@@ -87,7 +87,7 @@ Vms     outs_dac  force  0
 Vmr     outr_dac  outr   0
 Xmux sensor0 sensor1 sensor2 sensor3 sensor4 sensor5 sensor6 sensor7 sensor8 sensor9 sensor10 sensor11
 + sensor12 sensor13 sensor14 sensor15 sensor16 sensor17 sensor18 sensor19 sensor20 sensor21 sensor22 sensor23
-+ outr force adcin vb sel_b pin0_b low_b high_b low_b low_b high_b vdd vss fuksa_mux
++ outr force adcin sel_b pin0_b low_b high_b low_b low_b high_b vdd vss fuksa_mux
 Cw_f    force     vss    200f
 Cw_a    adcin     vss    200f
 Rsensor sensor5   vss    {rsensor}

@@ -54,7 +54,7 @@ Xdac force REFRES vc
 * ADC
 Xmux SENSOR0 SENSOR1 SENSOR2 SENSOR3 SENSOR4 SENSOR5 SENSOR6 SENSOR7 SENSOR8 SENSOR9 SENSOR10 SENSOR11
 + SENSOR12 SENSOR13 SENSOR14 SENSOR15 SENSOR16 SENSOR17 SENSOR18 SENSOR19 SENSOR20 SENSOR21 SENSOR22 SENSOR23
-+ REFRES force adcin vb selref_b pin0_b pin1_b pin2_b pin3_b pin4_b track_b VDD VSS fuksa_mux
++ REFRES force adcin selref_b pin0_b pin1_b pin2_b pin3_b pin4_b track_b VDD VSS fuksa_mux
 Xcdac adcin top refside VREF vcm track_b sample_b
 + bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b bit7_b bit8_b bit9_b VDD VSS fuksa_cdac
 Xcomp refside top vnb preen_b latch_b comp_i VDD VSS fuksa_comparator

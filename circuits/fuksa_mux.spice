@@ -2,7 +2,7 @@
 * fuksa_mux.spice         Force and sense switches of the 24 sensor pins
 * ============================================================================
 .subckt fuksa_mux SENSOR0 SENSOR1 SENSOR2 SENSOR3 SENSOR4 SENSOR5 SENSOR6 SENSOR7 SENSOR8 SENSOR9 SENSOR10 SENSOR11 SENSOR12 SENSOR13 SENSOR14 SENSOR15 SENSOR16 SENSOR17 SENSOR18 SENSOR19 SENSOR20 SENSOR21 SENSOR22 SENSOR23
-+ REFRES FORCE ADCIN VB SELREF PIN0 PIN1 PIN2 PIN3 PIN4 TRACK VDD VSS
++ REFRES FORCE ADCIN SELREF PIN0 PIN1 PIN2 PIN3 PIN4 TRACK VDD VSS
 
 * address complements
 Xinv_sel   SELREF VSS VSS VDD VDD selb   sky130_fd_sc_hd__inv_1
@@ -135,16 +135,11 @@ XMF21 SENSOR21 forceb21 FORCE VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 a
 XMF22 SENSOR22 forceb22 FORCE VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 XMF23 SENSOR23 forceb23 FORCE VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
-* force bus clamp
-* The gate sits at the cascode bias VB, so the clamp stays off up to the
-* 1.05 V bus of a 1.0 V pin at every corner (mux bench) and keeps an open
-* pin's bus short of VDD (1.48 V to 1.88 V, switching bench). There the
-* selected M1 devices still leave saturation and pull VC, so the logic
-* settles the conversion after an over-range reading for 128 cycles. A wider
-* clamp that held the bus near 1.2 V at tt leaked 300 nA at 0.9 V at
-* ss_0C_1v62, where VB is 0.49 V. L=1 for a sharp turn-on, W=4 for the
-* open pin's current at the bus voltages above.
-XMCL  VSS VB FORCE VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+* No clamp on the force bus. An open pin lets the bus rise to VDD, where the
+* selected M1 devices leave saturation and pull VC, so the logic settles the
+* conversion after an over-range reading for 128 cycles (switching bench).
+* A clamp gated by VB that kept the bus short of VDD drew 4.4 nA from a 1.0 V
+* pin at ss_0C_1v62, where VB is 0.49 V: 4.4 % of the range 0 current.
 
 * sense switches, no DAC current flows here
 Xsense0  SENSOR0  ADCIN sense0  senseb0  VDD VSS fuksa_sense_switch

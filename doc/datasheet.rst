@@ -59,9 +59,8 @@ fuksa_bias          Cascoded NMOS mirror of IBIAS, a replica of ten cells that
                     preamp bias VNB
 fuksa_mux           An lvt PMOS force switch from the force bus (OUTS) to
                     each of SENSOR0 to SENSOR23, an lvt transmission gate
-                    from each pin and from REFRES to ADCIN, a force bus
-                    clamp gated by VB, and the decode of PIN, SELREF and
-                    TRACK
+                    from each pin and from REFRES to ADCIN, and the decode
+                    of PIN, SELREF and TRACK
 fuksa_cdac          1,024 cap_mim_m3_1 units of 1 um x 1 um (1,023 binary
                     and the terminating one) with TOP on their top plates,
                     a bottom-plate switch (fuksa_cdac_switch) for each bit,

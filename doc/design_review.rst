@@ -351,7 +351,9 @@ table says that it was run outside CI, with its command.
        force bus rose, M1 left saturation and pulled VC.
      - serious
      - Three bus clamps gated from the existing biases failed a mux row or
-       the current at 16 us (doc/failures.rst). The logic settles the
+       the current at 16 us, and the first clamp, kept at first, drew
+       4.4 nA from a 1.0 V pin at ss_0C_1v62 and was removed
+       (doc/failures.rst). The logic settles the
        conversion after an over-range reading for at least 128 cycles, which
        the reviewer's estimate of about 100 us for 0.05 % asks, and the
        switching bench reads the current 128 us after an open pin.

@@ -404,8 +404,8 @@ bus from the level at which M1 leaves saturation at both supply ends. The
 cure is in the logic: the conversion after an over-range reading settles
 for at least 128 cycles (section 5 of the README), and the switching bench
 reads the current 128 us after the open pin, 0.0015 % at tt_27C_1v80. The
-first clamp stays, since it keeps the bus short of VDD and passes the mux
-rows.
+first clamp stayed at first, since it kept the bus short of VDD and passed
+the mux rows; section 1.35 tells why it was removed.
 
 
 1.34 An antenna diode that OpenSTA could not find
@@ -420,3 +420,21 @@ signoff/fuksa.toml flow`, outside CI). The flow bench now writes its own
 netlist from 6_final.odb, leaving out only the fill and tap cells, which
 have no signal pin and which the Liberty does not hold, so the diode's load
 is timed.
+
+1.35 The force bus clamp loaded range 0 at the slow corner
+----------------------------------------------------------
+
+The clamp kept from section 1.33, an lvt PMOS of 4 um x 1 um from the force
+bus to VSS with its gate at VB, held the mux rows, whose leakage is taken
+at 0.9 V. The input bench sweeps the selected pin to 1.0 V, and at
+ss_0C_1v62, where VB is 0.49 V, the clamp drew 4.4 nA at 1.0 V and 0.13 nA
+at 0.9 V through the force switch: 4.4 % of the range 0 current at the top
+of the ADC range. input_load read 4.414 nA against its 1 nA, and the
+model's calibrated error at ss_0C_1v62 rose to 1.93 % (a CI run of commit
+ee0111d under `taskset -c 2-7`, whose log is not kept). A clamp that
+turns on with VB, which falls at the slow corner, is nearest on there, not
+at the fast corner where leakage is usually worst. The clamp is removed: an open pin now lets
+the bus rise to VDD (1.62 V to 1.93 V), and the current 128 us after the
+open pin is 0.0021 % to 0.0037 % of its settled value over the corners,
+under switch_settling's 0.05 % (`signoff sim signoff/fuksa.toml input mux
+switching`, outside CI). The input load at ss_0C_1v62 is 0.00027 nA.

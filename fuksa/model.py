@@ -57,8 +57,11 @@ CHANGE_POINTS = 40
 
 # Start of a newly selected pin. The mux bench prints the pin's voltage just
 # after a switch from a pin at 0.9 V, 0.449 V at tt_27C_1v80 (about half of
-# it, the share of the bus and ADCIN against the pin). A pin reads at most
-# the force bus clamp's 1.05 V, so its half, 0.53 V, bounds every start.
+# it, the share of the bus and ADCIN against the pin). A pin read in range
+# holds the force bus at most 1.05 V (mux bench), so its half, 0.53 V,
+# bounds the start after every in-range reading. After an over-range
+# reading the bus stands near VDD, and the logic settles for its recovery
+# floor of 128 cycles.
 PIN_START_HIGH = 0.55
 PIN_STARTS     = (0.0, PIN_START_HIGH)
 

@@ -4,7 +4,7 @@
 """Output current 16 us after each range step and SELREF change of the
 switching bench, and 128 us after the change from an open pin to a loaded
 one, against its settled value, the rise of VB, and the force bus voltage
-that the clamp holds on an open pin.
+that an open pin reaches.
 
 A pin change is the only change whose conversion follows an over-range
 reading (the open pin), and the logic settles that conversion for at least
@@ -125,7 +125,7 @@ def windows(columns, vdd):
 
 def recoveries(columns, vdd):
     """One Recovery for each change onto a loaded output. An open pin takes
-    no settled current, so its window gives only the clamped bus voltage."""
+    no settled current, so its window gives only the bus voltage."""
     return [recovery(columns, change, end, vdd)
             for change, end in windows(columns, vdd) if change.kind != "open"]
 
