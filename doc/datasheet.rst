@@ -176,10 +176,10 @@ Pin                    Characteristic
 =====================  ==========================================================
 SENSOR, REFRES         Read range 0 V to VREF. Every level holds its ratio over
                        0 V to 1.0 V at the pin (row dac_ratio)
-SENSOR capacitance     4.70 pF (tt), 5.49 pF (ss), 4.16 pF (ff) while tracking
-                       on range 8, DAC output, mux, cdac and wire. 1.51 pF to
-                       1.52 pF while idle. At most 6 pF (row pin_capacitance)
-REFRES capacitance     4.65 pF (tt), 5.44 pF (ss), 4.10 pF (ff) while tracking
+SENSOR capacitance     3.60 pF (tt), 4.25 pF (ss), 3.60 pF (ff) while tracking
+                       on range 8, DAC output, mux, cdac and wire. 1.80 pF to
+                       1.83 pF while idle. At most 6 pF (row pin_capacitance)
+REFRES capacitance     4.82 pF (tt), 5.61 pF (ss), 4.28 pF (ff) while tracking
 VREF                   1.0 V. It sets the full scale, so the reading before
                        calibration follows it one for one. It draws 2.29 nA on
                        average at 1 kS/s (CI run, power bench), the charge
@@ -214,6 +214,9 @@ Sensor                   10 kOhm to 9 MOhm with 3 pF on the pin; each
                          unselected pin held near 0 V by its own sensor
 Reference pin            35 kOhm with 3 pF while the sensor is read
 Clock                    1 MHz
+Settle multiplier        1 for every figure of section 4; 2 or more to
+                         settle a 3 pF sensor within half an LSB
+                         (section 5.2)
 START                    One pulse per conversion, given by the host after
                          DONE rises, 1 kHz in the power bench
 =======================  ==================================================
@@ -241,7 +244,7 @@ Each figure below names the run that made it. The table lists the runs.
      - Command
      - Contents
    * - CI run
-     - ``.ci/run`` on a clean clone of commit @CICOMMIT@ (2026-12-24) under a
+     - ``.ci/run`` on a clean clone of commit e74efdc (2026-12-24) under a
        folder with capitals, which runs ``signoff run`` on
        signoff/fuksa.toml and signoff/dac_array.toml
      - Every transistor row, the mux, switching and input benches, the model
@@ -249,10 +252,11 @@ Each figure below names the run that made it. The table lists the runs.
        the stock OpenROAD flow, the drawn array's DRC, LVS and extraction,
        and the four planted faults
    * - Convergence run
-     - the two ``signoff sim`` commands of ``make convergence`` on commit
-       682bb3b, outside CI
-     - The eight channel readings of CI with CI's settings and with
-       reltol=1e-4 and half the step cap
+     - ``signoff sim corners/convergence.toml channel`` of ``make
+       convergence`` on commit e74efdc, outside CI, compared by
+       ``python3 -m fuksa.convergence`` with the CI run's channel runs
+     - The eight channel readings of CI with reltol=1e-4 and half the step
+       cap, beside CI's
 
 The source column says what was simulated. "Extracted array" means that the
 DAC array is simulated from its Magic extraction (capacitance only) while the
@@ -323,8 +327,8 @@ three corners of the CI run. Figures marked E are estimates from the model.
    * - DAC current error 16 us after a switch
      - range 0 to 8, SELREF change
      -
-     - 0.022 %
      - 0.029 %
+     - 0.033 %
      - extracted array
    * - Comparator offset, one sigma
      - 30 samples, tt_27C_1v80
@@ -336,13 +340,13 @@ three corners of the CI run. Figures marked E are estimates from the model.
      - 10 kOhm and 9 MOhm
      - 0.33 %
      - 0.91 %
-     - 1.24 %
+     - 1.09 %
      - extracted array
    * - Reading error after calibration
      - 10 kOhm to 9 MOhm, offset 12 mV
-     - 0.334 %
-     - 0.359 %
-     - 0.359 %
+     - 0.331 %
+     - 0.331 %
+     - 0.400 %
      - model
    * - ENOB
      - including noise estimates
@@ -351,10 +355,10 @@ three corners of the CI run. Figures marked E are estimates from the model.
      - 9.93 bit
      - model, E
    * - ADC offset
-     - twelve-conversion fit
-     - -0.75 LSB
-     - -0.37 LSB
-     - +0.03 LSB
+     - eight-conversion fit
+     - -0.91 LSB
+     - -0.15 LSB
+     - +0.23 LSB
      - model
    * - Input noise, kT/C and comparator
      - rms, at the comparator input
@@ -430,7 +434,7 @@ and gate nothing, and rows marked project are the project's own.
      - CI run, channel bench
    * - read_error, 10 k and 9 MOhm before calibration
      - 5 % max
-     - 1.24 % at 9 MOhm
+     - 1.09 % at 10 kOhm
      - ff_70C_1v98
      - extracted array
      - CI run, channel bench
@@ -448,14 +452,14 @@ and gate nothing, and rows marked project are the project's own.
      - CI run, power bench
    * - calibrated_error, 10 kOhm to 9 MOhm, comparator offset at 3 sigma
      - 2 % max
-     - 0.359 % at 10.15 kOhm
-     - tt_27C_1v80
+     - 0.400 % at 265 kOhm
+     - ff_70C_1v98
      - model
      - CI run, model bench
    * - calibrated_error_stretch (stretch)
      - 1 % max
-     - 0.359 %
-     - tt_27C_1v80
+     - 0.400 %
+     - ff_70C_1v98
      - model
      - CI run, model bench
    * - adc_enob (stretch)
@@ -466,18 +470,19 @@ and gate nothing, and rows marked project are the project's own.
      - CI run, model bench
    * - model_agreement, uncalibrated 10 kOhm and 9 MOhm
      - 0.5 % max
-     - 0 % (same codes)
-     - every corner
+     - 0.38 % at 10 kOhm (codes 264 and 265)
+     - ff_70C_1v98
      - model against the channel on the extracted array
      - CI run, model bench
    * - model_pin_agreement (project), sampled pin voltage
      - 0.1 % max
-     - 0.0147 % at 9 MOhm
+     - 0.042 % at 9 MOhm
      - ss_0C_1v62
      - model against the channel on the extracted array
      - CI run, model bench
    * - model_settling (project), conversions until the range holds, every
-       resistance, start range, level pattern and offset, and after a change
+       resistance, start range, level pattern and offset, after a change,
+       and for each pin of a 24-pin scan
      - 5 max
      - 5
      - every corner
@@ -497,7 +502,7 @@ and gate nothing, and rows marked project are the project's own.
      - CI run, logic bench
    * - logic_bench_size, conversions compared
      - 200 min
-     - 10642
+     - 12951
      - no analog corner
      - RTL in Icarus
      - CI run, logic bench
@@ -527,35 +532,63 @@ and gate nothing, and rows marked project are the project's own.
      - CI run, flow bench
    * - flow_setup_slack, 5 % derate
      - 0 ns min
-     - 296.82 ns
+     - 296.70 ns
      - ss_n40C_1v60 library
      - routed logic
      - CI run, flow bench
    * - flow_hold_slack, 5 % derate
      - 0 ns min
-     - 0.1626 ns
+     - 0.1664 ns
      - ff_n40C_1v95 library
      - routed logic
      - CI run, flow bench
    * - sensor_drift (project), sensor voltage over the 4 us before SAMPLE
      - 0.05 % max
-     - 0.0031 % at 10 kOhm
-     - tt_27C_1v80
+     - 0.0040 % at 9 MOhm
+     - ss_0C_1v62
      - extracted array
      - CI run, channel bench
    * - switch_settling (project), DAC current 16 us after a range step or
-       a SELREF change
+       a SELREF change, and 128 us after an open pin
      - 0.05 % max
-     - 0.029 %
-     - ff_70C_1v98
+     - 0.033 %
+     - ss_0C_1v62
      - extracted array
      - CI run, switching bench
    * - pin_capacitance (project), SENSOR while tracking
      - 6 pF max
-     - @PINCAP@
+     - 4.25 pF
      - ss_0C_1v62
      - extracted array
      - CI run, pins bench
+   * - mux_bus_voltage (project), force bus at 25.6 uA with the pin at 0 to
+       1.0 V
+     - 1.05 V max
+     - 1.031 V
+     - ss_0C_1v62
+     - extracted array
+     - CI run, mux bench
+   * - mux_delivered_current (project), current into the pin against its
+       current into 0 V, same sweep
+     - 0.1 % max
+     - 0.025 %
+     - ff_70C_1v98
+     - extracted array
+     - CI run, mux bench
+   * - mux_leakage (project), off force and sense switches on the force bus
+       and ADCIN at 0.9 V
+     - 1 nA max
+     - 0.194 nA
+     - ff_70C_1v98
+     - schematic
+     - CI run, mux bench
+   * - input_load (project), current that the tracking ADC input draws
+       from the read pin, 0 to 1.0 V
+     - 1 nA max
+     - 0.224 nA
+     - ff_70C_1v98
+     - schematic
+     - CI run, input bench
    * - array_gs_lines (project), GS line set
      - 1.5 pF max
      - 0.784 pF
@@ -587,21 +620,23 @@ and gate nothing, and rows marked project are the project's own.
      - layout
      - CI run
 
-The channel bench prints one conversion a line until the range holds. The
-table gives the conversions of the CI run as range:code and the
-uncalibrated error of the last one, on the extracted array.
+The channel bench prints one conversion a line until the range holds. 10
+kOhm and 9 MOhm start at the range farther from their own, 100 kOhm and
+1 MOhm at their own range. The table gives the conversions of the CI run as
+range:code and the uncalibrated error of the last one, on the extracted
+array.
 
 ===========  ========  ===========================  =======
 Corner       Sensor    Conversions                  Error
 ===========  ========  ===========================  =======
 tt_27C_1v80  10 kOhm   0:0, 5:32, 8:264             0.71 %
-tt_27C_1v80  100 kOhm  0:9, 5:330, 6:661            0.86 %
-tt_27C_1v80  1 MOhm    8:1023, 0:103, 2:413, 3:826  0.83 %
+tt_27C_1v80  100 kOhm  6:661                        0.86 %
+tt_27C_1v80  1 MOhm    3:826                        0.83 %
 tt_27C_1v80  9 MOhm    8:1023, 0:930                0.91 %
 ss_0C_1v62   10 kOhm   0:0, 5:32, 8:263             0.33 %
 ss_0C_1v62   9 MOhm    8:1023, 0:927                0.59 %
 ff_70C_1v98  10 kOhm   0:0, 5:32, 8:265             1.09 %
-ff_70C_1v98  9 MOhm    8:1023, 0:933                1.24 %
+ff_70C_1v98  9 MOhm    8:1023, 0:931                1.02 %
 ===========  ========  ===========================  =======
 
 The unit current of range 0 is 100.99 nA at tt_27C_1v80, 100.56 nA at
@@ -630,58 +665,68 @@ The plot is made by ``make plots`` (tools/plot_datasheet.py).
 The model bench simulates the blocks at its corner and builds the channel
 model from those runs: the level currents and the leakage against the pin
 voltage on the extracted array, the tracking load and the off-switch
-leakage of the unselected pin loaded as in use, the capacitance of the DAC
+leakage of the unselected pins loaded as in use, the capacitance of the DAC
 outputs and of the tracking front end from one AC point each, the ADC's gain
-and offset from a transient of twelve conversions of the cdac and
+and offset from a transient of eight conversions of the mux, cdac and
 comparator, the MIM mismatch of the kit for the ADC's nonlinearity, and the
-noise estimates of section 7. Each pin settles from 0 V through the sensor,
-its capacitance and the DAC's output conductance, and is sampled at the end
-of its settling window. The bench checks the model against two conversions
-of the whole channel on forced ranges, on their codes and on their sampled
-pin voltages. The table gives its figures in the CI run.
+noise estimates of section 7. Each pin settles through the sensor, its
+capacitance and the DAC's output conductance, from 0 V and from 0.55 V
+(section 5.2), and is sampled at the end of its settling window. The bench
+checks the model against two conversions of the whole channel on forced
+ranges, on their codes and on their sampled pin voltages. The table gives
+its figures in the CI run.
 
 ==============================  ============  ============  ============
 Figure                          tt_27C_1v80   ss_0C_1v62    ff_70C_1v98
 ==============================  ============  ============  ============
 Unit current at 0.5 V           100.99 nA     100.56 nA     101.38 nA
-Off-switch leakage, unselected  0.00025 nA    0.000012 nA   0.0082 nA
-ADC gain                        1.000061      0.999657      1.000001
-ADC offset                      -0.37 LSB     +0.03 LSB     -0.75 LSB
-ADC fit residual                0.54 LSB      0.48 LSB      0.38 LSB
+Off-switch leakage, unselected  0.00025 nA    0.000014 nA   0.0084 nA
+Tracking load of the read pin   0.0061 nA     0.00027 nA    0.224 nA
+ADC gain                        0.999926      0.999437      1.000190
+ADC offset                      -0.15 LSB     +0.23 LSB     -0.91 LSB
+ADC fit residual                0.44 LSB      0.32 LSB      0.44 LSB
 MIM DNL, INL                    0.12, 0.09    0.11, 0.09    0.13, 0.10
                                 LSB           LSB           LSB
-SENSOR pin with 3.1 pF of       7.54 pF       8.36 pF       6.85 pF
+SENSOR pin with 3.1 pF of       8.05 pF       8.88 pF       7.35 pF
 sensor and wire
-9 MOhm time constant, range 0   67.8 us       75.2 us       61.6 us
-9 MOhm step left at SAMPLE      0.053 %       0.11 %        0.025 %
-10 kOhm on range 8, model and   264, 264      263, 263      265, 265
+9 MOhm time constant, range 0   72.4 us       79.9 us       66.1 us
+9 MOhm step left at SAMPLE      0.085 %       0.16 %        0.043 %
+10 kOhm on range 8, model and   264, 264      263, 263      264, 265
 channel codes
-9 MOhm on range 0, model and    929, 929      925, 925      932, 932
+9 MOhm on range 0, model and    929, 929      924, 925      931, 931
 channel codes
-Sampled pin, 10 kOhm, model     258.550,      257.448,      259.550,
-and channel                     258.575 mV    257.464 mV    259.575 mV
-Sampled pin, 9 MOhm, model      908.330,      903.965,      911.751,
-and channel                     908.388 mV    904.099 mV    911.775 mV
-model_agreement                 0 %           0 %           0 %
-model_pin_agreement             0.0095 %      0.0147 %      0.0096 %
-calibrated_error, +12 mV        0.306 %       0.310 %       0.341 %
-calibrated_error, -12 mV        0.359 %       0.334 %       0.297 %
-calibrated_error, no noise      0.359 %       0.336 %       0.340 %
-Reference class for 2 %, 1 %    0.94 %,       0.95 %,       0.98 %,
-                                0.42 %        0.38 %        0.44 %
+Sampled pin, 10 kOhm, model     258.551,      257.448,      259.549,
+and channel                     258.514 mV    257.410 mV    259.508 mV
+Sampled pin, 9 MOhm, model      907.988,      903.478,      909.967,
+and channel                     908.150 mV    903.857 mV    910.027 mV
+model_agreement                 0 %           0.108 %       0.377 %
+model_pin_agreement             0.0178 %      0.0420 %      0.0157 %
+calibrated_error, +12 mV        0.301 %       0.351 %       0.400 %
+calibrated_error, -12 mV        0.331 %       0.390 %       0.279 %
+calibrated_error, no noise      0.318 %       0.351 %       0.331 %
+Reference class for 2 %, 1 %    0.91 %,       0.93 %,       0.97 %,
+                                0.45 %        0.37 %        0.45 %
 ENOB                            9.90 bit      9.93 bit      9.85 bit
 ==============================  ============  ============  ============
 
-The model's pin voltages lie 0.003 % to 0.015 % below the channel's. The
-channel's pin does not start from 0 V, because the cdac's bottom plates
-bring the previous conversion's charge onto it when TRACK rises (85 mV to
-108 mV), and the model takes the whole step. The calibrated error is
-searched on both sides of every code edge of every range at which the code
-holds, about 20,300 points a corner, with one noise generator for each
-offset sign. The worst points lie at or below the lower reference of their
-range, where the code is lowest and the calibration extrapolates: 10.15 kOhm
-on range 8 (tt_27C_1v80), 282 kOhm on range 4 (ss_0C_1v62) and 33 kOhm on
-range 7 (ff_70C_1v98).
+At 9 MOhm the model's pin voltage lies 0.007 % to 0.042 % below the
+channel's. The channel's pin does not start from 0 V, because the force bus,
+ADCIN and the cdac's bottom plates bring the previous conversion's charge
+onto it when TRACK rises, while the model's agreement run starts it from
+0 V, and at 9 MOhm the pin is still settling. At 10 kOhm, where the pin
+settles fully, the model lies 0.014 % to 0.016 % above the channel, a
+difference of the level current or of the loading that this run does not
+separate. The codes differ by one at 10 kOhm at ff_70C_1v98, where the pin
+samples 265.74 LSB in the channel and 265.78 LSB in the model: the model's
+fitted offset of -0.91 LSB takes it below code 265, which the channel's
+conversion read, within the fit's residual of 0.44 LSB. The calibrated error is searched on both sides of
+every code edge of every range at which the code holds, about 20,300 points
+a corner, with one noise generator for each offset sign. The worst points
+lie outside the two references of their range, where the calibration
+extrapolates: 4.49 MOhm on range 0 (tt_27C_1v80), below its 5 MOhm
+reference, 617 kOhm on range 4 (ss_0C_1v62), above its 562.5 kOhm
+reference, and 265 kOhm on range 4 (ff_70C_1v98), below its 312.5 kOhm
+reference.
 
 The plot gives the reading error of the model before calibration (no added
 comparator offset) over 300 resistances from 10 kOhm to 9 MOhm, on the range
@@ -700,25 +745,32 @@ calibrated error that the bench printed.
 ------------------------
 
 A change of range or of SELREF switches up to nine gate lines at once, whose
-charge lifts VB. The switching bench (bias, drive and extracted array, the
-controls through kit buffers, 10 kOhm and 3 pF on OUTS and 35 kOhm and 3 pF
-on OUTR) steps range 0 to range 8 and then switches SELREF to the reference
-and back. It compares each output current 16 us after the change, the
-settling floor of the upper ranges, with its value at the end of the 100 us
-that the bench gives each state. The table gives the CI run.
+charge lifts VB. The switching bench (bias, drive, mux and extracted array,
+the controls through kit buffers, 10 kOhm and 3 pF on pin 5, the other
+sensor pins loaded as in the channel, 35 kOhm and 3 pF on REFRES, and ADCIN
+loaded with the tracking cdac's 2.4 pF) steps range 0 to range 8, switches
+SELREF to the reference and back, then selects the open pin 4 and returns to
+pin 5, all on range 8. It compares each output current 16 us after a range
+or SELREF change, the settling floor of the upper ranges, and 128 us after
+the return from the open pin, the logic's floor after an over-range
+reading, with its value at the end of the window. The table gives the CI
+run.
 
-===========  =================  ===========  ======================  ===========
-Corner       Range 0 to 8       VB kick      SELREF, worst error     VB kick
-===========  =================  ===========  ======================  ===========
-tt_27C_1v80  0.0060 %           51.4 mV      0.022 %                 65.0 mV
-ss_0C_1v62   0.0054 %           54.8 mV      0.026 %                 69.2 mV
-ff_70C_1v98  0.0063 %           45.1 mV      0.029 %                 56.8 mV
-===========  =================  ===========  ======================  ===========
+===========  ============  =========  =============  =========  ==========  ========
+Corner       Range 0 to 8  VB kick    SELREF, worst  VB kick    Open pin,   Open bus
+                                                                128 us
+===========  ============  =========  =============  =========  ==========  ========
+tt_27C_1v80  0.0031 %      52.0 mV    0.029 %        65.1 mV    0.0028 %    1.80 V
+ss_0C_1v62   0.0039 %      55.2 mV    0.033 %        69.3 mV    0.0021 %    1.62 V
+ff_70C_1v98  0.0025 %      45.7 mV    0.021 %        57.0 mV    0.0037 %    1.93 V
+===========  ============  =========  =============  =========  ==========  ========
 
 The current is high at 16 us, because the replica loop pulls VC down while
 VB is high and VC recovers with the loop's time constant of about 15 us.
 The four legs of the VB generator return VB with a time constant of 1.3 us
-to 1.8 us.
+to 1.8 us. An open pin lets the force bus rise to VDD, where the selected M1
+devices leave saturation and pull VC, and the logic's 128-cycle floor gives
+the current time to come back within 0.05 %.
 
 5. Operation
 ============
@@ -790,20 +842,23 @@ Multiplier  Range 0   Range 1   Range 2   1 kS/s holds from
 The pin settles from near 0 V when a conversion starts. On ranges 0 to 5 the
 window and the largest resistance that the range holds (code 1000,
 9.77 MOhm / 2^k) scale together, so a pin reaches half an LSB of code 1000
-when R x C is at most N / ln(2000), 6.9 pF per unit of the multiplier. The
-pin itself holds up to 5.49 pF while tracking (ss_0C_1v62, section 2.3), and
-the table gives the largest sensor capacitance that each multiplier leaves.
+when R x C is at most N / ln(2000), 6.9 pF per unit of the multiplier.
 Ranges 6 to 8 allow more, because their 16-cycle floor is longer than their
-resistances need.
+resistances need. The pins bench reads the pin's own capacitance while
+tracking as 3.60 pF to 4.25 pF (section 2.3). The model takes 4.25 pF to
+5.78 pF from its own block runs, the DAC outputs and the tracking front end
+taken one AC point each, and its figures below are the more pessimistic.
+The table gives the largest sensor capacitance that each multiplier leaves
+with the model's 5.78 pF at ss_0C_1v62.
 
 ==========  ============  ==================
 Multiplier  Pin and       Sensor capacitance
             sensor
 ==========  ============  ==================
-1           6.9 pF        1.4 pF
-2           13.8 pF       8.3 pF
-4           27.6 pF       22.1 pF
-8           55.2 pF       49.7 pF
+1           6.9 pF        1.1 pF
+2           13.8 pF       8.0 pF
+4           27.6 pF       21.8 pF
+8           55.2 pF       49.4 pF
 ==========  ============  ==================
 
 At the operating condition of section 3 (3 pF of sensor and 0.1 pF of
@@ -811,14 +866,28 @@ wire on the pin besides its own capacitance), the model bench prints the
 worst settling error of any reading that holds its range, over 300
 resistances from 10 kOhm to 9 MOhm, from a pin start at 0 V and at 0.55 V.
 A newly selected pin starts where the force bus and ADCIN share the last
-pin's charge with it, 0.417 V to 0.455 V after a pin at the top of the
-range (mux bench, start_v, schematic), so 0.55 V bounds every start. The
-table gives the CI run's figures (model, built from the schematic with the
-extracted array).
+pin's charge with it, 0.418 V to 0.455 V after a pin at 0.9 V (mux bench,
+start_v, extracted array). A pin read in range holds the bus at most
+1.05 V (row mux_bus_voltage), so 0.55 V bounds the start after every
+reading in range; after an over-range reading the bus stands near VDD, and
+the next conversion settles for at least 128 cycles times the multiplier.
+The table gives the CI run's figures (model, built from the schematic with
+the extracted array), in LSB at the sampled code.
 
-@SETTLE_TABLE@
+==========  ============  ============  ============
+Multiplier  tt_27C_1v80   ss_0C_1v62    ff_70C_1v98
+==========  ============  ============  ============
+1           1.33 LSB      2.63 LSB      0.71 LSB
+2           0.0018 LSB    0.0069 LSB    0.0005 LSB
+4           below         below         below
+            0.0001 LSB    0.0001 LSB    0.0001 LSB
+8           0             0             0
+==========  ============  ============  ============
 
-The model carries that settling, so the calibrated error of section 4.3
+With 3 pF of sensor capacitance, multiplier 1 leaves up to 2.63 LSB
+(0.26 % of full scale) at the top of the slowest ranges, and multiplier 2
+or more settles within half an LSB at every corner. The model carries that
+settling, so the calibrated error of section 4.3, taken at multiplier 1,
 includes it, and the model's range checks run from both ends of the start.
 
 5.3 Range selection
@@ -848,9 +917,11 @@ range holds when its code is 450 to 1000, and also below 450 at range 8 and
 1001 to 1019 at range 0, where the rule has no range to move to. From the
 opposite end, 10 kOhm settles in three conversions and 9 MOhm in two. A
 resistance near a band edge can take four from range 8: 1 MOhm read
-8:1023, 0:103, 2:413 and 3:826 in the CI run, because (103 + 16) x 4 is 476
-and (103 + 16) x 8 is over 940, and (413 + 16) x 2 is 858. Because the rule keeps no history, a change of
-resistance settles within five conversions from any range.
+8:1023, 0:103, 2:413 and 3:826 in the CI run of commit 74dad8f, whose
+channel bench started it from range 8, because (103 + 16) x 4 is 476 and
+(103 + 16) x 8 is over 940, and (413 + 16) x 2 is 858. Because the rule
+keeps no history, a change of resistance settles within five conversions
+from any range.
 
 6. Host calibration
 ===================
@@ -910,8 +981,8 @@ needs.
 ==========================  ===========  ===========  ===========  ===========
 Calibrated error            tt_27C_1v80  ss_0C_1v62   ff_70C_1v98  Class
 ==========================  ===========  ===========  ===========  ===========
-2 % (specification)         0.94 %       0.95 %       0.98 %       0.5 %
-1 % (stretch)               0.42 %       0.38 %       0.44 %       0.25 %
+2 % (specification)         0.91 %       0.93 %       0.97 %       0.5 %
+1 % (stretch)               0.45 %       0.37 %       0.45 %       0.25 %
 ==========================  ===========  ===========  ===========  ===========
 
 7. Noise
@@ -927,8 +998,8 @@ conversion and decision.
 ==========================  ============  ===========================  ==================
 Source                      Plan          Estimate                     Run
 ==========================  ============  ===========================  ==================
-kT/C of the sampling        39 uV rms     50.1 uV (tt), 40.6 uV (ss),  CI run, model bench
-network                                   62.2 uV (ff) rms
+kT/C of the sampling        39 uV rms     50.0 uV (tt), 40.5 uV (ss),  CI run, model bench
+network                                   62.1 uV (ff) rms
 Comparator input            150 uV rms    82.0 uV (tt), 68.4 uV (ss),  CI run, model bench
                             max           105.3 uV (ff) rms
 ==========================  ============  ===========================  ==================
@@ -966,10 +1037,10 @@ current of the dac bench (CI run, extracted array). The VB generator has four
 legs of 2 uA where the budget took one, so that VB recovers within the
 16-cycle floor (section 4.6), which adds about 10.8 uW to the bias
 generator. VREF draws 2.29 nA on average. The logic is simulated in d_cosim
-and draws no power in ngspice. The OpenROAD flow estimates it at 11.5 uW at
-1 MHz with the ss_n40C_1v60 library and 17 uW with the ff_n40C_1v95 library,
-at OpenSTA's default switching activity (CI run, flow bench). With the higher
-of the two, the channel takes about 95 uW.
+and draws no power in ngspice. The OpenROAD flow estimates it at 12.5 uW at
+1 MHz with the ss_n40C_1v60 library and 18.7 uW with the ff_n40C_1v95
+library, at OpenSTA's default switching activity (CI run, flow bench). With
+the higher of the two, the channel takes about 97 uW.
 
 9. Logic implementation
 =======================
@@ -983,23 +1054,23 @@ no library above 1.95 V. The table gives the figures of the CI run's flow bench.
 ======================  ==========================================
 Figure                  Value
 ======================  ==========================================
-Cell area               5057.4 um^2
-Die area                10675 um^2
+Cell area               10353.7 um^2
+Die area                21759.2 um^2
 Routing violations      0
 Antenna violations      0
 Max slew, capacitance   0, 0 and 0 pins at both libraries (fanout limit 16,
 and fanout violators    set in the SDC because the kit's Liberty has none)
-Setup slack             296.82 ns (ss_n40C_1v60), 298.67 ns (ff_n40C_1v95)
-Hold slack              0.6576 ns (ss_n40C_1v60), 0.1626 ns (ff_n40C_1v95)
-Power, estimate         11.5 uW (ss_n40C_1v60), 17 uW (ff_n40C_1v95)
+Setup slack             296.70 ns (ss_n40C_1v60), 298.62 ns (ff_n40C_1v95)
+Hold slack              0.6670 ns (ss_n40C_1v60), 0.1664 ns (ff_n40C_1v95)
+Power, estimate         12.5 uW (ss_n40C_1v60), 18.7 uW (ff_n40C_1v95)
 ======================  ==========================================
 
 The logic testbench compares every output with a reference sequence after
-every clock edge through @LOGIC_CONV@ conversions, @LOGIC_RESETS@ of them cut by a
-reset, with @LOGIC_REFUSED@ refused STARTs, and changes the address, range_in,
+every clock edge through 12951 conversions, 11 of them cut by a
+reset, with 48 refused STARTs, and changes the address, range_in,
 settle and force_range in each phase of a conversion (CI run). It finds no
-failure. The Icarus reset test finds no unknown output in @RESET_CHECKS@
-checks over @RESET_COUNT@ resets.
+failure. The Icarus reset test finds no unknown output in 54484
+checks over 19 resets.
 
 10. Layout
 ==========

@@ -11,9 +11,10 @@ after its range rule and layout section were rewritten (R11 to R16). A third
 reading of the landed channel, with its benches run outside CI, gave R17 to
 R25, and R26 to R29 on the planned mux, references and fault flags. A fourth
 reading, with a clean-clone CI under a folder with capitals and another
-restricted to two cores, gave R30 to R40. R26, R27 and R29 belong to the
-on-chip references and the sensor fault flags, which are not built yet and
-stand in signoff/pending. The table below lists each finding with its failing case, its severity,
+restricted to two cores, gave R30 to R40. R26 and R27 belong to the
+on-chip references, which are not built yet and stand in signoff/pending,
+and R29 to the sensor fault flags of the planned standby and sensor-fault
+work, which the specification does not ask for and which are not built. The table below lists each finding with its failing case, its severity,
 the fix that the design carries and the run or test that covers it. A run
 named as a bench is a row of ``signoff run signoff/fuksa.toml`` unless the
 table says that it was run outside CI, with its command.
@@ -255,7 +256,8 @@ table says that it was run outside CI, with its command.
        the ADC fit's inputs rose with the code.
      - moderate
      - The pin voltages are judged as well, and the ADC transient takes
-       twelve conversions in three groups a quarter LSB apart. The model
+       eight conversions in three groups a quarter LSB apart (twelve at
+       first, cut to eight for the model bench's cost). The model
        samples the pin at the end of its settling window.
      - Rows model_agreement and model_pin_agreement (0.1 % at most, the
        project's own) at every corner.
@@ -355,7 +357,7 @@ table says that it was run outside CI, with its command.
        4.4 nA from a 1.0 V pin at ss_0C_1v62 and was removed
        (doc/failures.rst). The logic settles the
        conversion after an over-range reading for at least 128 cycles, which
-       the reviewer's estimate of about 100 us for 0.05 % asks, and the
+       the review's estimate of about 100 us for 0.05 % asks, and the
        switching bench reads the current 128 us after an open pin.
      - Row switch_settling at every corner; the logic bench's recovery cases
        and tests/test_rtl.py.

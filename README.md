@@ -36,14 +36,16 @@ START, ADDRESS[5:0] --> [fuksa_ctrl, d_cosim] --BIT[9:0], TRACK, SAMPLE--> [fuks
 
 The table gives each row of the specification and of the project with its
 limit and its worst figure. The figures come from one CI run on a clean
-clone of commit @CICOMMIT@ on 2026-12-23 (`.ci/run`, which runs `signoff run` on
-signoff/fuksa.toml and signoff/dac_array.toml), called the CI run below. In
-the source column, "extracted array" means that the DAC array is simulated
-from its Magic extraction (capacitance only) while the bias, drive, mux,
-cdac, comparator and kit buffers are schematics. "Model" means the Python
-channel model, built at each corner from block simulations of that corner.
-Rows marked "project" are the project's own. Every row is met, and
-signoff/pending is empty.
+clone of commit e74efdc under a folder with capitals, on 2026-12-24
+(`.ci/run` with an empty HOME, which runs `signoff run` on
+signoff/fuksa.toml and signoff/dac_array.toml and ends in SIGNOFF PASS on
+both), called the CI run below. In the source column, "extracted array"
+means that the DAC array is simulated from its Magic extraction
+(capacitance only) while the bias, drive, mux, cdac, comparator and kit
+buffers are schematics. "Model" means the Python channel model, built at
+each corner from block simulations of that corner. Rows marked "project"
+are the project's own. Every row is met. signoff/pending holds one row, the
+on-chip reference resistors, which are not built yet (section 7).
 
 | Row | Limit | Figure | Worst corner | Source | Run |
 |---|---|---|---|---|---|
@@ -53,32 +55,36 @@ signoff/pending is empty.
 | dac_leakage, all cells off | 2 nA max | 0.0065 nA | ff_70C_1v98 | extracted array | CI run, leakage bench |
 | comparator_offset, one sigma | 4 mV max | 1.28 mV | tt_27C_1v80, 30 samples | schematic | CI run, comparator bench |
 | read_error_typical, 10 k, 100 k, 1 M and 9 MOhm | 5 % max | 0.91 % (at 9 MOhm) | tt_27C_1v80 | extracted array | CI run, channel bench |
-| read_error, 10 k and 9 MOhm | 5 % max | 1.24 % (at 9 MOhm) | ff_70C_1v98 | extracted array | CI run, channel bench |
+| read_error, 10 k and 9 MOhm | 5 % max | 1.09 % (at 10 kOhm) | ff_70C_1v98 | extracted array | CI run, channel bench |
 | range_settling, from the opposite-end range | 3 max | 3 conversions (at 10 kOhm) | every corner | extracted array | CI run, channel bench |
 | power, 1 kS/s with 10 kOhm | 120 uW max | 77.8 uW | tt_27C_1v80 | extracted array | CI run, power bench |
-| sensor_drift (project), 4 us before SAMPLE | 0.05 % max | 0.0031 % (at 10 kOhm) | tt_27C_1v80 | extracted array | CI run, channel bench |
-| switch_settling (project), DAC current 16 us after a range step or a SELREF change | 0.05 % max | 0.029 % (SELREF change) | ff_70C_1v98 | extracted array | CI run, switching bench |
-| pin_capacitance (project), SENSOR while tracking | 6 pF max | @PINCAP@ | ss_0C_1v62 | extracted array | CI run, pins bench |
+| sensor_drift (project), 4 us before SAMPLE | 0.05 % max | 0.0040 % (at 9 MOhm) | ss_0C_1v62 | extracted array | CI run, channel bench |
+| switch_settling (project), DAC current 16 us after a range step or a SELREF change, 128 us after an open pin | 0.05 % max | 0.033 % (SELREF change) | ss_0C_1v62 | extracted array | CI run, switching bench |
+| pin_capacitance (project), SENSOR while tracking | 6 pF max | 4.25 pF | ss_0C_1v62 | extracted array | CI run, pins bench |
+| mux_bus_voltage (project), force bus at 25.6 uA, pin 0 to 1.0 V | 1.05 V max | 1.031 V | ss_0C_1v62 | extracted array | CI run, mux bench |
+| mux_delivered_current (project), current into the pin against its current into 0 V | 0.1 % max | 0.025 % | ff_70C_1v98 | extracted array | CI run, mux bench |
+| mux_leakage (project), off devices on the force bus and ADCIN at 0.9 V | 1 nA max | 0.194 nA | ff_70C_1v98 | schematic | CI run, mux bench |
+| input_load (project), current that the tracking ADC input draws from the read pin | 1 nA max | 0.224 nA | ff_70C_1v98 | schematic | CI run, input bench |
 | array_gs_lines (project), GS line set | 1.5 pF max | 0.784 pF | any | extracted array | CI run, lines bench of dac_array |
 | array_gr_lines (project), GR line set | 1.5 pF max | 0.977 pF | any | extracted array | CI run, lines bench of dac_array |
 | array_gd_lines (project), GD line set | 1.5 pF max | 0.990 pF | any | extracted array | CI run, lines bench of dac_array |
 | array_vc_outputs (project), VC to OUTS and OUTR | 10 fF max | 3.33 fF | any | extracted array | CI run, lines bench of dac_array |
 | DRC and LVS of the array | 0 errors, match | 0 errors, match | | layout | CI run, dac_array |
-| calibrated_error, 10 kOhm to 9 MOhm, comparator offset at plus and minus 12 mV | 2 % max | 0.359 % (at 10.15 kOhm, range 8) | tt_27C_1v80 | model | CI run, model bench |
-| calibrated_error_stretch (stretch) | 1 % max | 0.359 % | tt_27C_1v80 | model | CI run, model bench |
+| calibrated_error, 10 kOhm to 9 MOhm, comparator offset at plus and minus 12 mV | 2 % max | 0.400 % (at 265 kOhm, range 4) | ff_70C_1v98 | model | CI run, model bench |
+| calibrated_error_stretch (stretch) | 1 % max | 0.400 % | ff_70C_1v98 | model | CI run, model bench |
 | adc_enob (stretch) | 9.3 bit min | 9.85 bit | ff_70C_1v98 | model | CI run, model bench |
-| model_agreement, uncalibrated 10 kOhm and 9 MOhm | 0.5 % max | 0 % (same codes) | every corner | model against the channel on the extracted array | CI run, model bench |
-| model_pin_agreement (project), sampled pin voltage | 0.1 % max | 0.0147 % (at 9 MOhm) | ss_0C_1v62 | model against the channel on the extracted array | CI run, model bench |
-| model_settling (project), every resistance, start, level pattern, offset and change | 5 max | 5 conversions | every corner | model | CI run, model bench |
+| model_agreement, uncalibrated 10 kOhm and 9 MOhm | 0.5 % max | 0.38 % (10 kOhm, codes 264 and 265) | ff_70C_1v98 | model against the channel on the extracted array | CI run, model bench |
+| model_pin_agreement (project), sampled pin voltage | 0.1 % max | 0.042 % (at 9 MOhm) | ss_0C_1v62 | model against the channel on the extracted array | CI run, model bench |
+| model_settling (project), every resistance, start, level pattern, offset and change, and each pin of a 24-pin scan | 5 max | 5 conversions | every corner | model | CI run, model bench |
 | model_range_revisits (project) | 0 max | 0 | every corner | model | CI run, model bench |
 | logic_bench, failed checks | 0 max | 0 | no analog corner | RTL in Icarus | CI run, logic bench |
-| logic_bench_size, conversions compared | 200 min | 10642 | no analog corner | RTL in Icarus | CI run, logic bench |
-| logic_reset, outputs unknown after reset | 0 max | 0 (18393 checks, 18 resets) | no analog corner | RTL in Icarus | CI run, reset bench |
+| logic_bench_size, conversions compared | 200 min | 12951 | no analog corner | RTL in Icarus | CI run, logic bench |
+| logic_reset, outputs unknown after reset | 0 max | 0 (54484 checks, 19 resets) | no analog corner | RTL in Icarus | CI run, reset bench |
 | flow_routing, routing violations | 0 max | 0 | | routed logic | CI run, flow bench |
 | flow_antenna (project), antenna violations | 0 max | 0 | | routed logic | CI run, flow bench |
 | flow_max_slew, flow_max_capacitance, flow_max_fanout (project) | 0 max | 0, 0, 0 | both libraries | routed logic | CI run, flow bench |
-| flow_setup_slack, 5 % derate | 0 ns min | 296.82 ns | ss_n40C_1v60 library | routed logic | CI run, flow bench |
-| flow_hold_slack, 5 % derate | 0 ns min | 0.1626 ns | ff_n40C_1v95 library | routed logic | CI run, flow bench |
+| flow_setup_slack, 5 % derate | 0 ns min | 296.70 ns | ss_n40C_1v60 library | routed logic | CI run, flow bench |
+| flow_hold_slack, 5 % derate | 0 ns min | 0.1664 ns | ff_n40C_1v95 library | routed logic | CI run, flow bench |
 
 All four planted faults are caught in the CI run. A cascode-bias resistor
 entered at a tenth of its length in every leg of the VB generator
@@ -87,11 +93,12 @@ entered at a tenth of its length in every leg of the VB generator
 drawn on the group 7 lines (tests/cases/faults/array_cell_on_wrong_group.patch)
 fails LVS. The PMOS gate of the reference sense switch decoded from the
 inverted select, as the sensor switch's is
-(tests/cases/faults/reference_switch_decode.patch), loads the sensor pin with
-the 35 kOhm reference while the sensor is read, and the calibrated error
-becomes 97.0 % to 99.3 % (worst at ff_70C_1v98). A step limit of 960 in
-place of 940 in the range rule (tests/cases/faults/step_limit_960.patch)
-gives 319 failed checks in the logic bench.
+(tests/cases/faults/reference_switch_decode.patch), connects the reference
+pin's 35 kOhm to ADCIN while a sensor pin is read, and the input bench reads
+a load of 5374 nA to 13210 nA (worst at ff_70C_1v98) against input_load's
+1 nA. A step limit of 960 in place of 940 in the range rule
+(tests/cases/faults/step_limit_960.patch) gives 444 failed checks in the
+logic bench.
 
 ### 2.1 Channel readings
 
@@ -108,7 +115,16 @@ of the cascode gate bias VB after TRACK rises (VB kick) and the drift of the
 sensor voltage over the 4 us before SAMPLE falls, all on the extracted
 array.
 
-@CHANNEL_TABLE@
+| Corner | Sensor | Conversions | Error | VB kick | Drift | Steps |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 10 kOhm | 0:0, 5:32, 8:264 | 0.71 % | 52.9 mV | 0.0009 % | 5896 |
+| tt_27C_1v80 | 100 kOhm | 6:661 | 0.86 % | 19.1 mV | 0.0011 % | 1969 |
+| tt_27C_1v80 | 1 MOhm | 3:826 | 0.83 % | 4.8 mV | 0.0193 % | 1981 |
+| tt_27C_1v80 | 9 MOhm | 8:1023, 0:930 | 0.91 % | 0.9 mV | 0.0028 % | 4136 |
+| ss_0C_1v62 | 10 kOhm | 0:0, 5:32, 8:263 | 0.33 % | 56.1 mV | 0.0017 % | 5750 |
+| ss_0C_1v62 | 9 MOhm | 8:1023, 0:927 | 0.59 % | 1.0 mV | 0.0040 % | 3972 |
+| ff_70C_1v98 | 10 kOhm | 0:0, 5:32, 8:265 | 1.09 % | 46.6 mV | 0.0004 % | 5845 |
+| ff_70C_1v98 | 9 MOhm | 8:1023, 0:931 | 1.02 % | 0.8 mV | 0.0015 % | 4094 |
 
 ### 2.2 Switching transients
 
@@ -122,7 +138,11 @@ range or SELREF change, the settling floor of the upper ranges, and 128 us
 after the return from the open pin, with its value at the end of the
 window. The table gives the CI run.
 
-@SW_TABLE@
+| Corner | Range 0 to 8, 16 us | VB kick | SELREF change, worst, 16 us | VB kick | Open pin to pin 5, 128 us | Open bus | Steps |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 0.0031 % | 52.0 mV | 0.029 % | 65.1 mV | 0.0028 % | 1.80 V | 1213 |
+| ss_0C_1v62 | 0.0039 % | 55.2 mV | 0.033 % | 69.3 mV | 0.0021 % | 1.62 V | 1226 |
+| ff_70C_1v98 | 0.0025 % | 45.7 mV | 0.021 % | 57.0 mV | 0.0037 % | 1.93 V | 1200 |
 
 The error after a range or SELREF change comes from VC, which the replica
 loop pulls down while VB is high and which recovers with the loop's time
@@ -156,7 +176,11 @@ quarter LSB apart with 1,024 hold units in the CI run. The twelve
 conversions cost the model bench about 9.5 minutes a corner, most of it in
 the bit trials, and the eight keep every group to a quarter LSB.
 
-@ADC_TABLE@
+| Corner | One hold MIM, 8 conversions | 1,025 hold units, 8 conversions | 1,025 hold units, 12 conversions | 1,024 hold units, 8 conversions (CI run) |
+|---|---|---|---|---|
+| tt_27C_1v80 | -2.81 LSB, gain 1.000107 | -0.62 LSB, gain 1.0004 | -0.37 LSB, gain 1.000061 | -0.15 LSB, gain 0.999926, residual 0.44 LSB |
+| ss_0C_1v62  | -2.96 LSB, gain 0.999718 | +0.04 LSB, gain 0.99972 | +0.03 LSB, gain 0.999657 | +0.23 LSB, gain 0.999437, residual 0.32 LSB |
+| ff_70C_1v98 | -1.65 LSB, gain 0.999619 | -0.81 LSB, gain 1.0001 | -0.75 LSB, gain 1.000001 | -0.91 LSB, gain 1.000190, residual 0.44 LSB |
 
 ### 2.4 Unit current and IBIAS
 
@@ -168,7 +192,13 @@ sits at 0.676 V, 0.708 V and 0.638 V). The unit current follows IBIAS one
 for one, so the rest of the circuit puts it within -0.35 % to +0.04 % of
 100 nA.
 
-The 10 kOhm reading at tt_27C_1v80 is +0.71 % (code 264). @PIN10K@ The pin voltage is read from
+The 10 kOhm reading at tt_27C_1v80 is +0.71 % (code 264). The pin sits at
+258.519 mV when SAMPLE falls, 0.98 % above 10 kOhm x 25.6 uA, and that is
+the current's error, of which the bench's 100 MOhm across IBIAS gives
++1.12 %. 258.519 mV is 264.72 LSB, and the code lies 0.72 LSB below it, the
+SAR's truncation with the ADC offset of -0.15 LSB that the model bench fits
+at the same corner. So the reading is +0.98 % of current less 0.27 % of
+quantization. The pin voltage is read from
 the CI run's channel record with fuksa.adc.sampled_inputs, and the IBIAS
 shares come from operating points of the dac deck run outside CI with
 `signoff sim signoff/fuksa.toml dac --corner NAME`.
@@ -176,7 +206,7 @@ shares come from operating points of the dac deck run outside CI with
 ### 2.5 Logic bench
 
 The logic bench compares every output of fuksa_ctrl with a reference
-sequence after every clock edge, through @LOGIC_CONV@ conversions in the CI
+sequence after every clock edge, through 12951 conversions in the CI
 run, and its cases change the address, range_in, settle and force_range in
 each phase of a conversion, scan 24 pins at mixed resistances, refuse every
 unused address, and read another pin, REFRES and a refused START after an
@@ -440,13 +470,21 @@ targets, which CI does not run.
 100 kOhm, 1 MOhm and 9 MOhm at tt_27C_1v80, 10 kOhm and 9 MOhm at the slow
 and fast corners) with CI's settings and again with reltol=1e-4 and the
 step cap halved to 0.5 us (corners/convergence.toml), and fails on a code
-that moves. The two `signoff sim` commands of the target were run outside
-CI on commit 682bb3b, whose circuits, logic and channel bench are those of
-the CI run, and the codes agree. The table gives its record
-(build/signoff/convergence.md); the steps with CI's settings are those of
-the CI run's own channel runs where they agree.
+that moves. Its tightened half, `signoff sim corners/convergence.toml
+channel`, was run outside CI on commit e74efdc, the commit of the CI run,
+and `python3 -m fuksa.convergence` compared it with the CI run's own channel
+runs, which are the target's first half. The table gives that record.
 
-@CONV_TABLE@
+| Case | CI settings | Error | Steps | Tightened | Error | Steps |
+|---|---|---|---|---|---|---|
+| ff_70C_1v98_rsensor_10000.0 | 0:0, 5:32, 8:265 | 1.0895 % | 5845 | 0:0, 5:32, 8:265 | 1.0895 % | 11628 |
+| ff_70C_1v98_rsensor_9000000.0 | 8:1023, 0:931 | 1.0200 % | 4094 | 8:1023, 0:931 | 1.0200 % | 7887 |
+| ss_0C_1v62_rsensor_10000.0 | 0:0, 5:32, 8:263 | 0.3265 % | 5750 | 0:0, 5:32, 8:263 | 0.3265 % | 11592 |
+| ss_0C_1v62_rsensor_9000000.0 | 8:1023, 0:927 | 0.5859 % | 3972 | 8:1023, 0:927 | 0.5859 % | 7980 |
+| tt_27C_1v80_rsensor_10000.0 | 0:0, 5:32, 8:264 | 0.7080 % | 5896 | 0:0, 5:32, 8:264 | 0.7080 % | 11719 |
+| tt_27C_1v80_rsensor_100000.0 | 6:661 | 0.8606 % | 1969 | 6:661 | 0.8606 % | 3868 |
+| tt_27C_1v80_rsensor_1000000.0 | 3:826 | 0.8301 % | 1981 | 3:826 | 0.8301 % | 3871 |
+| tt_27C_1v80_rsensor_9000000.0 | 8:1023, 0:930 | 0.9115 % | 4136 | 8:1023, 0:930 | 0.9115 % | 7987 |
 
 An earlier trial with `.options xtrtol=7` moved the 10 kOhm reading at
 ff_70C_1v98 from code 263 to 256 (0.33 % to 2.34 %, doc/failures.rst). Two
