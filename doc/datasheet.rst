@@ -246,7 +246,8 @@ Each figure below names the run that made it. The table lists the runs.
    * - CI run
      - ``.ci/run`` on a clean clone of commit e74efdc (2026-12-24) under a
        folder with capitals, which runs ``signoff run`` on
-       signoff/fuksa.toml and signoff/dac_array.toml
+       signoff/fuksa.toml and signoff/dac_array.toml; made on 8, 6 and 2
+       cores with the same figures, whose times the README gives
      - Every transistor row, the mux, switching and input benches, the model
        bench at each corner, the logic testbench, the Icarus reset test and
        the stock OpenROAD flow, the drawn array's DRC, LVS and extraction,

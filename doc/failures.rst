@@ -436,5 +436,6 @@ turns on with VB, which falls at the slow corner, is nearest on there, not
 at the fast corner where leakage is usually worst. The clamp is removed: an open pin now lets
 the bus rise to VDD (1.62 V to 1.93 V), and the current 128 us after the
 open pin is 0.0021 % to 0.0037 % of its settled value over the corners,
-under switch_settling's 0.05 % (`signoff sim signoff/fuksa.toml input mux
-switching`, outside CI). The input load at ss_0C_1v62 is 0.00027 nA.
+under switch_settling's 0.05 %, and the input load at ss_0C_1v62 is
+0.00027 nA (`signoff sim signoff/fuksa.toml input mux switching` outside CI,
+and the CI run of commit e74efdc).
