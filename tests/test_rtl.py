@@ -284,13 +284,14 @@ def test_case_against_reference(bench, number, case):
             in enumerate(zip(case.steps, case.expected()), start=1)
             if not step.reset and not step.refused()]
     assert len(found) == len(kept)
+    windows = case.windows()
     for conversion, (index, step, reading) in zip(found, kept):
         range_index = conversion["range"]
         assert conversion["index"] == index
         assert (range_index, conversion["code"], conversion["over"]) == \
             (reading.range, reading.code, int(reading.over)), "conversion %d" % index
         assert conversion["en"] == (1 << (range_index + 1)) - 1
-        assert conversion["settle"] == case.windows()[index - 1]
+        assert conversion["settle"] == windows[index - 1]
         assert conversion["track"] == conversion["settle"] + 1
         assert conversion["latches"] == 10
         assert conversion["selref"] == int(step.address == 63)
