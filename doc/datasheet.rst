@@ -244,10 +244,11 @@ Each figure below names the run that made it. The table lists the runs.
      - Command
      - Contents
    * - CI run
-     - ``.ci/run`` on a clean clone of commit e74efdc (2026-12-24) under a
+     - ``.ci/run`` on a clean clone of commit 49eab27 (2026-12-24) under a
        folder with capitals, which runs ``signoff run`` on
-       signoff/fuksa.toml and signoff/dac_array.toml; made on 8, 6 and 2
-       cores with the same figures, whose times the README gives
+       signoff/fuksa.toml and signoff/dac_array.toml. The runs of commit
+       e74efdc, whose circuits, benches and product code are the same, gave
+       the same figures; the README gives the times of each
      - Every transistor row, the mux, switching and input benches, the model
        bench at each corner, the logic testbench, the Icarus reset test and
        the stock OpenROAD flow, the drawn array's DRC, LVS and extraction,
@@ -255,7 +256,8 @@ Each figure below names the run that made it. The table lists the runs.
    * - Convergence run
      - ``signoff sim corners/convergence.toml channel`` of ``make
        convergence`` on commit e74efdc, outside CI, compared by
-       ``python3 -m fuksa.convergence`` with the CI run's channel runs
+       ``python3 -m fuksa.convergence`` with the channel runs of a CI run of
+       that commit, which match the CI run's
      - The eight channel readings of CI with reltol=1e-4 and half the step
        cap, beside CI's
 

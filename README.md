@@ -36,20 +36,18 @@ START, ADDRESS[5:0] --> [fuksa_ctrl, d_cosim] --BIT[9:0], TRACK, SAMPLE--> [fuks
 
 The table gives each row of the specification and of the project with its
 limit and its worst figure. The figures come from one CI run on a clean
-clone of commit e74efdc under a folder with capitals, on 2026-12-24
+clone of commit 49eab27 under a folder with capitals, on 2026-12-24
 (`.ci/run` with an empty HOME, which runs `signoff run` on
 signoff/fuksa.toml and signoff/dac_array.toml and ends in SIGNOFF PASS on
 both), called the CI run below; section 6.1 gives its times. Later commits
-change only documents, signoff/pending and the comment lines of one
-planted-fault patch. In
+change only documents and signoff/pending. In
 the source column, "extracted array"
 means that the DAC array is simulated from its Magic extraction
 (capacitance only) while the bias, drive, mux, cdac, comparator and kit
 buffers are schematics. "Model" means the Python channel model, built at
 each corner from block simulations of that corner. Rows marked "project"
-are the project's own. Every row is met. signoff/pending holds two rows:
-the on-chip reference resistors, which are not built yet, and CI's CPU time,
-3 minutes over its aim (section 7).
+are the project's own. Every row is met. signoff/pending holds one row,
+the on-chip reference resistors, which are not built yet (section 7).
 
 | Row | Limit | Figure | Worst corner | Source | Run |
 |---|---|---|---|---|---|
@@ -469,26 +467,35 @@ targets, which CI does not run.
 
 ### 6.1 Simulation time
 
-The CI run of commit e74efdc was made three times, each time on a fresh
-clone under a folder with capitals (/work/Clean-CI-Eight, -Six and -Two)
-with an empty HOME, and each ended in SIGNOFF PASS on both configurations
-with the same figures (values.csv of both configurations compared). The
-times come from `/usr/bin/time -v` around `.ci/run`; CPU time is user plus
-system time.
+The CI run is commit 49eab27 on a fresh clone under a folder with capitals
+(/work/Clean-CI-Eight), with an empty HOME, alone on an 8-core machine. The
+same commit was run again on a fresh clone restricted to two cores. Commit
+e74efdc, whose circuits, benches and product code are those of 49eab27 and
+whose pytest suite differs in one test, was run on 8, 6 and 2 cores before
+it. Every run ended in
+SIGNOFF PASS on both configurations with the same figures (values.csv of
+both configurations compared). The times come from `/usr/bin/time -v`
+around `.ci/run`; CPU time is user plus system time.
 
-| Run | Command | Wall time | CPU time | Limit |
-|---|---|---|---|---|
-| 8 cores, alone on the machine | `bash .ci/run` | 22.7 min | 123.0 min | 30 min wall; 120 CPU min as the aim |
-| 2 cores | `taskset -c 0,1 bash .ci/run` | 67.3 min | 133.6 min | 100 min wall |
-| 6 cores | `taskset -c 2-7 bash .ci/run` | 30.3 min | 147.8 min | |
+| Commit | Cores | Command | Wall time | CPU time | pytest | Limit |
+|---|---|---|---|---|---|---|
+| 49eab27 (the CI run) | 8, alone on the machine | `bash .ci/run` | 17.3 min | 95.0 min | 1.1 min | 30 min wall; 120 CPU min as the aim |
+| 49eab27 | 2, alone on the machine | `taskset -c 0,1 bash .ci/run` | 56.3 min | 111.2 min | 2.0 min | 100 min wall |
+| e74efdc | 8, alone on the machine | `bash .ci/run` | 22.7 min | 123.0 min | 9.0 min | |
+| e74efdc | 2, beside other runs | `taskset -c 0,1 bash .ci/run` | 67.3 min | 133.6 min | 16.1 min | |
+| e74efdc | 6, beside other runs | `taskset -c 2-7 bash .ci/run` | 30.3 min | 147.8 min | 10.1 min | |
 
-The 2-core and 6-core runs ran at the same time on disjoint cores, and for
-the rest of the 2-core run the other six cores ran the convergence runs of
-section 6.2 and a model run outside CI, so both of those times are taken on
-a loaded machine. The pytest suite runs on one core beside the signoff runs:
-9.0 minutes of the 8-core run and 16.1 minutes of the 2-core run.
+The e74efdc runs on 2 and 6 cores ran at the same time on disjoint cores,
+and for the rest of the 2-core run the other six cores ran the convergence
+runs of section 6.2 and a model run outside CI, so both were taken on a
+loaded machine. The pytest suite runs on one core beside the signoff runs
+(the pytest column); in e74efdc one test, which recomputed a case's
+settling windows for each of its 9,216 conversions, took 6.6 of its
+minutes. The same benches ran 20 % to 30 % faster in the CI run than in the
+8-core run of e74efdc, which shared the machine with nothing either, so a
+run's time on this machine varies by about that much.
 
-The table gives each bench's share of the 8-core run, from
+The table gives each bench's share of the CI run, from
 `python3 tools/run_times.py build/signoff/fuksa` and
 `python3 tools/run_times.py build/signoff/dac_array` in its clone. Each
 tool run takes one thread, so its span approximates its CPU time; a bench's
@@ -499,36 +506,38 @@ dac run and 15 s for each comparator sample.
 
 | Bench | Tool runs | Minutes | Longest run | Target |
 |---|---|---|---|---|
-| channel (8 cases) | 16 | 42.8 | 7.7 min | 50 min, met |
-| model (3 corners) | 3 | 29.6 | 10.3 min | 6 min a corner, missed (9.9 min a corner) |
-| array (dac_array) | 6 | 7.9 | 3.6 min | |
-| dac (13 cases) | 26 | 8.2 | 0.8 min | 1 min a run, met |
-| mux | 6 | 5.8 | 2.4 min | |
-| comparator (30 samples) | 60 | 4.4 | 0.2 min | 15 s a sample, met (8.8 s) |
-| flow | 1 | 4.0 | 4.0 min | |
-| power | 2 | 3.4 | 3.4 min | |
-| switching | 6 | 3.0 | 1.0 min | |
-| fault reference_switch_decode (input bench) | 5 | 3.0 | 1.0 min | |
+| channel (8 cases) | 16 | 34.3 | 5.9 min | 50 min, met |
+| model (3 corners) | 3 | 23.4 | 8.3 min | 6 min a corner, missed (7.8 min a corner) |
+| dac (13 cases) | 26 | 6.0 | 0.5 min | 1 min a run, met |
+| array (dac_array) | 6 | 5.6 | 2.3 min | |
+| mux | 6 | 4.8 | 2.1 min | |
+| flow | 1 | 3.5 | 3.5 min | |
+| comparator (30 samples) | 60 | 3.4 | 0.2 min | 15 s a sample, met (6.8 s) |
 | fault short_cascode_resistor | 10 | 2.9 | 1.4 min | |
-| input | 3 | 1.7 | 0.7 min | |
-| pins | 6 | 0.9 | 0.3 min | |
-| leakage | 6 | 0.8 | 0.3 min | |
-| fault array_cell_on_wrong_group (dac_array) | 4 | 0.6 | 0.3 min | |
-| drc (dac_array) | 2 | 0.5 | 0.3 min | |
+| power | 2 | 2.8 | 2.8 min | |
+| switching | 6 | 2.4 | 0.8 min | |
+| fault reference_switch_decode (input bench) | 5 | 2.2 | 0.7 min | |
+| input | 3 | 1.4 | 0.7 min | |
+| pins | 6 | 0.7 | 0.3 min | |
+| leakage | 6 | 0.7 | 0.2 min | |
 | fault step_limit_960 | 3 | 0.5 | 0.3 min | |
-| cells/fuksa_dac_array, both configurations | 4 | 0.5 | 0.3 min | |
+| drc (dac_array) | 2 | 0.4 | 0.2 min | |
+| fault array_cell_on_wrong_group (dac_array) | 4 | 0.4 | 0.2 min | |
+| cells/fuksa_dac_array, both configurations | 4 | 0.4 | 0.2 min | |
 | logic | 1 | 0.3 | 0.3 min | |
 | reset | 1 | 0.0 | 0.0 min | |
 | lines (dac_array) | 3 | 0.0 | 0.0 min | |
-| all signoff runs | 174 | 120.9 | | |
+| all signoff runs | 174 | 96.0 | | |
 
-The 10 kOhm channel runs are the longest (5,750 to 5,896 accepted steps,
-section 2.1), most of them in the bit trials, where each clock edge and
-each LATCH rise costs about 60 steps. The model bench spends 240 s to 267 s
-a corner on the ADC transient of eight conversions (model_adc.sp), again in
-the bit trials, 261 s to 272 s on its two channel conversions
-(model_channel.sp) and under a minute on its other decks, as its log in the
-8-core run prints; the rest is the model's own search.
+The spans add to a little more than the measured CPU time, because nine
+threads (eight runs and pytest) sometimes share the eight cores. The 10 kOhm
+channel runs are the longest (5,750 to 5,896 accepted steps, section 2.1),
+most of them in the bit trials, where each clock edge and each LATCH rise
+costs about 60 steps. The model bench spends 175 s to 198 s a corner on the
+ADC transient of eight conversions (model_adc.sp), again in the bit trials,
+211 s to 231 s on its two channel conversions (model_channel.sp) and under
+a minute on its other decks, as its log in the CI run prints; the rest is
+the model's own search.
 
 ### 6.2 Convergence
 
@@ -537,9 +546,11 @@ the bit trials, 261 s to 272 s on its two channel conversions
 and fast corners) with CI's settings and again with reltol=1e-4 and the
 step cap halved to 0.5 us (corners/convergence.toml), and fails on a code
 that moves. Its tightened half, `signoff sim corners/convergence.toml
-channel`, was run outside CI on commit e74efdc, the commit of the CI run,
-and `python3 -m fuksa.convergence` compared it with the CI run's own channel
-runs, which are the target's first half. The table gives that record.
+channel`, was run outside CI on commit e74efdc, whose circuits, benches and
+logic are those of the CI run, and `python3 -m fuksa.convergence` compared
+it with the channel runs of e74efdc's 6-core CI run (section 6.1), which
+are the target's first half and whose codes, errors and step counts are
+those of the CI run. The table gives that record.
 
 | Case | CI settings | Error | Steps | Tightened | Error | Steps |
 |---|---|---|---|---|---|---|
@@ -566,36 +577,24 @@ tolerance that ngspice sets when XSPICE devices are present.
 
 ## 7. Open items
 
-signoff/pending holds two rows: the on-chip reference resistors, which the
-specification asks for later, are not built yet, and CI's CPU time on 8
-cores is over its aim, as the first item below says. Every row of the
+signoff/pending holds one row: the on-chip reference resistors, which the
+specification asks for later, are not built yet. Every row of the
 specification and of the project is met in the CI run, and the 24-pin mux
 with its address and a range for each pin is built. doc/datasheet.rst is the
 datasheet, with its plots in doc/. doc/design_review.rst keeps the design
 review findings and the run or test that covers each, and doc/failures.rst
 the design failures met.
 
-Two aims of this round are missed, each after the attempts recorded here:
-
-- CI takes 123.0 CPU minutes on 8 cores, 3.0 minutes (2.5 %) over the aim
-  of 120 (section 6.1); the wall times, 22.7 minutes on 8 cores and 67.3
-  minutes on 2, are within their limits of 30 and 100. The channel's eight
-  runs (42.8 minutes), the model bench (29.6), the pytest suite (9.0), the
-  drawn array's benches (9.2) and the dac bench (8.2) cost most of it.
-  Three attempts brought it down from 2.4 times the aim (R31 in
-  doc/design_review.rst): the dac bench's event-driven probe, which ends
-  its gmin stepping (13 cases in 8.2 minutes); the channel's 1 us step cap
-  while a range settles, with 100 kOhm and 1 MOhm started at their own
-  range (eight runs in 42.8 minutes); and the mux fault aimed at the short
-  input bench, with the model bench's own attempts below.
-- The model bench takes 9.9 minutes a corner against the plan's 6. Three
-  attempts cut it from about 13 minutes: the DAC sweep of model_dac.sp
-  starts each point from the last through an event-driven probe and needs
-  no gmin stepping; the mux fault reruns only the input bench, so the model
-  bench runs once a corner; and the ADC fit takes eight conversions in place
-  of twelve (section 2.3). What is left is the bit trials of the ADC
-  transient and of the two channel conversions, which model_agreement and
-  model_pin_agreement need at every corner.
+CI is within its budget: 17.3 minutes of wall time and 95.0 CPU minutes on
+8 cores, and 56.3 minutes on 2 (section 6.1). One target of the plan is missed
+after the attempts recorded here: the model bench takes 7.8 minutes a
+corner against 6. Three attempts cut it from about 13 minutes: the DAC
+sweep of model_dac.sp starts each point from the last through an
+event-driven probe and needs no gmin stepping; the mux fault reruns only
+the input bench, so the model bench runs once a corner; and the ADC fit
+takes eight conversions in place of twelve (section 2.3). What is left is
+the bit trials of the ADC transient and of the two channel conversions,
+which model_agreement and model_pin_agreement need at every corner.
 
 What was not run: the noise of the clocked ADC is an estimate from .noise
 runs, because ngspice has no periodic noise analysis; the model bench, the
