@@ -817,11 +817,13 @@ one character a half cycle, with the settling window shortened.
     BIT[9:0] xxxxxxx 1000000000  ..  1000000000 | trial 9 .. trial 0 | code
 
 SELREF and PIN take the address at the start of a conversion and hold it
-until the next one, so a change of the address, range_in, force_range or
-settle during a conversion takes effect at the next conversion. k is the
-range of the selected pin, or range_in for REFRES and a forced range. The host gives START as one
-pulse per conversion, high for at least one clock period, and reads code,
-range and over while DONE is high.
+until the next one, so a change of the address or settle during a
+conversion takes effect at the next conversion. force_range and range_in are
+read again when the conversion ends and set the pin's stored range, so a
+change of either during a conversion already sets that pin's next range. k
+is the range of the selected pin, or range_in for REFRES and a forced range.
+The host gives START as one pulse per conversion, high for at least one
+clock period, and reads code, range and over while DONE is high.
 
 5.2 Settling time
 -----------------

@@ -387,9 +387,12 @@ A conversion settles for max(16, 2^(9-k)) cycles times the multiplier with
 TRACK and SAMPLE high, and for at least 128 cycles times the multiplier
 when the conversion before it read over range (section 2.2). SAMPLE falls first, TRACK one cycle later, and the ten
 trials follow with LATCH high in the second half of each cycle. The preamps
-are powered from SAMPLE falling to the end of the last trial. The address,
-force_range, range_in and settle are taken when a conversion starts, so a
-change while one runs takes effect at the next.
+are powered from SAMPLE falling to the end of the last trial. The address and
+settle are taken when a conversion starts, so a change while one runs takes
+effect at the next. force_range and range_in choose the conversion's range
+at the start and are read again when it ends, where they set the pin's
+stored range, so a change of either during a conversion already sets that
+pin's next range.
 
 The address selects the input through selref and pin, which are set when a
 conversion starts and held until the next one. Sensor pin p gives selref 0
