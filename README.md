@@ -487,6 +487,7 @@ around `.ci/run`; CPU time is user plus system time.
 | e74efdc | 8, alone on the machine | `bash .ci/run` | 22.7 min | 123.0 min | 9.0 min | |
 | e74efdc | 2, beside other runs | `taskset -c 0,1 bash .ci/run` | 67.3 min | 133.6 min | 16.1 min | |
 | e74efdc | 6, beside other runs | `taskset -c 2-7 bash .ci/run` | 30.3 min | 147.8 min | 10.1 min | |
+| b6d11b2 | 8, alone on the machine, on a slower day | `bash .ci/run` | 39.1 min | 205.0 min | 2.8 min | |
 
 The e74efdc runs on 2 and 6 cores ran at the same time on disjoint cores,
 and for the rest of the 2-core run the other six cores ran the convergence
@@ -495,8 +496,16 @@ loaded machine. The pytest suite runs on one core beside the signoff runs
 (the pytest column); in e74efdc one test, which recomputed a case's
 settling windows for each of its 9,216 conversions, took 6.6 of its
 minutes. The same benches ran 20 % to 30 % faster in the CI run than in the
-8-core run of e74efdc, which shared the machine with nothing either, so a
-run's time on this machine varies by about that much.
+8-core run of e74efdc, which shared the machine with nothing either. Commit
+b6d11b2 changes documents only; its clean-clone run on 8 cores ended in
+SIGNOFF PASS on both configurations with the CI run's values of
+read_error, power, calibrated_error, model_agreement, switch_settling,
+mux_bus_voltage and input_load (the rows compared), but every bench, the
+logic and flow benches included, took about twice its time in the CI run,
+and the logic bench run alone (`signoff sim signoff/fuksa.toml logic`)
+took 0.58 min that day against 0.3 min in the CI run. So a run's time on
+this machine varies by up to a factor of two from day to day. Twice the 2-core wall time above is 112
+minutes, an estimate only: no 2-core run was made on that day.
 
 The table gives each bench's share of the CI run, from
 `python3 tools/run_times.py build/signoff/fuksa` and
