@@ -475,10 +475,10 @@ The CI run is commit 49eab27 on a fresh clone under a folder with capitals
 same commit was run again on a fresh clone restricted to two cores. Commit
 e74efdc, whose circuits, benches and product code are those of 49eab27 and
 whose pytest suite differs in one test, was run on 8, 6 and 2 cores before
-it. Every run ended in
-SIGNOFF PASS on both configurations with the same figures (values.csv of
-both configurations compared). The times come from `/usr/bin/time -v`
-around `.ci/run`; CPU time is user plus system time.
+it. Each of these five runs ended in SIGNOFF PASS on both configurations
+with the same figures (values.csv of both configurations compared); the
+later run of b6d11b2 is described below the table. The times come from
+`/usr/bin/time -v` around `.ci/run`; CPU time is user plus system time.
 
 | Commit | Cores | Command | Wall time | CPU time | pytest | Limit |
 |---|---|---|---|---|---|---|
@@ -504,8 +504,9 @@ mux_bus_voltage and input_load (the rows compared), but every bench, the
 logic and flow benches included, took about twice its time in the CI run,
 and the logic bench run alone (`signoff sim signoff/fuksa.toml logic`)
 took 0.58 min that day against 0.3 min in the CI run. So a run's time on
-this machine varies by up to a factor of two from day to day. Twice the 2-core wall time above is 112
-minutes, an estimate only: no 2-core run was made on that day.
+this machine varies by up to a factor of two from day to day. Twice the
+2-core wall time above is 112 minutes, an estimate only: no 2-core run was
+made on that day.
 
 The table gives each bench's share of the CI run, from
 `python3 tools/run_times.py build/signoff/fuksa` and
